@@ -2,7 +2,7 @@
 # Makefile             cosine-gain build, benches and sign-off
 # ==============================================================================
 
-export PDK      ?= ihp-sg13g2
+export PDK      := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 
 SHELL   := bash

@@ -1,0 +1,8 @@
+# ==============================================================================
+# unit_pmos.tcl        unit PMOS leaf cell with end dummies
+# ==============================================================================
+
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+leaf::draw unit_pmos p
+quit -noprompt

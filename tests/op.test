@@ -1,0 +1,83 @@
+# ==============================================================================
+# op.test              saturation margins and node checks
+# ==============================================================================
+
+# Every divider has 10 kohm below, so the tap is 1.2 V * 10k / (10k + Rtop).
+namespace eval ::cosine::test {
+    variable op_nominal {
+        rs1 230k rs2 110k rs3 50k
+        r12 2.5k r13 5k rinn 9.5k rout 10.5k
+    }
+}
+
+proc ::cosine::test::tap {top} {
+    return [expr {1.2 * 10e3 / (10e3 + $top)}]
+}
+
+# ------------------------------------------------------------------------------
+# Least margin
+# ------------------------------------------------------------------------------
+
+# sat_m1 0.05 V, sat_m2 0.1 V, sat_m3 0.2 V. vsd12 0.24 V, vsd13 0.4 V.
+# vinn 0.61538 V and vout 0.58537 V against VREF 0.6 V.
+case op.least_first {
+    variable op_nominal
+    set figures [measure op [simulate op $op_nominal]]
+    near sat_m1      [dict get $figures sat_m1]   0.05 0.001
+    near sat_m2      [dict get $figures sat_m2]   0.1  0.001
+    near sat_m3      [dict get $figures sat_m3]   0.2  0.001
+    near sat_min     [dict get $figures sat_min]  0.05 0.001
+    near vsd12_13    [dict get $figures vsd12_13] -0.16 0.001
+    near vinn_vref   [dict get $figures vinn_vref] [expr {[tap 9.5e3] - 0.6}] 0.001
+    near ioffset_sys [dict get $figures ioffset_sys] \
+        [expr {([tap 10.5e3] - 0.6) / 20e3}] 0.001
+}
+
+case op.least_last {
+    variable op_nominal
+    set figures [measure op [simulate op [dict merge $op_nominal {rs1 50k rs3 230k}]]]
+    near sat_m1  [dict get $figures sat_m1]  0.2  0.001
+    near sat_m3  [dict get $figures sat_m3]  0.05 0.001
+    near sat_min [dict get $figures sat_min] 0.05 0.001
+}
+
+case op.rf_option {
+    variable op_nominal
+    set figures [measure op [simulate op $op_nominal] --rf 10e3]
+    near ioffset_sys [dict get $figures ioffset_sys] \
+        [expr {([tap 10.5e3] - 0.6) / 10e3}] 0.001
+}
+
+# The first column of an op file is whichever vector came first in the plot.
+# It is neither a margin nor the vref column asked for.
+case op.scale_column {
+    set folder [folder]
+    write [file join $folder op.dat] [join {
+        " sat_top sat_m1 sat_m2 vsd12 vsd13 vinn vref vout"
+        " -1.0 0.3 0.2 0.25 0.2 0.61 0.6 0.62"
+        ""} \n]
+    set figures [measure op $folder]
+    expect {![dict exists $figures sat_top]} "scale column reported as a margin"
+    near sat_min     [dict get $figures sat_min] 0.2 1e-9
+    near vsd12_13    [dict get $figures vsd12_13] 0.05 1e-6
+    near ioffset_sys [dict get $figures ioffset_sys] 1e-6 1e-6
+}
+
+# ------------------------------------------------------------------------------
+# Failures
+# ------------------------------------------------------------------------------
+
+case op.no_margins {
+    set folder [folder]
+    write [file join $folder op.dat] \
+        " vdd vsd12 vsd13 vinn vref vout\n 1.2 0.24 0.4 0.61 0.6 0.59\n"
+    refused 1 measure op --dir $folder
+}
+
+case op.missing_column {
+    set folder [folder]
+    write [file join $folder op.dat] \
+        " vdd sat_m1 vsd12 vinn vref vout\n 1.2 0.1 0.24 0.61 0.6 0.59\n"
+    set reason [refused 1 measure op --dir $folder]
+    expect {[string match *vsd13* $reason]} "reason names no column: $reason"
+}
