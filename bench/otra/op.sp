@@ -45,6 +45,8 @@ let sat_m21 = @n.xdut.xm21.nsg13_lv_nmos[vsat]
 let sat_m22 = @n.xdut.xm22.nsg13_lv_nmos[vsat]
 let sat_m23 = @n.xdut.xm23.nsg13_lv_nmos[vsat]
 let sat_m24 = @n.xdut.xm24.nsg13_lv_pmos[vsat]
+let sat_m25 = @n.xdut.xm25.nsg13_lv_pmos[vsat]
+let sat_m26 = @n.xdut.xm26.nsg13_lv_pmos[vsat]
 
 * mirror drains and input level
 let vsd12 = v(vdd) - v(xdut.d1)
@@ -53,7 +55,7 @@ let vinn  = v(inn)
 let vout  = v(out)
 let vref  = v(vref)
 
-wrdata op.dat sat_m1 sat_m2 sat_m3 sat_m8 sat_m9 sat_m10 sat_m11 sat_m12 sat_m13 sat_m14 sat_m15 sat_m16 sat_m17 sat_m18 sat_m19 sat_m20 sat_m21 sat_m22 sat_m23 sat_m24 vsd12 vsd13 vinn vout vref
+wrdata op.dat sat_m1 sat_m2 sat_m3 sat_m8 sat_m9 sat_m10 sat_m11 sat_m12 sat_m13 sat_m14 sat_m15 sat_m16 sat_m17 sat_m18 sat_m19 sat_m20 sat_m21 sat_m22 sat_m23 sat_m24 sat_m25 sat_m26 vsd12 vsd13 vinn vout vref
 .endc
 
 .end
