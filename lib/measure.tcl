@@ -387,5 +387,31 @@ proc ::cosine::measure::bench_op {folder settings} {
     dict set figures vsd12_13    [expr {$vsd12 - $vsd13}]
     dict set figures vinn_vref   [expr {$vinn - $vref}]
     dict set figures ioffset_sys [expr {($vout - $vref) / [dict get $settings rf]}]
+
+    # drain current and gm/ID, where the deck writes them
+    set names [lrange [::cosine::wrdata::names $table] 1 end]
+    foreach name $names {
+        if {![string match gm_* $name]} {
+            continue
+        }
+        set device [string range $name 3 end]
+        if {"id_$device" ni $names} {
+            fail "$label: column $name has no id_$device"
+        }
+    }
+    foreach name $names {
+        if {![string match id_* $name] || [dict exists $figures $name]} {
+            continue
+        }
+        set device [string range $name 3 end]
+        set current [single $table $name]
+        dict set figures $name $current
+        if {"gm_$device" in $names} {
+            if {$current <= 0.0} {
+                fail "$label: $name is $current, so gm/ID is undefined"
+            }
+            dict set figures gmid_$device [expr {[single $table gm_$device] / $current}]
+        }
+    }
     return $figures
 }

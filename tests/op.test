@@ -63,9 +63,38 @@ case op.scale_column {
     near ioffset_sys [dict get $figures ioffset_sys] 1e-6 1e-6
 }
 
+# gm/ID is gm over the drain current of the same device: 8e-4 / 4e-5 = 20
+# and 2.5e-4 / 1e-5 = 25, so a swapped pair would read 80 or 6.25.
+case op.device_points {
+    set folder [folder]
+    write [file join $folder op.dat] [join {
+        " vdd sat_m1 sat_m2 id_m1 id_m2 gm_m1 gm_m2 vsd12 vsd13 vinn vref vout"
+        " 1.2 0.1 0.2 4e-5 1e-5 8e-4 2.5e-4 0.25 0.25 0.6 0.6 0.6"
+        ""} \n]
+    set figures [measure op $folder]
+    near id_m1   [dict get $figures id_m1]   4e-5 1e-9
+    near gmid_m1 [dict get $figures gmid_m1] 20   1e-9
+    near gmid_m2 [dict get $figures gmid_m2] 25   1e-9
+    expect {![dict exists $figures gmid_vdd]} "gm/ID reported for a node"
+}
+
 # ------------------------------------------------------------------------------
 # Failures
 # ------------------------------------------------------------------------------
+
+case op.gm_without_current {
+    set folder [folder]
+    write [file join $folder op.dat] \
+        " vdd sat_m1 gm_m1 vsd12 vsd13 vinn vref vout\n 1.2 0.1 8e-4 0.24 0.4 0.61 0.6 0.59\n"
+    refused 1 measure op --dir $folder
+}
+
+case op.zero_current {
+    set folder [folder]
+    write [file join $folder op.dat] \
+        " vdd sat_m1 id_m1 gm_m1 vsd12 vsd13 vinn vref vout\n 1.2 0.1 0.0 8e-4 0.24 0.4 0.61 0.6 0.59\n"
+    refused 1 measure op --dir $folder
+}
 
 case op.no_margins {
     set folder [folder]
