@@ -388,6 +388,13 @@ proc ::cosine::measure::bench_op {folder settings} {
     dict set figures vinn_vref   [expr {$vinn - $vref}]
     dict set figures ioffset_sys [expr {($vout - $vref) / [dict get $settings rf]}]
 
+    # inner node voltages, as written
+    foreach name [lrange [::cosine::wrdata::names $table] 1 end] {
+        if {[string match v_* $name] && ![dict exists $figures $name]} {
+            dict set figures $name [single $table $name]
+        }
+    }
+
     # drain current and gm/ID, where the deck writes them
     set names [lrange [::cosine::wrdata::names $table] 1 end]
     foreach name $names {

@@ -68,13 +68,14 @@ case op.scale_column {
 case op.device_points {
     set folder [folder]
     write [file join $folder op.dat] [join {
-        " vdd sat_m1 sat_m2 id_m1 id_m2 gm_m1 gm_m2 vsd12 vsd13 vinn vref vout"
-        " 1.2 0.1 0.2 4e-5 1e-5 8e-4 2.5e-4 0.25 0.25 0.6 0.6 0.6"
+        " vdd sat_m1 sat_m2 id_m1 id_m2 gm_m1 gm_m2 v_z vsd12 vsd13 vinn vref vout"
+        " 1.2 0.1 0.2 4e-5 1e-5 8e-4 2.5e-4 0.85 0.25 0.25 0.6 0.6 0.6"
         ""} \n]
     set figures [measure op $folder]
     near id_m1   [dict get $figures id_m1]   4e-5 1e-9
     near gmid_m1 [dict get $figures gmid_m1] 20   1e-9
     near gmid_m2 [dict get $figures gmid_m2] 25   1e-9
+    near v_z     [dict get $figures v_z]     0.85 1e-9
     expect {![dict exists $figures gmid_vdd]} "gm/ID reported for a node"
 }
 

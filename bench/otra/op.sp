@@ -101,7 +101,17 @@ let vinn  = v(inn)
 let vout  = v(out)
 let vref  = v(vref)
 
-wrdata op.dat sat_m1 sat_m2 sat_m3 sat_m8 sat_m9 sat_m10 sat_m11 sat_m12 sat_m13 sat_m14 sat_m15 sat_m16 sat_m17 sat_m18 sat_m19 sat_m20 sat_m21 sat_m22 sat_m23 sat_m24 sat_m25 sat_m26 id_m1 gm_m1 id_m2 gm_m2 id_m3 gm_m3 id_m8 gm_m8 id_m9 gm_m9 id_m10 gm_m10 id_m11 gm_m11 id_m12 gm_m12 id_m13 gm_m13 id_m14 gm_m14 id_m15 gm_m15 id_m16 gm_m16 id_m17 gm_m17 id_m18 gm_m18 id_m19 gm_m19 id_m20 gm_m20 id_m21 gm_m21 id_m22 gm_m22 id_m23 gm_m23 id_m24 gm_m24 id_m25 gm_m25 id_m26 gm_m26 vsd12 vsd13 vinn vout vref
+* inner nodes
+let v_g   = v(xdut.g)
+let v_d1  = v(xdut.d1)
+let v_z   = v(xdut.z)
+let v_p   = v(xdut.p)
+let v_p2  = v(xdut.p2)
+let v_vbc = v(xdut.vbc)
+let v_r   = v(xdut.r)
+let v_pb  = v(xdut.pb)
+
+wrdata op.dat sat_m1 sat_m2 sat_m3 sat_m8 sat_m9 sat_m10 sat_m11 sat_m12 sat_m13 sat_m14 sat_m15 sat_m16 sat_m17 sat_m18 sat_m19 sat_m20 sat_m21 sat_m22 sat_m23 sat_m24 sat_m25 sat_m26 id_m1 gm_m1 id_m2 gm_m2 id_m3 gm_m3 id_m8 gm_m8 id_m9 gm_m9 id_m10 gm_m10 id_m11 gm_m11 id_m12 gm_m12 id_m13 gm_m13 id_m14 gm_m14 id_m15 gm_m15 id_m16 gm_m16 id_m17 gm_m17 id_m18 gm_m18 id_m19 gm_m19 id_m20 gm_m20 id_m21 gm_m21 id_m22 gm_m22 id_m23 gm_m23 id_m24 gm_m24 id_m25 gm_m25 id_m26 gm_m26 v_g v_d1 v_z v_p v_p2 v_vbc v_r v_pb vsd12 vsd13 vinn vout vref
 .endc
 
 .end
