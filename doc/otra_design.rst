@@ -326,6 +326,13 @@ the thd testbench is 0.399 Vpp at every corner, and the second harmonic is
 the largest. The closed-loop gain at 1 kHz is 0.974 to 0.985 at gain 1 and
 9.44 to 9.60 at gain 10.
 
+Three figures were held to a second calculation at tt. The thd_db of
+-48.42 dB equals the THD of 0.379 % that the ngspice ``fourier`` command gives
+on the same transient, and its fundamental of 0.1997 V peak equals the
+vpp_out of 0.399 V. The gains at 1 kHz, 0.983 and 9.55, sit below Rf/R1 = 1
+and 10 by the finite loop gain. The idd of 296.2 uA matches the sum of the
+branch currents in Section 4.5.
+
 Every binding row is met at every corner. The stretch row rin_1mhz is missed
 by a factor of 5.4 to 7.7. A resistance of 200 ohm needs about 5 mS at the
 inputs, which this current conveyor cannot reach inside the current budget,
