@@ -3,7 +3,6 @@
 # ==============================================================================
 
 export PDK      := ihp-sg13g2
-export PDK_ROOT ?= /opt/pdk
 
 SHELL   := bash
 ROOT    := $(CURDIR)
@@ -12,9 +11,13 @@ CONFIG  := signoff/otra.toml
 BENCHES := op dc ac offset thd rin
 LEAVES  := unit_nmos unit_pmos
 
-.PHONY: all layout signoff test sims $(addprefix sim-,$(BENCHES)) clean
+.PHONY: all pdk layout signoff test sims $(addprefix sim-,$(BENCHES)) clean
 
 all: layout
+
+pdk:
+	@test -n "$(PDK_ROOT)" -a -d "$(PDK_ROOT)/$(PDK)" || \
+	    { echo "PDK_ROOT must name the folder that holds $(PDK)" >&2; exit 1; }
 
 # ------------------------------------------------------------------------------
 # Leaf cells
@@ -22,7 +25,7 @@ all: layout
 
 layout: $(foreach leaf,$(LEAVES),build/layout/$(leaf).gds)
 
-build/layout/%.gds: layout/leaf/%.tcl
+build/layout/%.gds: layout/leaf/%.tcl layout/leaf/common.tcl | pdk
 	mkdir -p build/layout/$*
 	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) $(ROOT)/$< < /dev/null
 	test -s $@
@@ -31,7 +34,7 @@ build/layout/%.gds: layout/leaf/%.tcl
 # Sign-off
 # ------------------------------------------------------------------------------
 
-signoff: layout
+signoff: pdk layout
 	signoff run $(CONFIG)
 
 # ------------------------------------------------------------------------------
@@ -40,10 +43,10 @@ signoff: layout
 
 sims: $(addprefix sim-,$(BENCHES))
 
-sim-offset:
+sim-offset: pdk
 	signoff sim $(CONFIG) offset --schematic --samples 30
 
-sim-%:
+sim-%: pdk
 	signoff sim $(CONFIG) $* --schematic
 
 # ------------------------------------------------------------------------------

@@ -92,7 +92,7 @@ mismatch between M1 and M3 would make it negative.
 
 The device points below (drain current, gm/ID, VDS - VDSsat and node
 voltages) were read from the PSP operating point of the op testbench, which
-prints them for every device. Each size was set from the calculation and then
+prints them for every device, in the run of Section 6. Each size was set from the calculation and then
 checked at all seven corners. The steps that led to the present sizes are
 listed in Section 7.
 
@@ -342,7 +342,9 @@ and would need local feedback at the inputs.
 ===============
 
 The sizes were reached in the steps below, each run over the seven corners
-with the op, ac, dc and thd testbenches.
+with the op, ac, dc and thd testbenches. The figures of step 1 are from
+``signoff sim`` at commit 1b71063. Steps 2 to 4 were run on trial netlists
+that were not committed, with the same testbench conditions.
 
 1. A replica-set mirror with a plain common-gate M16 and M14 at 600 um by
    0.2 um met every binding row but left M2 at 29 mV and M12, M13 at 38 mV,

@@ -39,7 +39,7 @@ KLayout LVS deck is not run, because the project writes no runner for a check
 that `signoff` makes.
 
 The other tools come with the machine image: ngspice 45 with the kit's OSDI
-models, Magic, netgen, KLayout, and OpenVAF. The process kit is IHP SG13G2
-under `PDK_ROOT`. Tcl and tcllib come from the Debian packages `tcl` and
+models, Magic, netgen, KLayout, and OpenVAF. The process kit is IHP SG13G2,
+and `PDK_ROOT` must name the folder that holds it. Tcl and tcllib come from the Debian packages `tcl` and
 `tcllib`, which `.ci/run` installs. The Makefile sets `PDK=ihp-sg13g2`, because
 the machine's default kit is another one.
