@@ -347,9 +347,9 @@ with the op, ac, dc and thd testbenches. The figures of step 1 are from
 that were not committed, with the same testbench conditions.
 
 1. A replica-set mirror with a plain common-gate M16 and M14 at 600 um by
-   0.2 um met every binding row but left M2 at 29 mV and M12, M13 at 38 mV,
+   0.2 um met every binding row but left M2 at 29 mV and M13 at 38 mV,
    because VSG14 moves by 0.2 V over the corners while the window for Z is
-   0.16 V.
+   about 0.16 V.
 2. An NMOS follower between Z and M14 narrowed the spread of Z, but it put M14
    in moderate inversion with gm/ID near 9. The loop gain at gain 10 fell to
    about 7, and thd_db reached -38.5 dB at sf_hot_low.
