@@ -9,18 +9,21 @@ The OTRA is an operational transresistance amplifier for one 1.2 V supply
 (1.14 V to 1.26 V) on IHP SG13G2. Both inputs are low-impedance current inputs
 held at VREF = VDD/2, and the output follows
 V(OUT) = VREF + Rm (I+ - I-). In an inverting amplifier with Rf from OUT to
-INN and R1 from the source to INN, the gain is set by Rf/R1 and the bandwidth
-by Rf and the input resistance, so the bandwidth changes little from gain 1
-to gain 10.
+INN and R1 from the source to INN, the gain is set by Rf/R1. The bandwidth
+is set by Cp, Rf and the input resistance Rin, and falls by the factor
+(Rf + 11 Rin) / (Rf + 2 Rin) from gain 1 to gain 10. With Rin near 1.3 kohm
+that factor is 1.4 to 1.6 (Section 6), where a voltage amplifier of fixed gain-bandwidth
+product would lose a factor of 5.5.
 
 The circuit follows the modified OTRA of "A Modified CMOS Realization of the
-Operational Transresistance Amplifier (OTRA)", Section 3.1: a differential
-current conveyor of NMOS input devices M1 to M3, the NMOS mirror M8 to M11 and
-the PMOS differencing mirror M12 and M13, followed by the PMOS common-source
-stage M14. The reference design runs from +-1.5 V. At 1.2 V the PMOS mirror
-cannot be diode-connected, and the node Z between the mirror and M14 has a
-window of about 0.2 V, so the mirror is a level-shifted loop whose input
-drain is set by a replica of the output stage.
+Operational Transresistance Amplifier (OTRA)", Section 3. A differential
+current conveyor of the NMOS input devices M1 to M3, the NMOS mirror M8 to M11
+and the PMOS differencing mirror M12 and M13 is followed by the PMOS
+common-source stage M14. The reference design runs from +-1.5 V. At 1.2 V the
+node Z between the mirror and M14 has a window of about 0.16 V, while the VSG
+of M14 moves by 0.2 V over the corners. The mirror is therefore a
+level-shifted loop whose input drain is set by a replica of the output stage,
+and the PMOS mirror is not diode-connected.
 
 The block holds no ideal element. It is built from sg13_lv_nmos,
 sg13_lv_pmos, one rppd resistor and two cap_cmim capacitors. The schematic is
@@ -62,8 +65,9 @@ from OUT to Z.
 3.2 Level-shifted mirror
 ------------------------
 
-A diode-connected M12 would hold the drain of M1 (D1) at VDD - VSG12, which
-is at VREF at the slow cold corner and leaves M1 no VDS. Instead, the
+A diode-connected M12 would hold the drain of M1 (D1) at VDD - VSG12. With
+the present M12 that is 0.663 V at ss_cold_low, 93 mV above VREF and about
+the VDSsat of M1, so M1 would lose its margin at the cold corners. Instead, the
 common-gate device M16 holds D1 at VBC + VSG16 and passes the surplus current
 of M12 into P2, one RS drop below the mirror gate P. The loop D1, M16, P2, RS,
 P, M12 settles where M12 carries the current of M1 plus the 5 uA of M16.
@@ -71,8 +75,8 @@ P, M12 settles where M12 carries the current of M1 plus the 5 uA of M16.
 VBC comes from a replica of the output stage. M19 runs at the current
 density of M14, so its drain R sits at the level of Z (VDD - VSG14), and M20
 matches M16, so D1 lands on R. M12 and M13 therefore see equal VSD at every
-corner. RS (rppd, 90 um by 1 um) carries 5 uA from M25 and holds P2 0.12 to 0.14 V
-below P, which keeps M16 saturated when VSG12 is close to VSG14.
+corner. RS (rppd, 90 um by 1 um) carries about 5.5 uA from M25 and holds P2 0.12
+to 0.15 V below P, which keeps M16 saturated when VSG12 is close to VSG14.
 
 M16 and M25 add 5 uA each to the current that M17 sinks from P2. M18 and M26
 put the same pair of currents on Z, so both sides of the mirror carry equal
@@ -81,11 +85,11 @@ extra currents and the difference at Z stays I- minus I+.
 3.3 Feed of M3
 --------------
 
-M15 feeds M3 with 40 uA, mirrored 4:1 from the diode M24, which M23 biases
-from the IB mirror. M15 is not driven from P. A copy of the M12 current would
-cancel the resistance into INP (1/gm1 - 1/gm3, 73 ohm at 1 MHz in a trial at
-tt), and a
-mismatch between M1 and M3 would make it negative.
+M15 feeds M3 with four times the current of the diode M24 (43 uA at tt), and
+M23 biases M24 from the IB mirror. M15 is not driven from P. A copy of the
+M12 current would cancel the resistance into INP (1/gm1 - 1/gm3), and a
+mismatch between M1 and M3 would make it negative. An uncommitted trial with
+M15 on P read 73 ohm into INP at 1 MHz and tt.
 
 4. Sizing calculation
 =====================
@@ -101,15 +105,17 @@ listed in Section 7.
 
 The closed-loop bandwidth falls as 1/(Rf + Rin (1 + Rf/R1)), so the ratio of
 the bandwidths at gain 1 and gain 10 is (20k + 11 Rin) / (20k + 2 Rin). The
-row bw_ratio <= 2 needs Rin < 2.86 kohm, and Rin <= 1.5 kohm keeps the ratio
-below 1.6. Rin = 1/(gm1 + gmb1). M1 to M3 are placed in
-weak inversion, where gm/ID is 20.7 at 85 C and 28.6 at -20 C, so
-IB = 40 uA gives gm1 = 0.83 mS at the hot corners and Rin below 1.2 kohm.
-At tt, gm1 = 24.6 x 42.4 uA = 1.04 mS, and the measured rin_inp of 824 ohm
-puts gmb1 at 0.17 gm1.
+row bw_ratio <= 2 needs Rin < 2.86 kohm, and Rin near 1.5 kohm keeps the
+ratio near 1.6. Into INP, Rin is close to 1/(gm1 + gmb1). M1 to M3 are placed
+in weak inversion, where gm/ID is 20.7 at 85 C and 28.6 at -20 C, so
+IB = 40 uA gives gm1 of 0.87 to 0.90 mS at the hot corners, and rin_inp stays
+under 1 kohm at every corner. At tt, gm1 = 24.6 x 42.4 uA = 1.04 mS, so
+1/gm1 is 0.96 kohm against the measured rin_inp of 824 ohm. The resistance
+into INN is higher, 1.08 to 1.53 kohm, because the drain of M2 is the
+high-impedance node Z.
 
 The ratio follows the measured input resistance of INN at 1 MHz. At tt,
-rin_inn = 1265 ohm gives (20k + 11 x 1265) / (20k + 2 x 1265) = 1.50 against
+rin_inn = 1265 ohm gives (20k + 11 x 1265) / (20k + 2 x 1265) = 1.51 against
 1.48 measured, and at sf_hot_low 1535 ohm gives 1.60 against 1.56.
 
 M1 to M3 are 260 um by 2 um in 26 fingers. The long channel keeps the VGS of
@@ -120,17 +126,21 @@ VT mismatch at 0.24 mV.
 ------------
 
 Every saturated transistor must keep VDS - VDSsat >= 50 mV at every corner.
-The binding constraints are on Z = VDD - VSG14:
+Most binding constraints are on Z = VDD - VSG14, as listed below.
 
-* M2 needs Z - VREF >= VDSsat2 + 50 mV, which binds at ss_cold_low, where
+* M2 needs Z - V(INN) >= VDSsat2 + 50 mV, which binds at ss_cold_low, where
   VREF is 0.57 V and VSG14 is largest.
 * M13 needs VDD - Z = VSG14 >= VDSsat13 + 50 mV, which binds at ff_hot_high
   and ff_hot_low, where VSG14 is smallest.
 * M16 needs VSG12 - VSG14 + V(RS) >= VDSsat16 + 50 mV.
 
+The diode M3 binds at the hot corners, where its VDS (equal to its VGS) is
+only 0.19 V.
+
 M14 is therefore wide and in deep weak inversion (880 um by 0.2 um, 88
-fingers, gm/ID 22.7 to 33.4), and its current is 80 uA rather than 100 uA,
-which lowers VSG14 without adding gate capacitance. M12 and M13 are 300 um by
+fingers, gm/ID 22.7 to 33.4). Its load M22 is set to 80 uA rather than
+100 uA, which lowers VSG14 without adding gate capacitance. M14 carries 84 to
+88 uA, the rest coming from the output conductance of M22. M12 and M13 are 300 um by
 2 um, so their VDSsat stays near 0.15 V at 85 C. M1 to M3 are wide for a low
 VDSsat at -20 C. The shift V(RS) relieves M16 from the M12 and M14 trade.
 
@@ -155,30 +165,34 @@ fs_cold_low. Z swings by 0.32 V over the corners and D1 follows it within
 ---------------------------------
 
 The DC transresistance is Rz A14, with A14 = gm14 (10 kohm || ro14 || ro22).
-At tt gm14 = 27.5 x 86.3 uA = 2.37 mS and A14 is about 21, and the measured
-Ro of 2.36 Mohm (127.5 dBohm) puts Rz near 110 kohm, close to ro13 of the
-kit's PMOS at 47 uA. The relation Rm = 1/(2 lambda IB) of "Operational
-Transresistance Amplifier Using CMOS Technology", equation 2, assumes simple
-mirrors on both sides of Z. Here M2 is common-gate over M11, so Rz is close
-to ro13 alone.
+An extra tt run of the dc and op decks, which printed the magnitude of V(OUT)/V(Z) and the
+gds of each device and is not committed, gave A14 = 15.9 and Rz = 149 kohm
+for the measured Ro of 2.37 Mohm (127.5 dBohm). Rz is set by ro13
+(230 kohm), ro18 (600 kohm) and ro26 (2.9 Mohm) in parallel. M2 is
+common-gate over M11, so its side adds little. The relation
+Rm = 1/(2 lambda IB) of "Operational Transresistance Amplifier Using CMOS
+Technology", equation 2, assumes simple mirrors on both sides of Z and does
+not describe this circuit.
 
 Cp is measured as 1/(2 pi fo Ro) from the DC transresistance and its -3 dB
-frequency. It is 0.42 to 0.46 pF over the corners and is set mostly by Cgd14
-with the Miller gain of M14, so Cc is kept small (3 um by 3 um). The
-single-pole estimate 1/(2 pi Cp (Rf + Rin (1 + Rf/R1))) with Rin = rin_inn
-gives 10.7 MHz at gain 10 and tt, against 16.2 MHz measured. The gap of 1.5
-in both gains comes from Rm(s), which is not single-pole, and from the input
-resistance, which falls with frequency. The sizer's prediction must use the
-two-pole closed loop.
+frequency. It is 0.42 to 0.46 pF over the corners, far above Cc (3 um by
+3 um, about 15 fF), so Cp is set by the gate capacitance of the wide M14 and
+the other capacitance at Z. The single-pole estimate
+1/(2 pi Cp (Rf + Rin (1 + Rf/R1))) with Rin = rin_inn gives 10.7 MHz at
+gain 10 and tt, against 16.2 MHz measured. The gap of 1.5, which appears at
+both gains, is expected from Rm(s), which is not single-pole, and from the
+input resistance, which falls with frequency. The sizer's prediction must
+therefore use the two-pole closed loop.
 
 4.4 Offset
 ----------
 
 The offset row holds the mean plus and minus 3 sigma of ioffset within
-+-2.5 uA. The random
-part comes from the pairs below, with the pair coefficients of the plan
-(5.5 mV um for NMOS and 3.1 mV um for PMOS) and gm from the op testbench at
-tt.
++-2.5 uA. The random part comes from the pairs below. The pair coefficients
+(5.5 mV um for NMOS and 3.1 mV um for PMOS) are the figures that the
+cosine-gain architecture, Section 2.5, takes from the kit's mismatch models,
+until the characterisation measures them. The gm values are from the op
+testbench at tt.
 
 ===========  ========  =========  =======  ==========
 Pair         WL (um2)  sigma VT   gm       sigma I
@@ -218,7 +232,8 @@ M14                         86.3 uA
 Total                       296.9 uA
 ==========================  ========
 
-The dc testbench reads 296.2 uA at tt and 302.0 uA at most.
+The dc testbench reads 296.2 uA at tt, within 0.7 uA of the sum, and
+302.0 uA at most.
 
 5. Devices
 ==========
@@ -330,21 +345,23 @@ Three figures were held to a second calculation at tt. The thd_db of
 -48.42 dB equals the THD of 0.379 % that the ngspice ``fourier`` command gives
 on the same transient, and its fundamental of 0.1997 V peak equals the
 vpp_out of 0.399 V. The gains at 1 kHz, 0.983 and 9.55, sit below Rf/R1 = 1
-and 10 by the finite loop gain. The idd of 296.2 uA matches the sum of the
-branch currents in Section 4.5.
+and 10 by the finite loop gain. The idd of 296.2 uA is within 0.7 uA of the
+sum of the branch currents in Section 4.5.
 
 Every binding row is met at every corner. The stretch row rin_1mhz is missed
-by a factor of 5.4 to 7.7. A resistance of 200 ohm needs about 5 mS at the
+by a factor of 5.4 to 7.7, and the stretch row area has no figure until the
+layout is drawn. A resistance of 200 ohm needs about 5 mS at the
 inputs, which this current conveyor cannot reach inside the current budget,
 and would need local feedback at the inputs.
 
 7. Design steps
 ===============
 
-The sizes were reached in the steps below, each run over the seven corners
-with the op, ac, dc and thd testbenches. The figures of step 1 are from
-``signoff sim`` at commit 1b71063. Steps 2 to 4 were run on trial netlists
-that were not committed, with the same testbench conditions.
+The sizes were reached in the steps below. Each step was run over the seven
+corners with the op, dc, ac and thd testbenches, and steps 1, 3 and 4 with
+the offset testbench too. The figures of step 1 are from ``signoff sim`` at
+commit 1b71063. Steps 2 to 4 were run on trial netlists that were not
+committed, with the same testbench conditions.
 
 1. A replica-set mirror with a plain common-gate M16 and M14 at 600 um by
    0.2 um met every binding row but left M2 at 29 mV and M13 at 38 mV,
@@ -353,15 +370,18 @@ that were not committed, with the same testbench conditions.
 2. An NMOS follower between Z and M14 narrowed the spread of Z, but it put M14
    in moderate inversion with gm/ID near 9. The loop gain at gain 10 fell to
    about 7, and thd_db reached -38.5 dB at sf_hot_low.
-3. The shift RS under the mirror gate freed M16 from the M12 and M14 trade, so
-   M12, M13 and M1 to M3 could be widened. M14 was widened to 880 um at 80 uA
-   to raise Z at the cold corners, and Cc was reduced to keep bw_gain10 above
+3. The shift RS under the mirror gate, fed by the added M25 and bypassed by
+   Cs, freed M16 from the M12 and M14 trade, so M12, M13 and M1 to M3 could
+   be widened. M14 was widened to 880 um with an 80 uA load to raise Z at the
+   cold corners, and Cc was reduced to keep bw_gain10 above
    14 MHz.
-4. The added currents through M17 and the single Z sink first raised the
-   systematic ioffset to 1.4 uA, because the kit's NMOS output conductance
-   turns the different drain voltages of P2 and Z into current. The bias unit
-   was lengthened to 5 um, M26 and M18 were added to balance Z, and the pair
-   currents were halved to 5 uA.
+4. The added 10 uA of M25 through M17, against the single 10 uA sink M18 at
+   Z, first raised the systematic ioffset to 1.4 uA, because the kit's NMOS
+   output conductance turns the different drain voltages of P2 and Z into
+   current. The bias unit was lengthened to 5 um, M26 was added so that Z
+   carries the same pair of currents as P2, the pair currents were halved to
+   5 uA, and RS was lengthened from 60 um to 90 um to restore the margin of
+   M16.
 
 The least margin is 51 mV at ff_hot_low (M3, whose VDS equals its VGS) and
 52 mV at ff_hot_high (M26). The extracted layout will move these margins, so

@@ -4,15 +4,18 @@ cosine-gain designs a baseband variable-gain stage on IHP SG13G2 whose
 bandwidth does not fall as its gain rises. The central block is an operational
 transresistance amplifier (OTRA) after "A Modified CMOS Realization of the
 Operational Transresistance Amplifier (OTRA)", Section 3, moved from +-1.5 V in
-0.5 um to one 1.2 V supply with both inputs at mid-rail. An inverting amplifier
-built from it sets its gain with Rf/R1, and its bandwidth depends on Rf and the
-input resistance only, so the bandwidth stays nearly flat from gain 1 to gain
-10. A two-stage digitally controlled VGA built from two OTRAs follows.
+0.5 um to one 1.2 V supply with both inputs at mid-rail. In an inverting
+amplifier built from it, Rf/R1 sets the gain, and the bandwidth falls only by
+a factor of 1.4 to 1.6 from gain 1 to gain 10 on the schematic (datasheet,
+Section 6), where a voltage amplifier of
+fixed gain-bandwidth product would lose a factor of 5.5. A two-stage digitally
+controlled VGA built from two OTRAs follows.
 
-The OTRA is built only from sg13_lv_nmos, sg13_lv_pmos and cap_cmim. Its
+The OTRA is built from sg13_lv_nmos, sg13_lv_pmos, rppd and cap_cmim. Its
 schematic is `design/otra/otra.spice`, its testbenches are in `bench/otra/`,
-and its datasheet is `doc/otra_design.rst`. The layout is tiled in Magic from
-leaf cells drawn in `layout/leaf/`.
+and its datasheet is `doc/otra_design.rst`. Its layout is to be tiled in
+Magic from leaf cells drawn in `layout/leaf/`, where the first two unit cells
+stand.
 
 ## Set-up
 
