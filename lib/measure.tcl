@@ -363,8 +363,11 @@ proc ::cosine::measure::bench_op {folder settings} {
     set label [dict get $table label]
     set figures [dict create]
 
-    # saturation margins, the scale column excluded
-    foreach name [lrange [::cosine::wrdata::names $table] 1 end] {
+    # the scale column is excluded from every group below
+    set names [lrange [::cosine::wrdata::names $table] 1 end]
+
+    # saturation margins
+    foreach name $names {
         if {![string match sat_* $name] || [dict exists $figures $name]} {
             continue
         }
@@ -389,14 +392,13 @@ proc ::cosine::measure::bench_op {folder settings} {
     dict set figures ioffset_sys [expr {($vout - $vref) / [dict get $settings rf]}]
 
     # inner node voltages, as written
-    foreach name [lrange [::cosine::wrdata::names $table] 1 end] {
+    foreach name $names {
         if {[string match v_* $name] && ![dict exists $figures $name]} {
             dict set figures $name [single $table $name]
         }
     }
 
     # drain current and gm/ID, where the deck writes them
-    set names [lrange [::cosine::wrdata::names $table] 1 end]
     foreach name $names {
         if {![string match gm_* $name]} {
             continue

@@ -3,7 +3,7 @@
 # ==============================================================================
 
 namespace eval ::cosine::netlist {
-    namespace export value fingers
+    namespace export value fingers too_wide
 
     # widest finger the PSP model is trusted with
     variable finger_limit 10e-6
@@ -113,15 +113,9 @@ proc ::cosine::netlist::fingers {path} {
     return $devices
 }
 
-# Devices whose finger is wider than the limit.
-proc ::cosine::netlist::wide_fingers {path} {
+# True where a finger is wider than the limit. A part in 1e6 absorbs the
+# rounding of w/ng.
+proc ::cosine::netlist::too_wide {finger} {
     variable finger_limit
-    set wide {}
-    foreach device [fingers $path] {
-        # a part in 1e6 absorbs the rounding of w/ng
-        if {[lindex $device 3] > $finger_limit * (1.0 + 1e-6)} {
-            lappend wide $device
-        }
-    }
-    return $wide
+    return [expr {$finger > $finger_limit * (1.0 + 1e-6)}]
 }
