@@ -10,14 +10,29 @@ MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIG  := signoff/otra.toml
 BENCHES := op dc ac offset thd rin
 LEAVES  := unit_nmos unit_pmos
+TABLES  := build/tables/characterise.run
+CHARLIB := $(addprefix lib/,characterise.tcl grid.tcl limits.tcl pool.tcl wrdata.tcl)
 
-.PHONY: all pdk layout signoff test sims $(addprefix sim-,$(BENCHES)) clean
+.PHONY: all pdk layout tables summary signoff test sims $(addprefix sim-,$(BENCHES)) clean
 
 all: layout
 
 pdk:
 	@test -n "$(PDK_ROOT)" -a -d "$(PDK_ROOT)/$(PDK)" || \
 	    { echo "PDK_ROOT must name the folder that holds $(PDK)" >&2; exit 1; }
+
+# ------------------------------------------------------------------------------
+# Device tables
+# ------------------------------------------------------------------------------
+
+tables: $(TABLES)
+
+$(TABLES): spec/devices.tcl signoff/otra.limits.toml $(CHARLIB) | pdk
+	tclsh bin/cosine-gain characterise
+
+# The summary is committed, so it is made on request and not by the sign-off.
+summary: $(TABLES)
+	tclsh bin/cosine-gain summary
 
 # ------------------------------------------------------------------------------
 # Leaf cells
@@ -34,7 +49,7 @@ build/layout/%.gds: layout/leaf/%.tcl layout/leaf/common.tcl | pdk
 # Sign-off
 # ------------------------------------------------------------------------------
 
-signoff: pdk layout
+signoff: pdk tables layout
 	signoff run $(CONFIG)
 
 # ------------------------------------------------------------------------------

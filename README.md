@@ -43,6 +43,55 @@ that `signoff` makes.
 
 The other tools come with the machine image: ngspice 45 with the kit's OSDI
 models, Magic, netgen, KLayout, and OpenVAF. The process kit is IHP SG13G2,
-and `PDK_ROOT` must name the folder that holds it. Tcl and tcllib come from the Debian packages `tcl` and
-`tcllib`, which `.ci/run` installs. The Makefile sets `PDK=ihp-sg13g2`, because
-the machine's default kit is another one.
+and `PDK_ROOT` must name the folder that holds it. Tcl, tcllib and Python 3.11
+or later (whose `tomllib` reads the limits) come from the Debian packages
+`tcl`, `tcllib` and `python3`, which `.ci/run` installs. The Makefile sets
+`PDK=ihp-sg13g2`, because the machine's default kit is another one.
+
+## Device tables
+
+The sizer works from gm/ID tables of sg13_lv_nmos and sg13_lv_pmos at every
+corner of `signoff/otra.limits.toml`. They are built with
+
+    make tables
+
+which runs `bin/cosine-gain characterise`. The grid (lengths, sweeps, finger
+counts and the pair Monte Carlo) is `spec/devices.tcl`. Each device, corner and
+length gets its own ngspice run folder under `build/characterise/`, and the
+runs share a pool of `--jobs` slots (the number of cores by default), one
+ngspice thread each. The command takes these options:
+
+| Option | Meaning |
+|---|---|
+| `--corner NAME` | only this corner (repeatable) |
+| `--device NAME` | only this device (repeatable) |
+| `--length L` | only this channel length, such as `0.5u` (repeatable, needs `--out`) |
+| `--jobs N` | runs at a time |
+| `--out DIR` | table folder, `build/tables` by default |
+| `--grid FILE`, `--limits FILE` | another grid or limits file |
+
+A failed run, an ngspice error line or a malformed data file stops the
+command with status 1, and no table of the chosen corners and devices is
+left behind. The tables are tab-separated text in SI units. Their first line
+is a `#` header of `key=value` fields (generator, table kind, device, corner
+with its process, vdd, temp, res and cap, kit, kit version and model
+checksum, finger width), and the second line names the columns.
+
+| File | Columns | Rows |
+|---|---|---|
+| `DEVICE.CORNER.tsv` | L VGS VDS VSB ID/W gm/ID gds/ID gmb/gm Cgg/W Cgd/W Cgs/W Cdb/W fT VDSsat | the full grid, ordered by L, VSB, VDS and VGS, VGS fastest |
+| `DEVICE.CORNER.fingers.tsv` | L NG VGS VDS VSB Cgg/W Cgd/W Cgs/W Cdb/W | every length at each finger count and capacitance bias |
+| `mismatch.tsv` | device W L NG pairs VGS_weak VGS_strong sigma_dVT sigma_dbeta AVT Abeta | one row per device and pair size, at tt |
+
+Voltages are magnitudes, so a PMOS row holds VSG, VSD and VBS. The Tcl
+package `lib/table.tcl` reads the tables:
+
+    ::cosine::table::load PATH ?LENGTHS?
+    ::cosine::table::lookup TABLE COLUMN -l L (-vgs V | -gmid G) -vds V -vsb V
+    ::cosine::table::load_fingers PATH
+    ::cosine::table::capacitance TABLE COLUMN -l L -ng N -vgs V
+    ::cosine::table::mismatch PATH DEVICE
+
+A lookup interpolates linearly in VGS, VDS and VSB at a characterised length,
+and refuses a point off the grid. `make summary` writes
+`doc/characterisation.rst` from the tables and their run record.
