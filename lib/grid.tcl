@@ -23,8 +23,6 @@ proc ::cosine::grid::fail {message} {
 # Loading
 # ------------------------------------------------------------------------------
 
-# The file runs in a safe interpreter with a command budget, so it can set
-# values and nothing else.
 proc ::cosine::grid::load {path} {
     variable keys
     set label [file tail $path]
@@ -39,22 +37,29 @@ proc ::cosine::grid::load {path} {
         fail "$label: file is empty"
     }
 
+    # Only set, list and expr stay visible, so that no loop can run. An empty
+    # loop body runs no commands and would pass a command limit.
     set sandbox [interp create -safe]
     interp limit $sandbox command -value 10000
     try {
-        set builtin [$sandbox eval {info vars}]
+        foreach command [$sandbox eval {info commands}] {
+            if {$command ni {set list expr}} {
+                interp hide $sandbox $command
+            }
+        }
+        set builtin [interp invokehidden $sandbox info vars]
         if {[catch {$sandbox eval $text} message]} {
             fail "$label: [lindex [split $message \n] 0]"
         }
         set grid [dict create label $label]
-        foreach name [$sandbox eval {info vars}] {
+        foreach name [interp invokehidden $sandbox info vars] {
             if {$name in $builtin} {
                 continue
             }
             if {$name ni $keys} {
                 fail "$label: unknown key $name"
             }
-            if {[$sandbox eval [list array exists $name]]} {
+            if {[interp invokehidden $sandbox array exists $name]} {
                 fail "$label: $name is an array"
             }
             dict set grid $name [$sandbox eval [list set $name]]
