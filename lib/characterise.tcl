@@ -8,7 +8,7 @@ source [file join [file dirname [file normalize [info script]]] wrdata.tcl]
 source [file join [file dirname [file normalize [info script]]] pool.tcl]
 
 namespace eval ::cosine::characterise {
-    namespace export run plan pair_split sigma
+    namespace export run plan pair_split sigma cores
 
     variable library [file normalize [info script]]
 
@@ -83,6 +83,16 @@ proc ::cosine::characterise::kit {name} {
 
     return [dict create name $name spiceinit [file join $spice .spiceinit] \
                 version "$release" models [string range $digest 0 11]]
+}
+
+# nproc follows OMP_NUM_THREADS, which the test runner and the runs set to 1,
+# so both are taken out of its environment.
+proc ::cosine::characterise::cores {} {
+    if {[catch {exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc} count]
+        || ![string is integer -strict $count] || $count < 1} {
+        fail "nproc did not give the number of cores ($count)"
+    }
+    return $count
 }
 
 # ------------------------------------------------------------------------------
@@ -716,13 +726,17 @@ proc ::cosine::characterise::merge {runs corners devices lengths out kit grid} {
     return $written
 }
 
-# Settings: limits, grid, out, work, corners, devices, lengths, jobs,
-# progress. Tables are written beside each other as .part files and renamed
-# only when every run and every merge has succeeded.
+# Settings: limits, grid, out, work, corners, devices, lengths, jobs (empty
+# for one per core), progress. Tables are written beside each other as .part
+# files and renamed only when every run and every merge has succeeded.
 proc ::cosine::characterise::run {settings} {
     variable library
 
     set started [clock milliseconds]
+    set cores [cores]
+    if {[dict get $settings jobs] eq {}} {
+        dict set settings jobs $cores
+    }
     set limits [::cosine::limits::load [dict get $settings limits]]
     set kit [kit [dict get $limits kit]]
     set grid [::cosine::grid::load [dict get $settings grid]]
@@ -757,9 +771,6 @@ proc ::cosine::characterise::run {settings} {
     }
 
     # run record
-    if {[catch {exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc} cores]} {
-        set cores unknown
-    }
     if {[catch {exec git -C [file dirname [file dirname $library]] describe --always --dirty \
                     2> /dev/null} commit]} {
         set commit unknown

@@ -215,17 +215,14 @@ proc ::cosine::summary::gmid_section {tables devices lengths corners} {
                 set gain {}
                 foreach corner $corners {
                     set table [dict get $tables $device $corner]
-                    if {[catch {::cosine::table::lookup $table ID/W -l $length -gmid $gmid \
-                                    -vds [dict get $operating vds] \
-                                    -vsb [dict get $operating vsb]} current options]} {
-                        if {[string match "*off the grid*" $current]
-                            || [string match "*above the largest*" $current]
-                            || [string match "*below the least*" $current]} {
-                            lappend density --
-                            lappend gain --
-                            continue
-                        }
-                        return -options $options $current
+                    try {
+                        set current [::cosine::table::lookup $table ID/W -l $length -gmid $gmid \
+                                         -vds [dict get $operating vds] \
+                                         -vsb [dict get $operating vsb]]
+                    } trap {COSINE TABLE OFFGRID} {} {
+                        lappend density --
+                        lappend gain --
+                        continue
                     }
                     set lambda [::cosine::table::lookup $table gds/ID -l $length -gmid $gmid \
                                     -vds [dict get $operating vds] -vsb [dict get $operating vsb]]

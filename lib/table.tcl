@@ -21,6 +21,11 @@ proc ::cosine::table::fail {message} {
     throw {COSINE TABLE} $message
 }
 
+# a point outside the characterised range, which a caller may want to skip
+proc ::cosine::table::off_grid {message} {
+    throw {COSINE TABLE OFFGRID} $message
+}
+
 proc ::cosine::table::micron {metres} {
     return "[format %.6g [expr {$metres * 1e6}]]u"
 }
@@ -221,7 +226,7 @@ proc ::cosine::table::bracket {axis value name context} {
     set low [lindex $axis 0]
     set high [lindex $axis end]
     if {$value < $low - $slack || $value > $high + $slack} {
-        fail "$context: $name = $value is off the grid ($low to $high)"
+        off_grid "$context: $name = $value is off the grid ($low to $high)"
     }
     if {[llength $axis] == 1} {
         return [list 0 0.0]
@@ -314,11 +319,11 @@ proc ::cosine::table::vgs {table args} {
     }
     set context "[where $table] L=[micron $key] VDS=$vds VSB=$vsb"
     if {$gmid > [lindex $curve $peak]} {
-        fail [format "%s: gm/ID = %s is above the largest on the grid (%.4g)" \
+        off_grid [format "%s: gm/ID = %s is above the largest on the grid (%.4g)" \
                   $context $gmid [lindex $curve $peak]]
     }
     if {$gmid < [lindex $curve end]} {
-        fail [format "%s: gm/ID = %s is below the least on the grid (%.4g at VGS %s)" \
+        off_grid [format "%s: gm/ID = %s is below the least on the grid (%.4g at VGS %s)" \
                   $context $gmid [lindex $curve end] [lindex $axis end]]
     }
     for {set index $peak} {$index < [llength $axis] - 1} {incr index} {
@@ -439,7 +444,7 @@ proc ::cosine::table::capacitance {table column args} {
     set counts [dict get $table counts]
     set inverse [lmap count $counts {expr {1.0 / $count}}]
     if {$ng > [lindex $counts end]} {
-        fail "$context: ng = $ng is off the grid (1 to [lindex $counts end] fingers)"
+        off_grid "$context: ng = $ng is off the grid (1 to [lindex $counts end] fingers)"
     }
     set reversed [lreverse $inverse]
     lassign [bracket $reversed [expr {1.0 / $ng}] 1/ng $context] fi ff

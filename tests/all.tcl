@@ -155,21 +155,30 @@ proc ::cosine::test::slurp {path} {
 # ------------------------------------------------------------------------------
 
 # Runs a deck of tests/cases in a fresh folder, with its parameters written
-# to params.inc, and returns the folder.
-proc ::cosine::test::simulate {deck parameters} {
+# to params.inc, and returns the folder. Given a kit device, the deck's
+# DEVICE is replaced by it and the kit's .spiceinit, which loads the OSDI
+# models, is read.
+proc ::cosine::test::simulate {deck parameters {device {}}} {
     variable cases
 
     set path [folder]
-    file copy [file join $cases $deck.sp] $path
+    set text [slurp [file join $cases $deck.sp]]
+    write [file join $path $deck.sp] [string map [list DEVICE $device] $text]
     set lines {}
     dict for {name value} $parameters {
         lappend lines ".param $name = $value"
     }
     write [file join $path params.inc] "[join $lines \n]\n"
 
+    if {$device eq {}} {
+        set command [list ngspice -b -n $deck.sp]
+    } else {
+        file copy [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $path
+        set command [list env PDK=ihp-sg13g2 ngspice -b $deck.sp]
+    }
     set origin [pwd]
     cd $path
-    set status [catch {exec ngspice -b -n $deck.sp >& ngspice.log} message]
+    set status [catch {exec {*}$command >& ngspice.log} message]
     cd $origin
     if {$status} {
         set log {}

@@ -60,28 +60,11 @@ proc table_row {path length vgs vds vsb} {
     error "[file tail $path] has no row at L $length, VGS $vgs, VDS $vds, VSB $vsb"
 }
 
-# A deck of tests/cases run on a kit device with the kit's .spiceinit, which
-# loads the OSDI models. Returns the figures the deck printed as name = value.
+# Figures that a deck run on a kit device printed as name = value.
 proc kit_simulate {deck device parameters} {
-    variable cases
-
-    set path [folder]
-    set text [string map [list DEVICE $device] [slurp [file join $cases $deck.sp]]]
-    write [file join $path $deck.sp] $text
-    set lines {}
-    dict for {name value} $parameters {
-        lappend lines ".param $name = $value"
-    }
-    write [file join $path params.inc] "[join $lines \n]\n"
-    file copy [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $path
-
-    set origin [pwd]
-    cd $path
-    set status [catch {exec env PDK=ihp-sg13g2 ngspice -b $deck.sp > ngspice.log 2>@1} message]
-    cd $origin
-    set log [slurp [file join $path ngspice.log]]
-    if {$status || [regexp -line -nocase {^\s*error} $log]} {
-        error "ngspice on $deck.sp: $message [lindex [regexp -inline -line -nocase {^\s*error.*$} $log] 0]"
+    set log [slurp [file join [simulate $deck $parameters $device] ngspice.log]]
+    if {[regexp -line -nocase {^\s*error.*$} $log line]} {
+        error "ngspice on $deck.sp: $line"
     }
     set figures [dict create]
     foreach {- name value} [regexp -all -inline -line {^(\w+) = (\S+)$} $log] {

@@ -120,6 +120,15 @@ case table.edges {
             ::cosine::table::lookup $table ID/W -l 1e-6 -vgs $vgs -vds $vds -vsb $vsb
         }
     }
+    catch {::cosine::table::lookup $table ID/W -l 1e-6 -vgs 0.7 -vds 0.3 -vsb 0} message options
+    expect {[dict get $options -errorcode] eq {COSINE TABLE OFFGRID}} \
+        "off-grid error code [dict get $options -errorcode]"
+    catch {::cosine::table::lookup $table ID/W -l 1e-6 -gmid 21 -vds 0.3 -vsb 0} message options
+    expect {[dict get $options -errorcode] eq {COSINE TABLE OFFGRID}} \
+        "gm/ID above the peak has error code [dict get $options -errorcode]"
+    catch {::cosine::table::lookup $table ID/W -l 1.5e-6 -vgs 0.3 -vds 0.3 -vsb 0} message options
+    expect {[dict get $options -errorcode] eq {COSINE TABLE}} \
+        "an uncharacterised length has error code [dict get $options -errorcode]"
     refuses "*L = 1.5u is not a characterised length*" {
         ::cosine::table::lookup $table ID/W -l 1.5e-6 -vgs 0.3 -vds 0.3 -vsb 0.1
     }
