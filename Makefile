@@ -12,8 +12,10 @@ BENCHES := op dc ac offset thd rin
 LEAVES  := unit_nmos unit_pmos
 TABLES  := build/tables/characterise.run
 CHARLIB := $(addprefix lib/,characterise.tcl grid.tcl limits.tcl pool.tcl wrdata.tcl)
+BUILT   := build/otra
 
-.PHONY: all pdk layout tables summary signoff test sims $(addprefix sim-,$(BENCHES)) clean
+.PHONY: all pdk layout tables summary otra size netlist compare rebuild signoff test sims \
+        $(addprefix sim-,$(BENCHES)) clean
 
 all: layout
 
@@ -35,6 +37,29 @@ summary: $(TABLES)
 	tclsh bin/cosine-gain summary
 
 # ------------------------------------------------------------------------------
+# Sizes, netlist and benches
+# ------------------------------------------------------------------------------
+# otra rewrites the committed design from the spec and the tables. The
+# sign-off builds its own copy under build/otra, and signoff holds the
+# committed files equal to it.
+
+otra: size netlist
+
+size: $(TABLES) | pdk
+	tclsh bin/cosine-gain size otra
+
+netlist:
+	tclsh bin/cosine-gain netlist otra
+
+compare: | pdk
+	tclsh bin/cosine-gain compare otra
+
+rebuild: $(TABLES) | pdk
+	tclsh bin/cosine-gain size otra --out $(BUILT)
+	tclsh bin/cosine-gain netlist otra --sizes $(BUILT)/otra.sizes --out $(BUILT) \
+	    --benches $(BUILT)/bench
+
+# ------------------------------------------------------------------------------
 # Leaf cells
 # ------------------------------------------------------------------------------
 
@@ -49,7 +74,7 @@ build/layout/%.gds: layout/leaf/%.tcl layout/leaf/common.tcl | pdk
 # Sign-off
 # ------------------------------------------------------------------------------
 
-signoff: pdk tables layout
+signoff: pdk tables layout rebuild
 	signoff run $(CONFIG)
 
 # ------------------------------------------------------------------------------
@@ -68,7 +93,8 @@ sim-%: pdk
 # Own tests
 # ------------------------------------------------------------------------------
 
-test:
+# The sizer and comparison tests read the full tables.
+test: $(TABLES)
 	tclsh tests/all.tcl
 
 clean:

@@ -1,5 +1,5 @@
 # ==============================================================================
-# characterise.tcl     gm/ID, capacitance and mismatch tables from ngspice
+# characterise.tcl     device and passive tables from ngspice
 # ==============================================================================
 
 source [file join [file dirname [file normalize [info script]]] limits.tcl]
@@ -33,6 +33,21 @@ namespace eval ::cosine::characterise {
         models/sg13g2_moslv_parm.lib models/sg13g2_moslv_mismatch.lib
         models/sg13g2_moslv_mod_mismatch.lib osdi/psp103.osdi
     }
+    variable passive_files {
+        models/cornerRES.lib models/resistors_mod.lib
+        models/cornerCAP.lib models/capacitors_mod.lib osdi/r3_cmc.osdi
+    }
+
+    # passive geometries, W and L in um
+    variable passive_sizes {
+        rppd     {{1 5} {1 100} {2 50}}
+        cap_cmim {{2 2} {40 40} {5 20}}
+    }
+    variable passive_columns {corner device W L value}
+
+    # The resistors see 10 mV about mid-rail, the capacitors 1 V of AC.
+    variable passive_drop      0.01
+    variable passive_frequency 1e6
 }
 
 proc ::cosine::characterise::fail {message} {
@@ -45,6 +60,7 @@ proc ::cosine::characterise::fail {message} {
 
 proc ::cosine::characterise::kit {name} {
     variable model_files
+    variable passive_files
 
     if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq {}} {
         fail "PDK_ROOT is not set"
@@ -58,8 +74,8 @@ proc ::cosine::characterise::kit {name} {
         fail "kit $name: the characteriser knows the lv devices of ihp-sg13g2 only"
     }
     set paths [lmap file $model_files {file join $spice $file}]
-    lappend paths [file join $spice .spiceinit]
-    foreach path $paths {
+    set passive_paths [lmap file $passive_files {file join $spice $file}]
+    foreach path [list {*}$paths {*}$passive_paths [file join $spice .spiceinit]] {
         if {![file isfile $path]} {
             fail "kit $name: [file tail $path] is missing"
         }
@@ -76,13 +92,18 @@ proc ::cosine::characterise::kit {name} {
             set release "$tag/$date"
         }
     }
-    if {[catch {exec sha256sum {*}[lrange $paths 0 end-1]} sums]} {
+
+    return [dict create name $name spice $spice spiceinit [file join $spice .spiceinit] \
+                version "$release" models [checksum $name $paths] \
+                passive_models [checksum $name $passive_paths]]
+}
+
+proc ::cosine::characterise::checksum {name paths} {
+    if {[catch {exec sha256sum {*}$paths} sums]} {
         fail "kit $name: sha256sum failed ($sums)"
     }
     set digest [lindex [exec sha256sum << [join [lmap line [split $sums \n] {lindex $line 0}] \n]] 0]
-
-    return [dict create name $name spiceinit [file join $spice .spiceinit] \
-                version "$release" models [string range $digest 0 11]]
+    return [string range $digest 0 11]
 }
 
 # nproc follows OMP_NUM_THREADS, which the test runner and the runs set to 1,
@@ -258,6 +279,73 @@ proc ::cosine::characterise::pairs_deck {device corner size seed grid} {
             "wrdata $name.dat [join $vectors]"
     }
     append text [control $lines]
+    return $text
+}
+
+# Section of cornerRES.lib or cornerCAP.lib for a corner's res or cap key. A
+# corner without the key takes the typical section.
+proc ::cosine::characterise::section {kit corner kind} {
+    set key [dict get $corner $kind]
+    if {$key eq {}} {
+        set key typ
+    }
+    set file [expr {$kind eq "res" ? "cornerRES.lib" : "cornerCAP.lib"}]
+    set channel [open [file join [dict get $kit spice] models $file] r]
+    set text [read $channel]
+    close $channel
+
+    # the mismatch and statistical sections are left out
+    set known [lmap {- name} [regexp -all -inline -line -nocase \
+                                  "^\\.lib\\s+${kind}_(\[a-z\]+)\\s*\$" $text] {set name}]
+    if {$key ni $known} {
+        fail "corner [dict get $corner name]: $kind = $key is not a section of $file\
+              ([join $known {, }])"
+    }
+    return [list $file ${kind}_$key]
+}
+
+# Every rppd between its own source and a shared node at mid-rail, with the
+# body at ground as in the OTRA, and every cap_cmim on its own AC source.
+proc ::cosine::characterise::passives_deck {corner kit} {
+    variable passive_sizes
+    variable passive_drop
+    variable passive_frequency
+
+    set middle [expr {[dict get $corner vdd] / 2.0}]
+    set lines [list \
+        "* cosine-gain characterise: passives [dict get $corner name]" \
+        ".lib [join [section $kit $corner res]]" \
+        ".lib [join [section $kit $corner cap]]" \
+        ".temp [dict get $corner temp]" \
+        {} \
+        "vlow low 0 [number [expr {$middle - $passive_drop / 2.0}]]"]
+    set resistors [list v(low)]
+    set index 0
+    foreach size [dict get $passive_sizes rppd] {
+        lassign $size width length
+        incr index
+        lappend lines "vr$index r$index 0 [number [expr {$middle + $passive_drop / 2.0}]]" \
+            "xr$index r$index low 0 rppd w=${width}u l=${length}u"
+        lappend resistors v(r$index) i(vr$index)
+    }
+
+    set capacitors {}
+    set currents {}
+    set index 0
+    foreach size [dict get $passive_sizes cap_cmim] {
+        lassign $size width length
+        incr index
+        lappend lines "vc$index c$index 0 dc 0 ac 1" \
+            "xc$index c$index 0 cap_cmim w=${width}u l=${length}u"
+        lappend currents "let im$index = imag(i(vc$index))"
+        lappend capacitors im$index
+    }
+
+    set frequency [number $passive_frequency]
+    set text "[join $lines \n]\n"
+    append text [control [list op "wrdata resistors.dat [join $resistors]" \
+                              "ac lin 1 $frequency $frequency" {*}$currents \
+                              "wrdata capacitors.dat [join $capacitors]"]]
     return $text
 }
 
@@ -516,14 +604,104 @@ proc ::cosine::characterise::pair_row {device size folder grid} {
                       [number [expr {$sigma_beta * $area}]]] \t]
 }
 
+# Passive rows of one corner, resistance in ohm and capacitance in farad.
+proc ::cosine::characterise::passive_rows {job} {
+    variable passive_sizes
+    variable passive_drop
+    variable passive_frequency
+    variable pi
+
+    set middle [expr {[dict get $job corner vdd] / 2.0}]
+    set rows {}
+
+    set data [passive_data $job resistors.dat]
+    set low [passive_value $job $data v(low)]
+    passive_point $job v(low) $low [expr {$middle - $passive_drop / 2.0}]
+    set index 0
+    foreach size [dict get $passive_sizes rppd] {
+        lassign $size width length
+        incr index
+        set top [passive_value $job $data v(r$index)]
+        passive_point $job v(r$index) $top [expr {$middle + $passive_drop / 2.0}]
+        set current [passive_value $job $data i(vr$index)]
+        if {$current == 0} {
+            fail "passives [dict get $job corner name]: no current through rppd\
+                  ${width}u x ${length}u"
+        }
+        lappend rows [passive_row $job rppd $width $length [expr {($low - $top) / $current}]]
+    }
+
+    set data [passive_data $job capacitors.dat]
+    set frequency [passive_value $job $data frequency]
+    passive_point $job frequency $frequency $passive_frequency
+    set index 0
+    foreach size [dict get $passive_sizes cap_cmim] {
+        lassign $size width length
+        incr index
+        set current [passive_value $job $data im$index]
+        lappend rows [passive_row $job cap_cmim $width $length \
+                          [expr {-$current / (2.0 * $pi * $frequency)}]]
+    }
+    return $rows
+}
+
+proc ::cosine::characterise::passive_data {job file} {
+    try {
+        return [::cosine::wrdata::load [file join [dict get $job folder] $file]]
+    } trap {COSINE DATA} message {
+        fail "passives [dict get $job corner name]: $message"
+    }
+}
+
+# the one value of an op or single-frequency vector
+proc ::cosine::characterise::passive_value {job data name} {
+    try {
+        set values [::cosine::wrdata::column $data $name]
+    } trap {COSINE DATA} message {
+        fail "passives [dict get $job corner name]: $message"
+    }
+    if {[llength $values] != 1} {
+        fail "passives [dict get $job corner name]: $name holds [llength $values] values,\
+              expected one"
+    }
+    return [lindex $values 0]
+}
+
+proc ::cosine::characterise::passive_point {job name read expected} {
+    if {abs($read - $expected) > 1e-6 * abs($expected)} {
+        fail "passives [dict get $job corner name]: $name read back as $read, expected $expected"
+    }
+}
+
+proc ::cosine::characterise::passive_row {job device width length value} {
+    set name [dict get $job corner name]
+    if {![finite $value] || $value <= 0} {
+        fail "passives $name: $device ${width}u x ${length}u came out as $value"
+    }
+    return [join [list $name $device [number [expr {$width * 1e-6}]] \
+                      [number [expr {$length * 1e-6}]] [number $value]] \t]
+}
+
+proc ::cosine::characterise::passive_header {corners kit} {
+    variable passive_drop
+    variable passive_frequency
+
+    set fields [list "generator=cosine-gain-characterise" "table=passives" \
+                    "corners=[join [lmap corner $corners {dict get $corner name}] ,]" \
+                    "kit=[dict get $kit name]" "kit_version=[dict get $kit version]" \
+                    "models=[dict get $kit passive_models]" "drop=[number $passive_drop]" \
+                    "frequency=[number $passive_frequency]"]
+    return "# [join $fields {  }]"
+}
+
 # ------------------------------------------------------------------------------
 # Plan
 # ------------------------------------------------------------------------------
 
 # The runs for the chosen corners, devices and lengths. The pair Monte Carlo
 # runs at the corner of process tt when that corner is chosen and no length
-# is picked out.
-proc ::cosine::characterise::plan {grid corners devices lengths pairs} {
+# is picked out. The passives get one run per corner.
+proc ::cosine::characterise::plan {grid corners devices lengths pairs passives} {
     set jobs {}
     foreach corner $corners {
         set name [dict get $corner name]
@@ -561,6 +739,13 @@ proc ::cosine::characterise::plan {grid corners devices lengths pairs} {
             }
         }
     }
+    if {$passives} {
+        foreach corner $corners {
+            set name [dict get $corner name]
+            lappend jobs [dict create kind passives device passives corner $corner \
+                              label "passives $name" folder "$name/passives"]
+        }
+    }
     return $jobs
 }
 
@@ -580,21 +765,34 @@ proc ::cosine::characterise::table_name {device corner {kind {}}} {
 }
 
 # Corners, devices and lengths that the settings pick out of the limits and
-# the grid. An empty choice takes them all.
+# the grid. An empty choice takes them all. The device name passives stands
+# for rppd and cap_cmim. Their one table holds every corner of its run, so
+# they are run only when chosen by name or when nothing is picked out at all:
+# a run of some corners must not cut the table down to those corners.
 proc ::cosine::characterise::select {settings limits grid} {
     set corners [lmap name [dict get $settings corners] {::cosine::limits::corner $limits $name}]
     if {[llength $corners] == 0} {
         set corners [::cosine::limits::corners $limits]
     }
 
-    set devices [dict get $settings devices]
+    set chosen [dict get $settings devices]
+    set devices [lsearch -all -inline -exact -not $chosen passives]
     foreach device $devices {
         if {$device ni [dict get $grid devices]} {
-            fail "device $device is not in the grid (devices: [join [dict get $grid devices] {, }])"
+            fail "device $device is not in the grid\
+                  (devices: [join [dict get $grid devices] {, }], and passives)"
         }
     }
-    if {[llength $devices] == 0} {
+    if {[llength $chosen] == 0} {
         set devices [dict get $grid devices]
+    }
+    set passives [expr {"passives" in $chosen
+                        || ([llength $chosen] == 0 && [llength [dict get $settings corners]] == 0)}]
+    if {[llength [dict get $settings lengths]] > 0} {
+        if {"passives" in $chosen} {
+            fail "passives are characterised over whole corners and take no --length"
+        }
+        set passives 0
     }
 
     set grid_lengths [lmap length [dict get $grid lengths_um] {expr {$length * 1e-6}}]
@@ -616,7 +814,7 @@ proc ::cosine::characterise::select {settings limits grid} {
     if {$pairs} {
         set lengths $grid_lengths
     }
-    return [list $corners $devices $lengths $pairs]
+    return [list $corners $devices $lengths $pairs $passives]
 }
 
 # Run folders with their decks, and the commands of each run.
@@ -632,10 +830,11 @@ proc ::cosine::characterise::prepare {jobs settings kit grid} {
         set device [dict get $job device]
         set corner [dict get $job corner]
         switch -exact -- [dict get $job kind] {
-            sweep   {set deck [sweep_deck $device $corner [dict get $job length] $grid]}
-            fingers {set deck [fingers_deck $device $corner [dict get $job lengths] $grid]}
-            pairs   {set deck [pairs_deck $device $corner [dict get $job size] \
-                                   [dict get $job seed] $grid]}
+            sweep    {set deck [sweep_deck $device $corner [dict get $job length] $grid]}
+            fingers  {set deck [fingers_deck $device $corner [dict get $job lengths] $grid]}
+            pairs    {set deck [pairs_deck $device $corner [dict get $job size] \
+                                    [dict get $job seed] $grid]}
+            passives {set deck [passives_deck $corner $kit]}
         }
         write_file [file join $folder deck.sp] $deck
         dict set job folder $folder
@@ -667,6 +866,7 @@ proc ::cosine::characterise::merge {runs corners devices lengths out kit grid} {
     variable columns
     variable finger_columns
     variable pair_columns
+    variable passive_columns
 
     set written {}
     set channel {}
@@ -714,6 +914,21 @@ proc ::cosine::characterise::merge {runs corners devices lengths out kit grid} {
             lappend written $path
             write_file $path "[join $lines \n]\n"
         }
+
+        set lines {}
+        set chosen {}
+        foreach job $runs {
+            if {[dict get $job kind] eq "passives"} {
+                lappend lines {*}[passive_rows $job]
+                lappend chosen [dict get $job corner]
+            }
+        }
+        if {[llength $chosen] > 0} {
+            set path [file join $out passives.tsv].part
+            lappend written $path
+            write_file $path [join [list [passive_header $chosen $kit] \
+                                        [join $passive_columns \t] {*}$lines {}] \n]
+        }
     } on error {message options} {
         if {$channel ne {}} {
             close $channel
@@ -740,8 +955,8 @@ proc ::cosine::characterise::run {settings} {
     set limits [::cosine::limits::load [dict get $settings limits]]
     set kit [kit [dict get $limits kit]]
     set grid [::cosine::grid::load [dict get $settings grid]]
-    lassign [select $settings $limits $grid] corners devices lengths pairs
-    set jobs [plan $grid $corners $devices $lengths $pairs]
+    lassign [select $settings $limits $grid] corners devices lengths pairs passives
+    set jobs [plan $grid $corners $devices $lengths $pairs $passives]
 
     # Old tables of this selection go first, so that a failed run leaves none.
     set out [dict get $settings out]
@@ -753,6 +968,9 @@ proc ::cosine::characterise::run {settings} {
     }
     if {"pairs" in [lmap job $jobs {dict get $job kind}]} {
         lappend targets mismatch.tsv
+    }
+    if {$passives} {
+        lappend targets passives.tsv
     }
     file mkdir $out
     foreach target [list {*}$targets characterise.run] {

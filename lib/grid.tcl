@@ -25,20 +25,28 @@ proc ::cosine::grid::fail {message} {
 
 proc ::cosine::grid::load {path} {
     variable keys
+    set grid [evaluate $path $keys [list ::cosine::grid::fail]]
+    check $grid
+    return $grid
+}
+
+# Runs a settings file of set commands and returns its variables with the
+# file's name under the key label. Only set, list and expr stay visible, so
+# that no loop can run: an empty loop body runs no commands and would pass a
+# command limit. The spec reader shares this.
+proc ::cosine::grid::evaluate {path keys failure} {
     set label [file tail $path]
 
     if {![file isfile $path]} {
-        fail "$label: no such grid file"
+        {*}$failure "$label: no such file"
     }
     set channel [open $path r]
     set text [read $channel]
     close $channel
     if {[string trim $text] eq {}} {
-        fail "$label: file is empty"
+        {*}$failure "$label: file is empty"
     }
 
-    # Only set, list and expr stay visible, so that no loop can run. An empty
-    # loop body runs no commands and would pass a command limit.
     set sandbox [interp create -safe]
     interp limit $sandbox command -value 10000
     try {
@@ -49,31 +57,30 @@ proc ::cosine::grid::load {path} {
         }
         set builtin [interp invokehidden $sandbox info vars]
         if {[catch {$sandbox eval $text} message]} {
-            fail "$label: [lindex [split $message \n] 0]"
+            {*}$failure "$label: [lindex [split $message \n] 0]"
         }
-        set grid [dict create label $label]
+        set values [dict create label $label]
         foreach name [interp invokehidden $sandbox info vars] {
             if {$name in $builtin} {
                 continue
             }
             if {$name ni $keys} {
-                fail "$label: unknown key $name"
+                {*}$failure "$label: unknown key $name"
             }
             if {[interp invokehidden $sandbox array exists $name]} {
-                fail "$label: $name is an array"
+                {*}$failure "$label: $name is an array"
             }
-            dict set grid $name [$sandbox eval [list set $name]]
+            dict set values $name [$sandbox eval [list set $name]]
         }
     } finally {
         interp delete $sandbox
     }
     foreach name $keys {
-        if {![dict exists $grid $name]} {
-            fail "$label: no $name"
+        if {![dict exists $values $name]} {
+            {*}$failure "$label: no $name"
         }
     }
-    check $grid
-    return $grid
+    return $values
 }
 
 # ------------------------------------------------------------------------------

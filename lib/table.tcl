@@ -1,9 +1,10 @@
 # ==============================================================================
-# table.tcl            gm/ID table lookup and interpolation
+# table.tcl            device and passive table lookup
 # ==============================================================================
 
 namespace eval ::cosine::table {
-    namespace export load lookup vgs load_fingers capacitance finger_factor mismatch
+    namespace export load lookup vgs load_fingers capacitance finger_factor mismatch \
+        load_passives resistance capacitor passive_fit
 
     variable columns {
         L VGS VDS VSB ID/W gm/ID gds/ID gmb/gm Cgg/W Cgd/W Cgs/W Cdb/W fT VDSsat
@@ -12,6 +13,7 @@ namespace eval ::cosine::table {
     variable pair_columns {
         device W L NG pairs VGS_weak VGS_strong sigma_dVT sigma_dbeta AVT Abeta
     }
+    variable passive_columns {corner device W L value}
 
     # tolerance of a point that sits on a grid edge
     variable slack 1e-9
@@ -517,4 +519,260 @@ proc ::cosine::table::mismatch {path device} {
         fail "$label: no pairs of $device"
     }
     return [dict create avt $avt abeta $abeta]
+}
+
+# ------------------------------------------------------------------------------
+# Passives
+# ------------------------------------------------------------------------------
+
+# Every corner that the header lists must hold rows of rppd and cap_cmim, and
+# both are fitted as they are read, so that a table that cannot be fitted is
+# refused at once.
+proc ::cosine::table::load_passives {path} {
+    variable passive_columns
+    lassign [read_file $path passives $passive_columns] label header data
+    if {![dict exists $header corners]} {
+        fail "$label: header has no corners"
+    }
+    set names [split [dict get $header corners] ,]
+
+    # rows by corner and device
+    set rows [dict create]
+    set number 2
+    foreach line $data {
+        incr number
+        set fields [split $line \t]
+        if {[llength $fields] != [llength $passive_columns]} {
+            fail "$label: line $number has [llength $fields] fields,\
+                  expected [llength $passive_columns]"
+        }
+        lassign $fields corner device
+        if {$corner ni $names} {
+            fail "$label: line $number is at corner $corner, which the header does not list"
+        }
+        if {$device ni {rppd cap_cmim}} {
+            fail "$label: line $number holds device $device, not rppd or cap_cmim"
+        }
+        lassign [fields $label $number [join [lrange $fields 2 end] \t] 3] width length value
+        foreach name {width length value} {
+            if {!([set $name] > 0)} {
+                fail "$label: line $number has $name [set $name], not above zero"
+            }
+        }
+        set key [list $corner $device]
+        if {[dict exists $rows $key]} {
+            foreach row [dict get $rows $key] {
+                lassign $row other_width other_length
+                if {abs($other_width - $width) <= 1e-6 * $width
+                    && abs($other_length - $length) <= 1e-6 * $length} {
+                    fail "$label: line $number repeats $device [micron $width] x\
+                          [micron $length] at $corner"
+                }
+            }
+        }
+        dict lappend rows $key [list $width $length $value]
+    }
+
+    set table [dict create label $label header $header corners [dict create]]
+    foreach corner $names {
+        foreach device {rppd cap_cmim} {
+            if {![dict exists $rows [list $corner $device]]} {
+                fail "$label: corner $corner has no $device rows"
+            }
+        }
+        dict set table corners $corner [dict create \
+            rppd     [resistor_fit "$label: rppd $corner" [dict get $rows [list $corner rppd]]] \
+            cap_cmim [capacitor_fit "$label: cap_cmim $corner" \
+                          [dict get $rows [list $corner cap_cmim]]]]
+    }
+    return $table
+}
+
+# R = Rsh L / W + Rend at each width. A width with two lengths or more gets
+# the least-squares line through them, which is exact for two. A width with a
+# single length takes the end resistance of the narrowest fitted width scaled
+# by 1/W, as the kit scales its head resistance, and its own Rsh through its
+# point. Lengths are accepted from the shortest to the longest in the table.
+proc ::cosine::table::resistor_fit {context rows} {
+    set groups [dict create]
+    foreach row $rows {
+        lassign $row width length value
+        set key $width
+        foreach candidate [dict keys $groups] {
+            if {abs($candidate - $width) <= 1e-6 * $candidate} {
+                set key $candidate
+            }
+        }
+        dict lappend groups $key [list $length $value]
+    }
+
+    # lines through widths of two lengths or more
+    set widths [dict create]
+    set reference {}
+    foreach width [lsort -real [dict keys $groups]] {
+        set points [dict get $groups $width]
+        set count [llength $points]
+        if {$count < 2} {
+            continue
+        }
+        set sx 0.0
+        set sy 0.0
+        set sxx 0.0
+        set sxy 0.0
+        foreach point $points {
+            lassign $point length value
+            set sx [expr {$sx + $length}]
+            set sy [expr {$sy + $value}]
+            set sxx [expr {$sxx + $length * $length}]
+            set sxy [expr {$sxy + $length * $value}]
+        }
+        set slope [expr {($count * $sxy - $sx * $sy) / ($count * $sxx - $sx * $sx)}]
+        set rend [expr {($sy - $slope * $sx) / $count}]
+        if {!($slope > 0)} {
+            fail "$context: the resistance at W = [micron $width] does not rise with L"
+        }
+        dict set widths $width [dict create rsh [expr {$slope * $width}] rend $rend]
+        if {$reference eq {}} {
+            set reference $width
+        }
+    }
+    if {$reference eq {}} {
+        fail "$context: no width has two lengths, so Rsh and Rend cannot be fitted"
+    }
+
+    # widths of a single length
+    set contact [expr {[dict get $widths $reference rend] * $reference}]
+    dict for {width points} $groups {
+        if {[llength $points] != 1} {
+            continue
+        }
+        lassign [lindex $points 0] length value
+        set rend [expr {$contact / $width}]
+        set rsh [expr {($value - $rend) * $width / $length}]
+        if {!($rsh > 0)} {
+            fail "$context: the row at W = [micron $width] lies below the end resistance"
+        }
+        dict set widths $width [dict create rsh $rsh rend $rend]
+    }
+
+    set lengths [lsort -real [lmap row $rows {lindex $row 1}]]
+    return [dict create widths $widths shortest [lindex $lengths 0] longest [lindex $lengths end]]
+}
+
+# C = Ca W L + Cf 2 (W + L), fitted by least squares in relative error. Every
+# row must lie within 0.1 % of the fit, and sides are accepted from the
+# smallest to the largest in the table.
+proc ::cosine::table::capacitor_fit {context rows} {
+    set a11 0.0
+    set a12 0.0
+    set a22 0.0
+    set b1 0.0
+    set b2 0.0
+    foreach row $rows {
+        lassign $row width length value
+        set area [expr {$width * $length / $value}]
+        set edge [expr {2.0 * ($width + $length) / $value}]
+        set a11 [expr {$a11 + $area * $area}]
+        set a12 [expr {$a12 + $area * $edge}]
+        set a22 [expr {$a22 + $edge * $edge}]
+        set b1 [expr {$b1 + $area}]
+        set b2 [expr {$b2 + $edge}]
+    }
+    set determinant [expr {$a11 * $a22 - $a12 * $a12}]
+    if {!($determinant > 1e-9 * $a11 * $a22)} {
+        fail "$context: area and perimeter cannot be told apart, two shapes of\
+              different aspect or size are needed"
+    }
+    set ca [expr {($b1 * $a22 - $b2 * $a12) / $determinant}]
+    set cf [expr {($a11 * $b2 - $a12 * $b1) / $determinant}]
+
+    foreach row $rows {
+        lassign $row width length value
+        set fitted [expr {$ca * $width * $length + $cf * 2.0 * ($width + $length)}]
+        if {abs($fitted - $value) > 1e-3 * $value} {
+            fail [format "%s: %s x %s holds %.6g F, the area and perimeter fit gives %.6g F" \
+                      $context [micron $width] [micron $length] $value $fitted]
+        }
+    }
+
+    set sides [lsort -real [concat {*}[lmap row $rows {lrange $row 0 1}]]]
+    return [dict create ca $ca cf $cf smallest [lindex $sides 0] largest [lindex $sides end]]
+}
+
+proc ::cosine::table::passive_corner {table corner} {
+    if {![dict exists $table corners $corner]} {
+        fail "[dict get $table label]: unknown corner $corner\
+              (corners: [join [dict keys [dict get $table corners]] {, }])"
+    }
+    return [dict get $table corners $corner]
+}
+
+proc ::cosine::table::passive_options {name arguments} {
+    set given [options $arguments {corner w l}]
+    foreach key {corner w l} {
+        if {![dict exists $given $key]} {
+            fail "$name needs -$key"
+        }
+    }
+    foreach key {w l} {
+        if {![string is double -strict [dict get $given $key]]} {
+            fail "$name: [string toupper $key] = [dict get $given $key] is not a number"
+        }
+    }
+    return $given
+}
+
+# Fitted values of one corner: rppd widths with rsh (ohm) and rend (ohm),
+# cap_cmim ca (F/m2) and cf (F/m), and the accepted ranges.
+proc ::cosine::table::passive_fit {table args} {
+    set given [options $args {corner}]
+    if {![dict exists $given corner]} {
+        fail "passive_fit needs -corner"
+    }
+    return [passive_corner $table [dict get $given corner]]
+}
+
+# Resistance of rppd in ohm, W and L in metres:
+#   resistance $table -corner tt -w 1e-6 -l 90e-6
+proc ::cosine::table::resistance {table args} {
+    set given [passive_options resistance $args]
+    dict with given {}
+    set fit [dict get [passive_corner $table $corner] rppd]
+    set context "rppd $corner"
+
+    set key {}
+    dict for {width values} [dict get $fit widths] {
+        if {abs($width - $w) <= 1e-6 * $width} {
+            set key $width
+        }
+    }
+    if {$key eq {}} {
+        off_grid "$context: W = [micron $w] is not a characterised width\
+                  ([join [lmap width [lsort -real [dict keys [dict get $fit widths]]] {micron $width}] {, }]);\
+                  widths are not interpolated"
+    }
+    dict with fit {}
+    if {$l < $shortest * (1.0 - 1e-6) || $l > $longest * (1.0 + 1e-6)} {
+        off_grid "$context: L = [micron $l] is outside the characterised lengths\
+                  ([micron $shortest] to [micron $longest])"
+    }
+    dict with widths $key {}
+    return [expr {$rsh * $l / $key + $rend}]
+}
+
+# Capacitance of cap_cmim in farad, W and L in metres:
+#   capacitor $table -corner tt -w 10e-6 -l 10e-6
+proc ::cosine::table::capacitor {table args} {
+    set given [passive_options capacitor $args]
+    dict with given {}
+    set fit [dict get [passive_corner $table $corner] cap_cmim]
+    dict with fit {}
+    foreach name {w l} {
+        set side [set $name]
+        if {$side < $smallest * (1.0 - 1e-6) || $side > $largest * (1.0 + 1e-6)} {
+            off_grid "cap_cmim $corner: [string toupper $name] = [micron $side] is outside the\
+                      characterised sides ([micron $smallest] to [micron $largest])"
+        }
+    }
+    return [expr {$ca * $w * $l + $cf * 2.0 * ($w + $l)}]
 }

@@ -178,7 +178,7 @@ case grid.unknown_device {
 
 case grid.no_file {
     set path [file join [folder] absent.tcl]
-    rejects {COSINE GRID} "absent.tcl: no such grid file" {::cosine::grid::load $path}
+    rejects {COSINE GRID} "absent.tcl: no such file" {::cosine::grid::load $path}
     set path [file join [folder] empty.tcl]
     foreach text [list {} "\n  \n"] {
         write $path $text

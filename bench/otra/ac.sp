@@ -2,6 +2,8 @@
 * ==============================================================================
 * ac.sp                closed-loop bandwidth and peaking
 * ==============================================================================
+* Written by cosine-gain netlist from otra.sizes and otra.tcl.
+* It is not edited by hand.
 
 .param rf  = 20k
 .param r1a = 20k

@@ -2,6 +2,8 @@
 * ==============================================================================
 * dc.sp                DC transresistance and supply current
 * ==============================================================================
+* Written by cosine-gain netlist from otra.sizes and otra.tcl.
+* It is not edited by hand.
 * An integrating servo feeds INN from V(OUT) - VREF, so OUT sits at VREF.
 * Its pole is near 1e-10 Hz, so the loop is open above 1 Hz.
 

@@ -2,6 +2,8 @@
 * ==============================================================================
 * offset.sp            offset current through Rf
 * ==============================================================================
+* Written by cosine-gain netlist from otra.sizes and otra.tcl.
+* It is not edited by hand.
 
 .param rf = 20k
 

@@ -2,6 +2,8 @@
 * ==============================================================================
 * op.sp                saturation margins and systematic offset
 * ==============================================================================
+* Written by cosine-gain netlist from otra.sizes and otra.tcl.
+* It is not edited by hand.
 * Device parameters are read through @ probes, so this bench runs on the
 * schematic only (signoff sim ... op --schematic).
 

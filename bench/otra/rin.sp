@@ -2,6 +2,8 @@
 * ==============================================================================
 * rin.sp               input impedance of INP and INN
 * ==============================================================================
+* Written by cosine-gain netlist from otra.sizes and otra.tcl.
+* It is not edited by hand.
 * Each input is driven on its own amplifier, with the servo of the dc bench
 * holding OUT at VREF. The figure is |Z|, which is not below Re(Z).
 

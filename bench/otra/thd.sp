@@ -2,6 +2,8 @@
 * ==============================================================================
 * thd.sp               harmonic distortion at 1 MHz
 * ==============================================================================
+* Written by cosine-gain netlist from otra.sizes and otra.tcl.
+* It is not edited by hand.
 * The source amplitude is set from the small-signal gain at 1 MHz, so the
 * output fundamental is 0.4 Vpp at every corner.
 

@@ -1,0 +1,426 @@
+# ==============================================================================
+# compare.tcl          sizer prediction against schematic simulation
+# ==============================================================================
+
+namespace eval ::cosine::compare {
+    namespace export command judge read_prediction find_line parse_line measurements
+
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable corner tt
+    variable pdk ihp-sg13g2
+    variable benches {dc ac rin}
+
+    # figure      column     bench  field
+    variable figures {
+        Ro          ro         dc     rm_db
+        Cp          cp         dc     cp
+        fo          fo         dc     rm_fo
+        bw_gain1    bw_gain1   ac     bw_gain1
+        bw_gain10   bw_gain10  ac     bw_gain10
+        rin_inp     rin_inp    rin    rin_inp
+        rin_inn     rin_inn    rin    rin_inn
+    }
+
+    variable limit [expr {sqrt(2.0)}]
+}
+
+proc ::cosine::compare::fail {message} {
+    throw {COSINE COMPARE} $message
+}
+
+proc ::cosine::compare::usage {message} {
+    throw {COSINE USAGE} $message
+}
+
+# Plain decimal numbers only, so nan, inf and hexadecimal are refused.
+proc ::cosine::compare::number {text} {
+    return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]
+}
+
+# path relative to the repository root where it lies inside it
+proc ::cosine::compare::shown {path} {
+    variable root
+    set path [file normalize $path]
+    set parts [file split $path]
+    set base [file split $root]
+    if {[lrange $parts 0 [llength $base]-1] eq $base && [llength $parts] > [llength $base]} {
+        return [file join {*}[lrange $parts [llength $base] end]]
+    }
+    return $path
+}
+
+proc ::cosine::compare::columns {} {
+    variable figures
+    set names {}
+    foreach {figure column bench field} $figures {
+        lappend names $column
+    }
+    return $names
+}
+
+# ------------------------------------------------------------------------------
+# Verdict
+# ------------------------------------------------------------------------------
+
+# A value that is not positive has no meaningful ratio and always fails,
+# with an empty ratio.
+proc ::cosine::compare::judge {predicted measured} {
+    variable limit
+    foreach value [list $predicted $measured] {
+        if {![number $value]} {
+            fail "judge: \"$value\" is not a number"
+        }
+    }
+    if {$predicted <= 0 || $measured <= 0} {
+        return [dict create ratio {} verdict FAIL]
+    }
+
+    set ratio [expr {double($predicted) / $measured}]
+    if {$ratio >= 1.0 / $limit && $ratio <= $limit} {
+        set verdict PASS
+    } else {
+        set verdict FAIL
+    }
+    return [dict create ratio $ratio verdict $verdict]
+}
+
+# ------------------------------------------------------------------------------
+# Prediction
+# ------------------------------------------------------------------------------
+
+# Values of the needed columns in the tt row, by column name.
+proc ::cosine::compare::read_prediction {path} {
+    variable corner
+    set label [file tail $path]
+
+    # text
+    if {![file isfile $path]} {
+        fail "$label: no such prediction file ([shown $path])"
+    }
+    if {[catch {open $path r} channel]} {
+        fail "$label: cannot be opened ($channel)"
+    }
+    set text [read $channel]
+    close $channel
+    if {[string trim $text] eq {}} {
+        fail "$label: file is empty"
+    }
+    set lines [split [string trimright $text \n] \n]
+
+    # header
+    set first [lindex $lines 0]
+    if {![string match "# *" $first]} {
+        fail "$label: line 1 is not a table header"
+    }
+    set header [dict create]
+    foreach field [split [string range $first 2 end] " "] {
+        if {$field eq {}} {
+            continue
+        }
+        if {![regexp {^([A-Za-z_][A-Za-z0-9_.]*)=(\S*)$} $field -> key value]} {
+            fail "$label: header field \"$field\" is not key=value"
+        }
+        dict set header $key $value
+    }
+    foreach {key expected} {generator cosine-gain-size table prediction} {
+        if {![dict exists $header $key]} {
+            fail "$label: header has no $key field, expected $key=$expected"
+        }
+        if {[dict get $header $key] ne $expected} {
+            fail "$label: header has $key=[dict get $header $key], expected $key=$expected"
+        }
+    }
+
+    # column names
+    if {[llength $lines] < 2} {
+        fail "$label: no column names"
+    }
+    set names [split [lindex $lines 1] \t]
+    if {[lindex $names 0] ne "corner"} {
+        fail "$label: first column is \"[lindex $names 0]\", expected corner"
+    }
+    foreach name $names {
+        if {[llength [lsearch -all -exact $names $name]] > 1} {
+            fail "$label: column $name appears twice"
+        }
+    }
+    foreach name [columns] {
+        if {$name ni $names} {
+            fail "$label: no column $name"
+        }
+    }
+
+    # rows
+    set rows [lrange $lines 2 end]
+    if {[llength $rows] == 0} {
+        fail "$label: header only, no rows"
+    }
+    set width [llength $names]
+    set found {}
+    set number 2
+    foreach line $rows {
+        incr number
+        set fields [split $line \t]
+        if {[llength $fields] != $width} {
+            fail "$label: line $number has [llength $fields] fields, expected $width"
+        }
+        if {[lindex $fields 0] ne $corner} {
+            continue
+        }
+        if {$found ne {}} {
+            fail "$label: $corner appears twice, on lines [lindex $found 0] and $number"
+        }
+        set found [list $number $fields]
+    }
+    if {$found eq {}} {
+        fail "$label: no $corner row"
+    }
+
+    # values
+    lassign $found number fields
+    set values [dict create]
+    foreach name [columns] {
+        set value [lindex $fields [lsearch -exact $names $name]]
+        if {![number $value]} {
+            fail "$label: $name on line $number is \"$value\", not a number"
+        }
+        if {$value <= 0} {
+            fail "$label: $name on line $number is $value, not positive"
+        }
+        dict set values $name $value
+    }
+    return $values
+}
+
+# ------------------------------------------------------------------------------
+# Simulation output
+# ------------------------------------------------------------------------------
+
+# The one "BENCH tt:" line of a signoff sim output.
+proc ::cosine::compare::find_line {bench output} {
+    variable corner
+    set prefix "$bench $corner: "
+    set found {}
+    foreach line [split $output \n] {
+        if {[string equal -length [string length $prefix] $prefix $line]} {
+            lappend found [string trimright $line]
+        }
+    }
+    if {[llength $found] == 0} {
+        fail "$bench: signoff sim printed no \"$bench $corner:\" line"
+    }
+    if {[llength $found] > 1} {
+        fail "$bench: signoff sim printed [llength $found] \"$bench $corner:\" lines, expected one"
+    }
+    return [lindex $found 0]
+}
+
+# Figures of a line such as "dc tt: rm_db=127.48, rm_fo=1.5375e+05".
+proc ::cosine::compare::parse_line {bench line} {
+    variable corner
+    set prefix "$bench $corner: "
+    if {![string equal -length [string length $prefix] $prefix $line]} {
+        fail "$bench: line \"$line\" does not start with \"$prefix\""
+    }
+
+    set figures [dict create]
+    foreach field [split [string range $line [string length $prefix] end] ,] {
+        set field [string trim $field]
+        if {![regexp {^([A-Za-z_][A-Za-z0-9_]*)=(\S+)$} $field -> name value]
+            || ![number $value]} {
+            fail "$bench: field \"$field\" of the $bench $corner line is not name=number"
+        }
+        if {[dict exists $figures $name]} {
+            fail "$bench: figure $name appears twice on the $bench $corner line"
+        }
+        dict set figures $name $value
+    }
+    return $figures
+}
+
+# Measured value of every figure, from the parsed lines of each bench.
+# Ro comes back from the dB value of the dc bench.
+proc ::cosine::compare::measurements {lines} {
+    variable figures
+    variable corner
+    set values [dict create]
+    foreach {figure column bench field} $figures {
+        if {![dict exists $lines $bench]} {
+            fail "$bench: no $bench $corner line, so $figure is missing"
+        }
+        set parsed [dict get $lines $bench]
+        if {![dict exists $parsed $field]} {
+            fail "$bench: figure $field is missing from the $bench $corner line, so $figure cannot be compared"
+        }
+        set value [dict get $parsed $field]
+        if {$figure eq "Ro"} {
+            set value [expr {10.0 ** ($value / 20.0)}]
+        }
+        dict set values $figure $value
+    }
+    return $values
+}
+
+# ------------------------------------------------------------------------------
+# Running signoff
+# ------------------------------------------------------------------------------
+
+# The line that best explains a failed run: an error, a missed row or the
+# bench line. The closing line is the last resort, as it only names the
+# run folder.
+proc ::cosine::compare::reason {bench output} {
+    variable corner
+    set lines [split [string trim $output] \n]
+    foreach pattern [list {^SIGNOFF ERROR} {^row \S+, missed} "^$bench $corner: "] {
+        set index [lsearch -regexp $lines $pattern]
+        if {$index >= 0} {
+            return [lindex $lines $index]
+        }
+    }
+    return [lindex $lines end]
+}
+
+proc ::cosine::compare::simulate {config bench} {
+    variable root
+    variable corner
+    variable pdk
+
+    if {[auto_execok signoff] eq {}} {
+        fail "$bench: signoff is not on PATH"
+    }
+    set command [list env PDK=$pdk signoff sim $config $bench --schematic --corner $corner]
+    set origin [pwd]
+    cd $root
+    try {
+        set status [catch {exec {*}$command 2>@1} output options]
+    } finally {
+        cd $origin
+    }
+
+    if {$status} {
+        set code [dict get $options -errorcode]
+        set output [string trimright [regsub {\n?child process exited abnormally$} $output {}]]
+        if {[lindex $code 0] eq "CHILDSTATUS"} {
+            fail "$bench: signoff sim exited [lindex $code 2]: [reason $bench $output]"
+        }
+        fail "$bench: signoff sim did not run: $output"
+    }
+    return [parse_line $bench [find_line $bench $output]]
+}
+
+# ------------------------------------------------------------------------------
+# Table
+# ------------------------------------------------------------------------------
+
+# Rows of figure, predicted, measured, ratio and verdict.
+proc ::cosine::compare::table {prediction measured} {
+    variable figures
+    set rows {}
+    foreach {figure column bench field} $figures {
+        set predicted [dict get $prediction $column]
+        set value [dict get $measured $figure]
+        set result [judge $predicted $value]
+        set ratio [dict get $result ratio]
+        if {$ratio ne {}} {
+            set ratio [format %.4g $ratio]
+        } else {
+            set ratio -
+        }
+        lappend rows [list $figure [format %.5g $predicted] [format %.5g $value] \
+                          $ratio [dict get $result verdict]]
+    }
+    return $rows
+}
+
+proc ::cosine::compare::print {rows} {
+    set all [linsert $rows 0 {figure predicted measured ratio verdict}]
+    set widths {0 0 0 0 0}
+    foreach row $all {
+        set i 0
+        foreach cell $row {
+            lset widths $i [expr {max([lindex $widths $i], [string length $cell])}]
+            incr i
+        }
+    }
+    foreach row $all {
+        set cells {}
+        foreach cell $row width $widths {
+            lappend cells [format %-*s $width $cell]
+        }
+        puts [string trimright [join $cells "  "]]
+    }
+}
+
+# Written to a side file first, so an interrupted write leaves no table.
+proc ::cosine::compare::save {rows path} {
+    variable corner
+    file mkdir [file dirname $path]
+    set partial $path.partial
+    set channel [open $partial w]
+    puts $channel "# generator=cosine-gain-compare table=compare corner=$corner limit=sqrt2"
+    puts $channel [join {figure predicted measured ratio verdict} \t]
+    foreach row $rows {
+        puts $channel [join $row \t]
+    }
+    close $channel
+    file rename -force $partial $path
+}
+
+# ------------------------------------------------------------------------------
+# Command
+# ------------------------------------------------------------------------------
+
+proc ::cosine::compare::command {arguments} {
+    variable root
+    variable benches
+
+    set prediction [file join $root design otra prediction.tsv]
+    set config     [file join $root signoff otra.toml]
+    set out        [file join $root build otra compare.tsv]
+    while {[llength $arguments] > 0} {
+        set arguments [lassign $arguments option]
+        if {[llength $arguments] == 0} {
+            usage "option $option needs a value"
+        }
+        set arguments [lassign $arguments value]
+        switch -exact -- $option {
+            --prediction {set prediction $value}
+            --config     {set config $value}
+            --out        {set out $value}
+            default      {usage "unknown option $option"}
+        }
+    }
+    set prediction [file normalize $prediction]
+    set config     [file normalize $config]
+    set out        [file normalize $out]
+
+    # A table from an earlier run is removed first, so a run that fails
+    # part way leaves no table to be mistaken for its result.
+    file delete $out
+    if {![file isfile $config]} {
+        fail "[file tail $config]: no such signoff configuration ([shown $config])"
+    }
+    set predicted [read_prediction $prediction]
+
+    # measurement
+    set lines [dict create]
+    foreach bench $benches {
+        dict set lines $bench [simulate $config $bench]
+    }
+    set measured [measurements $lines]
+
+    # verdict
+    set rows [table $predicted $measured]
+    print $rows
+    set total [llength $rows]
+    set missed [lmap row $rows {
+        if {[lindex $row end] eq "PASS"} continue
+        lindex $row 0
+    }]
+    puts "compare: [expr {$total - [llength $missed]}] of $total figures within sqrt(2)"
+    save $rows $out
+
+    if {[llength $missed] > 0} {
+        throw {COSINE COMPARE MISS} "outside sqrt(2) of the simulation: [join $missed {, }]"
+    }
+}

@@ -1,0 +1,118 @@
+# ==============================================================================
+# spec.tcl             OTRA design intent from spec/otra.tcl
+# ==============================================================================
+
+source [file join [file dirname [info script]] grid.tcl]
+
+namespace eval ::cosine::spec {
+    namespace export load
+
+    # key, least, greatest
+    variable numbers {
+        ib                1e-6     400e-6
+        bias_unit         1e-6     100e-6
+        finger            0.15e-6  10e-6
+        headroom          0.0      0.3
+        bw_margin         1.0      3.0
+        ratio_margin      1.0      2.0
+        offset_budget     0.1e-6   2.5e-6
+        rin_budget        50       2.86e3
+        rf                1e3      1e6
+        r1_gain1          1e3      1e6
+        r1_gain10         100      1e6
+        rload             1e3      1e6
+        cload             0.0      100e-12
+        cascode_headroom  0.0      0.4
+        rs_width          0.5e-6   10e-6
+        cs_side           2e-6     40e-6
+    }
+
+    # groups of each table key, with the range of their values
+    variable groups {
+        length {{input bias mirror feed cascode shift output}  0.13e-6  5e-6}
+        gmid   {{input mirror feed cascode shift}              3.0      32.0}
+        units  {{feed replica sink load shift}                 0.1      20.0}
+    }
+}
+
+proc ::cosine::spec::fail {message} {
+    throw {COSINE SPEC} $message
+}
+
+# ------------------------------------------------------------------------------
+# Loading
+# ------------------------------------------------------------------------------
+
+proc ::cosine::spec::load {path} {
+    variable numbers
+    variable groups
+
+    set keys [concat [lmap {key least most} $numbers {set key}] [dict keys $groups] \
+                  output_fingers]
+    set spec [::cosine::grid::evaluate $path $keys [list ::cosine::spec::fail]]
+    set label [dict get $spec label]
+
+    # plain numbers
+    foreach {key least most} $numbers {
+        number $label $key [dict get $spec $key] $least $most
+    }
+
+    # group tables
+    foreach {key range} $groups {
+        lassign $range names least most
+        set table [dict get $spec $key]
+        if {[catch {dict size $table}] || [llength $table] % 2 != 0} {
+            fail "$label: $key is not a table of group and value"
+        }
+        foreach name [dict keys $table] {
+            if {$name ni $names} {
+                fail "$label: $key names an unknown group $name (groups: [join $names {, }])"
+            }
+        }
+        foreach name $names {
+            if {![dict exists $table $name]} {
+                fail "$label: $key has no value for $name"
+            }
+            number $label "$key of $name" [dict get $table $name] $least $most
+        }
+    }
+
+    # M14 finger range
+    set range [dict get $spec output_fingers]
+    if {[catch {llength $range} count] || $count != 2} {
+        fail "$label: output_fingers wants the least and the most finger count"
+    }
+    lassign $range least most
+    foreach value $range {
+        if {![string is integer -strict $value] || $value < 1} {
+            fail "$label: output_fingers holds \"$value\", not a finger count"
+        }
+    }
+    if {$most < $least} {
+        fail "$label: output_fingers runs from $least down to $most"
+    }
+
+    # cross checks
+    set ratio [expr {[dict get $spec ib] / [dict get $spec bias_unit]}]
+    if {abs($ratio - round($ratio)) > 1e-6} {
+        fail "$label: ib = [dict get $spec ib] is not a whole number of bias units of\
+              [dict get $spec bias_unit]"
+    }
+    if {[dict get $spec units shift] >= [dict get $spec units sink]} {
+        fail "$label: the shift current ([dict get $spec units shift] units) leaves M16 no\
+              current from the sink ([dict get $spec units sink] units)"
+    }
+    if {[dict get $spec r1_gain10] >= [dict get $spec r1_gain1]} {
+        fail "$label: r1_gain10 must be below r1_gain1"
+    }
+    return $spec
+}
+
+proc ::cosine::spec::number {label key value least most} {
+    if {![string is double -strict $value] || $value != $value} {
+        fail "$label: $key holds \"$value\", not a number"
+    }
+    if {$value < $least || $value > $most} {
+        fail "$label: $key = $value lies outside $least to $most"
+    }
+}

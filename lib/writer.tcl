@@ -1,0 +1,754 @@
+# ==============================================================================
+# writer.tcl           OTRA netlist and testbenches from sizes
+# ==============================================================================
+
+source [file join [file dirname [file normalize [info script]]] netlist.tcl]
+source [file join [file dirname [file normalize [info script]]] sizes.tcl]
+source [file join [file dirname [file normalize [info script]]] spec.tcl]
+
+namespace eval ::cosine::writer {
+    namespace export command netlist benches write
+
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+
+    variable rule_heavy "* [string repeat = 78]"
+    variable rule_light "* [string repeat - 78]"
+
+    variable ports {INP INN OUT VREF IBIAS VDD VSS}
+
+    # Sections of the schematic: title, comment, and each device with its
+    # nets in kit pin order (drain gate source bulk for a transistor).
+    variable sections {
+        {Bias mirror} {
+            M8 takes the bias current from IBIAS and sets the gate of every
+            NMOS sink. The output conductance of the sinks matters, because
+            M17 and M18 sit at different drain voltages and their difference
+            is offset.
+        } {
+            m8  {IBIAS IBIAS VSS VSS}
+            m9  {VREF IBIAS VSS VSS}
+            m10 {INP IBIAS VSS VSS}
+            m11 {INN IBIAS VSS VSS}
+            m17 {P2 IBIAS VSS VSS}
+            m18 {Z IBIAS VSS VSS}
+            m21 {VBC IBIAS VSS VSS}
+            m23 {PB IBIAS VSS VSS}
+            m22 {OUT IBIAS VSS VSS}
+        }
+        {Input devices} {} {
+            m3  {G G VREF VSS}
+            m1  {D1 G INP VSS}
+            m2  {Z G INN VSS}
+        }
+        {Feed of M3} {
+            M15 is fed from its own bias diode and not from P. A copy of the M12
+            current would cancel the resistance into INP (1/gm1 - 1/gm3), and a
+            mismatch would make it negative.
+        } {
+            m24 {PB PB VDD VDD}
+            m15 {G PB VDD VDD}
+        }
+        {Differencing mirror} {
+            M16 holds D1 at VBC + VSG16. Its drain P2 sits one RS drop below P,
+            so M16 keeps its VDSsat. M25 sends its current through RS, and M17
+            takes it with the current of M16. M26 and M18 load Z with the same
+            pair, so the two sides of the mirror carry equal extra currents.
+        } {
+            m12 {D1 P VDD VDD}
+            m13 {Z P VDD VDD}
+            m16 {P2 VBC D1 VDD}
+            m25 {P PB VDD VDD}
+            m26 {Z PB VDD VDD}
+            rs  {P2 P VSS}
+            cs  {P P2}
+        }
+        {Replica of the output stage} {
+            M19 runs at the current density of M14, so R sits at the level of
+            Z, and M20 matches M16, so D1 lands on R and VSD12 equals VSD13.
+        } {
+            m19 {R R VDD VDD}
+            m20 {VBC VBC R VDD}
+        }
+        {Output stage} {} {
+            m14 {OUT Z VDD VDD}
+            cc  {Z OUT}
+        }
+    }
+
+    # bench conditions taken from the spec
+    variable condition_names {rf r1_gain1 r1_gain10 rload cload}
+
+    # title line, banner description and body of each testbench
+    variable benches {
+        op {
+            {otra op bench: operating point in the offset connection}
+            {saturation margins and systematic offset}
+        }
+        dc {
+            {otra dc bench: open-loop transresistance and supply current}
+            {DC transresistance and supply current}
+        }
+        ac {
+            {otra ac bench: inverting amplifier at gain 1 and gain 10}
+            {closed-loop bandwidth and peaking}
+        }
+        offset {
+            {otra offset bench: input offset current}
+            {offset current through Rf}
+        }
+        thd {
+            {otra thd bench: distortion at 0.4 Vpp output, gain 10}
+            {harmonic distortion at 1 MHz}
+        }
+        rin {
+            {otra rin bench: open-loop input resistance}
+            {input impedance of INP and INN}
+        }
+    }
+
+    variable bodies
+}
+
+proc ::cosine::writer::fail {message} {
+    throw {COSINE WRITER} $message
+}
+
+proc ::cosine::writer::usage {message} {
+    throw {COSINE USAGE} $message
+}
+
+# ------------------------------------------------------------------------------
+# Testbench bodies
+# ------------------------------------------------------------------------------
+# @NAME@ fields are filled from the sizes and the bench conditions.
+
+set ::cosine::writer::bodies(op) {* Device parameters are read through @ probes, so this bench runs on the
+* schematic only (signoff sim ... op --schematic).
+
+.param rf = @RF@
+
+* supplies and bias
+vdd   vdd   0     {vdd}
+vref  vref  0     {vdd/2}
+ib    0     ibias @IB@
+
+* amplifier, INP open
+xdut  inp inn out vref ibias vdd 0 otra
+rf    out   inn   {rf}
+rl    out   vref  @RLOAD@
+cl    out   0     @CLOAD@
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+
+* saturation margin VDS - VDSsat of every transistor
+@SATURATION@
+
+* drain current and transconductance
+@OPERATION@
+
+* mirror drains and input level
+let vsd12 = v(vdd) - v(xdut.d1)
+let vsd13 = v(vdd) - v(xdut.z)
+let vinn  = v(inn)
+let vout  = v(out)
+let vref  = v(vref)
+
+* inner nodes
+let v_g   = v(xdut.g)
+let v_d1  = v(xdut.d1)
+let v_z   = v(xdut.z)
+let v_p   = v(xdut.p)
+let v_p2  = v(xdut.p2)
+let v_vbc = v(xdut.vbc)
+let v_r   = v(xdut.r)
+let v_pb  = v(xdut.pb)
+
+wrdata op.dat @COLUMNS@ v_g v_d1 v_z v_p v_p2 v_vbc v_r v_pb vsd12 vsd13 vinn vout vref
+.endc
+
+.end
+}
+
+set ::cosine::writer::bodies(dc) {* An integrating servo feeds INN from V(OUT) - VREF, so OUT sits at VREF.
+* Its pole is near 1e-10 Hz, so the loop is open above 1 Hz.
+
+* supplies and bias
+vdd   vdd   0     {vdd}
+vref  vref  0     {vdd/2}
+ib    0     ibias @IB@
+
+* amplifier, open loop
+xdut  inp inn out vref ibias vdd 0 otra
+rl    out   vref  @RLOAD@
+cl    out   0     @CLOAD@
+
+* servo
+gsense 0    servo out vref 1
+rservo servo 0    1e9
+cservo servo 0    1
+gfeed  0    inn   servo 0  1e-9
+
+* differential current, I+ - I- = 1 A
+iinp  0     inp   dc 0 ac 0.5
+iinn  inn   0     dc 0 ac 0.5
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+let ivdd  = -i(vdd)
+let ibias = @ib[dc]
+let iref  = -i(vref)
+wrdata dc_op.dat ivdd ibias iref
+
+ac dec 20 10 1g
+let zt = mag(v(out))
+wrdata dc_ac.dat zt
+.endc
+
+.end
+}
+
+set ::cosine::writer::bodies(ac) {
+.param rf  = @RF@
+.param r1a = @R1_GAIN1@
+.param r1b = @R1_GAIN10@
+
+* supplies, bias and source
+vdd   vdd   0     {vdd}
+vref  vref  0     {vdd/2}
+ib1   0     ibias1 @IB@
+ib10  0     ibias10 @IB@
+vin   in    0     dc {vdd/2} ac 1
+
+* gain 1
+x1    inp1  inn1  out1  vref ibias1  vdd 0 otra
+r1a   in    inn1  {r1a}
+rf1   out1  inn1  {rf}
+rl1   out1  vref  @RLOAD@
+cl1   out1  0     @CLOAD@
+
+* gain 10
+x10   inp10 inn10 out10 vref ibias10 vdd 0 otra
+r1b   in    inn10 {r1b}
+rf10  out10 inn10 {rf}
+rl10  out10 vref  @RLOAD@
+cl10  out10 0     @CLOAD@
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+ac dec 40 100 1g
+let g1  = mag(v(out1))
+let g10 = mag(v(out10))
+wrdata ac.dat g1 g10
+.endc
+
+.end
+}
+
+set ::cosine::writer::bodies(offset) {
+.param rf = @RF@
+
+* supplies and bias
+vdd   vdd   0     {vdd}
+vref  vref  0     {vdd/2}
+ib    0     ibias @IB@
+
+* Rf from OUT to INN, INP open, no R1
+xdut  inp inn out vref ibias vdd 0 otra
+rf    out   inn   {rf}
+rl    out   vref  @RLOAD@
+cl    out   0     @CLOAD@
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+let vout = v(out)
+let vref = v(vref)
+wrdata offset.dat vout vref
+.endc
+
+.end
+}
+
+set ::cosine::writer::bodies(thd) {* The source amplitude is set from the small-signal gain at 1 MHz, so the
+* output fundamental is 0.4 Vpp at every corner.
+
+.param rf = @RF@
+.param r1 = @R1_GAIN10@
+
+* supplies, bias and source
+vdd   vdd   0     {vdd}
+vref  vref  0     {vdd/2}
+ib    0     ibias @IB@
+vin   in    0     dc {vdd/2} ac 1 sin({vdd/2} 20m 1meg)
+
+* gain 10
+xdut  inp inn out vref ibias vdd 0 otra
+r1    in    inn   {r1}
+rf    out   inn   {rf}
+rl    out   vref  @RLOAD@
+cl    out   0     @CLOAD@
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+let offset = v(vref)
+set offset = $&offset
+ac lin 1 1meg 1meg
+let amplitude = 0.2 / mag(v(out))
+set amplitude = $&amplitude
+alter @vin[sin] = [ $offset $amplitude 1e6 ]
+
+tran 1n 15u 0 1n
+linearize v(out)
+let vout = v(out)
+wrdata thd.dat vout
+.endc
+
+.end
+}
+
+set ::cosine::writer::bodies(rin) {* Each input is driven on its own amplifier, with the servo of the dc bench
+* holding OUT at VREF. The figure is |Z|, which is not below Re(Z).
+
+* supplies and bias
+vdd   vdd   0     {vdd}
+vref  vref  0     {vdd/2}
+ibp   0     ibiasp @IB@
+ibn   0     ibiasn @IB@
+
+* current into INP
+xp    inpp  innp  outp  vref ibiasp vdd 0 otra
+rlp   outp  vref  @RLOAD@
+clp   outp  0     @CLOAD@
+gsp   0     svp   outp vref 1
+rsp   svp   0     1e9
+csp   svp   0     1
+gfp   0     innp  svp  0    1e-9
+iinp  0     inpp  dc 0 ac 1
+
+* current into INN
+xn    inpn  innn  outn  vref ibiasn vdd 0 otra
+rln   outn  vref  @RLOAD@
+cln   outn  0     @CLOAD@
+gsn   0     svn   outn vref 1
+rsn   svn   0     1e9
+csn   svn   0     1
+gfn   0     innn  svn  0    1e-9
+iinn  0     innn  dc 0 ac 1
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+ac dec 40 100k 10meg
+let zinp = mag(v(inpp))
+let zinn = mag(v(innn))
+wrdata rin.dat zinp zinn
+.endc
+
+.end
+}
+
+# ------------------------------------------------------------------------------
+# Values
+# ------------------------------------------------------------------------------
+
+# A value with a SPICE scale suffix, such as 20k or 1p.
+proc ::cosine::writer::quantity {value} {
+    if {$value == 0} {
+        return 0
+    }
+    foreach {suffix scale} {meg 1e6 k 1e3 {} 1 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15} {
+        if {abs($value) >= $scale * (1.0 - 1e-9)} {
+            break
+        }
+    }
+    return "[::format %.9g [expr {$value / $scale}]]$suffix"
+}
+
+proc ::cosine::writer::header {title name description origin} {
+    variable rule_heavy
+    return [list "* $title" $rule_heavy "* [::format %-21s $name]$description" $rule_heavy \
+                "* Written by cosine-gain netlist from [join $origin { and }]." \
+                "* It is not edited by hand."]
+}
+
+# comment lines of a text, filled to 76 columns
+proc ::cosine::writer::comment {text} {
+    set lines {}
+    set line *
+    foreach word [regexp -all -inline {\S+} $text] {
+        if {$line ne "*" && [string length "$line $word"] > 76} {
+            lappend lines $line
+            set line *
+        }
+        append line " $word"
+    }
+    if {$line ne "*"} {
+        lappend lines $line
+    }
+    return $lines
+}
+
+# ------------------------------------------------------------------------------
+# Netlist
+# ------------------------------------------------------------------------------
+
+proc ::cosine::writer::netlist {sizes {origin otra.sizes}} {
+    variable sections
+    variable ports
+    variable rule_light
+
+    set sizes [::cosine::sizes::check $sizes]
+    fingers $sizes
+
+    # every device placed once
+    set placed [lsort [concat {*}[lmap {title text devices} $sections {dict keys $devices}]]]
+    if {$placed ne [lsort [::cosine::sizes::devices]]} {
+        fail "the sections of the schematic place [join $placed { }],\
+              not each device of the sizes once"
+    }
+
+    # value texts and column widths
+    set transistor_widths {0 0}
+    set passive_width 0
+    foreach name [::cosine::sizes::devices] {
+        set entry [dict get $sizes $name]
+        set w "[::cosine::sizes::micro [dict get $entry w]]u"
+        set l "[::cosine::sizes::micro [dict get $entry l]]u"
+        set texts($name) [list $w $l]
+        if {[dict exists $entry ng]} {
+            lassign $transistor_widths width_width length_width
+            set transistor_widths [list [expr {max($width_width, [string length $w])}] \
+                                       [expr {max($length_width, [string length $l])}]]
+        } else {
+            set passive_width [expr {max($passive_width, [string length $w])}]
+        }
+    }
+    lassign $transistor_widths width_width length_width
+
+    set lines [header "otra: modified CMOS OTRA for one 1.2 V supply" otra.spice \
+                   "OTRA schematic from the sizes" $origin]
+    lappend lines \
+        "* Every finger is 10 um wide or less, because the PSP model is wrong for a" \
+        "* single wide finger." \
+        {} \
+        ".subckt otra [join $ports { }]"
+
+    foreach {title text devices} $sections {
+        lappend lines {} $rule_light "* $title" $rule_light {*}[comment $text] {}
+        foreach {name nets} $devices {
+            set entry [dict get $sizes $name]
+            lassign $texts($name) w l
+            set model [dict get $entry model]
+            switch -exact -- [::cosine::sizes::kind $name] {
+                nmos - pmos {
+                    lappend lines [::format "%-6s%-6s%-6s%-5s%-5s%s w=%-*s l=%-*s ng=%d" \
+                                       x$name {*}$nets $model $width_width $w \
+                                       $length_width $l [dict get $entry ng]]
+                }
+                rppd {
+                    lappend lines [::format "%-6s%-6s%-6s%-5s%-10sw=%-*s l=%s" \
+                                       x$name {*}$nets $model $passive_width $w $l]
+                }
+                cmim {
+                    lappend lines [::format "%-6s%-6s%-6s%-10sw=%-*s l=%s" \
+                                       x$name {*}$nets $model $passive_width $w $l]
+                }
+            }
+        }
+    }
+    lappend lines {} ".ends otra"
+    return "[join $lines \n]\n"
+}
+
+# Every finger over the limit is named, so that one run shows them all.
+proc ::cosine::writer::fingers {sizes} {
+    set wide {}
+    foreach name [::cosine::sizes::devices] {
+        set entry [dict get $sizes $name]
+        if {![dict exists $entry ng]} {
+            continue
+        }
+        set finger [expr {[dict get $entry w] / [dict get $entry ng]}]
+        if {[::cosine::netlist::too_wide $finger]} {
+            lappend wide [::format "%s %.6g um" $name [expr {$finger * 1e6}]]
+        }
+    }
+    if {[llength $wide] > 0} {
+        fail [::format "fingers wider than %g um, where the PSP model is wrong for a single\
+                        wide finger: %s" [expr {$::cosine::netlist::finger_limit * 1e6}] \
+                  [join $wide {, }]]
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Testbenches
+# ------------------------------------------------------------------------------
+
+proc ::cosine::writer::benches {sizes conditions {origin {otra.sizes otra.tcl}}} {
+    variable benches
+    variable bodies
+
+    set sizes [::cosine::sizes::check $sizes]
+    set fields [fields $sizes $conditions]
+
+    set result [dict create]
+    dict for {name labels} $benches {
+        lassign $labels title description
+        set lines [header $title $name.sp $description $origin]
+        set text "[join $lines \n]\n[string map $fields $bodies($name)]"
+        dict set result $name $text
+    }
+    return $result
+}
+
+proc ::cosine::writer::fields {sizes conditions} {
+    variable condition_names
+
+    # bench conditions
+    if {[catch {dict size $conditions}]} {
+        fail "bench conditions are not a dict"
+    }
+    set fields [dict create @IB@ [quantity [dict get $sizes ib]]]
+    foreach name $condition_names {
+        if {![dict exists $conditions $name]} {
+            fail "bench conditions: no $name"
+        }
+        set value [dict get $conditions $name]
+        if {![string is double -strict $value] || $value != $value || abs($value) > 1e300} {
+            fail "bench conditions: $name \"$value\" is not a number"
+        }
+        # A load capacitance of zero is a valid condition, a resistance is not.
+        if {$value < 0 || ($value == 0 && $name ne "cload")} {
+            fail "bench conditions: $name = $value is not positive"
+        }
+        dict set fields @[string toupper $name]@ [quantity $value]
+    }
+
+    # op probes of every transistor
+    set saturation {}
+    set operation {}
+    set columns {}
+    foreach name [::cosine::sizes::devices] {
+        set entry [dict get $sizes $name]
+        if {![dict exists $entry ng]} {
+            continue
+        }
+        set probe "@n.xdut.x$name.n[dict get $entry model]"
+        lappend saturation [::format "let %-7s = %s\[vsat\]" sat_$name $probe]
+        lappend operation [::format "let %-7s = %s\[ids\]" id_$name $probe] \
+                          [::format "let %-7s = %s\[gm\]" gm_$name $probe]
+        lappend columns sat_$name
+    }
+    foreach name [::cosine::sizes::devices] {
+        if {[dict exists $sizes $name ng]} {
+            lappend columns id_$name gm_$name
+        }
+    }
+    dict set fields @SATURATION@ [join $saturation \n]
+    dict set fields @OPERATION@ [join $operation \n]
+    dict set fields @COLUMNS@ [join $columns { }]
+    return $fields
+}
+
+# ------------------------------------------------------------------------------
+# Writing
+# ------------------------------------------------------------------------------
+
+# Writes every file of a dict of path and text, or none. Each text goes to a
+# temporary name beside its target and is checked there, and the targets are
+# replaced only once every file has passed.
+proc ::cosine::writer::write {files} {
+    set created {}
+    set temporaries {}
+    try {
+        dict for {path text} $files {
+            set folder [file dirname $path]
+            while {![file isdirectory $folder]} {
+                set missing $folder
+                set folder [file dirname $folder]
+                lappend created $missing
+            }
+            if {[catch {file mkdir [file dirname $path]} message]} {
+                fail "cannot make the folder of [file tail $path] ($message)"
+            }
+            set temporary [file join [file dirname $path] ".[file tail $path].[pid].new"]
+            lappend temporaries $temporary
+            if {[catch {
+                set channel [open $temporary w]
+                puts -nonewline $channel $text
+                close $channel
+            } message]} {
+                fail "cannot write [file tail $path] ($message)"
+            }
+        }
+        audit [lmap {path text} $files {set path}] $temporaries
+        foreach {path text} $files temporary $temporaries {
+            if {[catch {file rename -force $temporary $path} message]} {
+                fail "cannot replace [file tail $path] ($message)"
+            }
+        }
+        set temporaries {}
+    } finally {
+        foreach temporary $temporaries {
+            file delete $temporary
+        }
+        # a folder that is not empty is kept
+        foreach folder [lsort -decreasing $created] {
+            catch {file delete $folder}
+        }
+    }
+    return [dict keys $files]
+}
+
+# Subcircuits defined in the statements of each file.
+proc ::cosine::writer::subcircuits {statements} {
+    set names {}
+    dict for {label lines} $statements {
+        foreach entry $lines {
+            set tokens [regexp -all -inline {\S+} [lindex $entry 1]]
+            if {[string equal -nocase [lindex $tokens 0] .subckt]} {
+                lappend names [string tolower [lindex $tokens 1]]
+            }
+        }
+    }
+    return $names
+}
+
+# Checks the written files for a finger over the limit and for a multiplier
+# on a subcircuit of the project.
+proc ::cosine::writer::audit {paths temporaries} {
+    variable root
+
+    # statements of the files written
+    set statements {}
+    foreach path $paths temporary $temporaries {
+        set label [file tail $path]
+        if {[catch {::cosine::netlist::lines $temporary} lines]} {
+            fail [string map [list [file tail $temporary] $label] $lines]
+        }
+        dict set statements $label $lines
+    }
+
+    # subcircuits of the project, written now or committed
+    set committed {}
+    foreach path [glob -nocomplain [file join $root design * *.spice] \
+                      [file join $root layout leaf *.spice]] {
+        if {[catch {::cosine::netlist::lines $path} lines]} {
+            fail "subcircuits of the project: $lines"
+        }
+        dict set committed [file tail $path] $lines
+    }
+    set subcircuits [lsort -unique [concat otra [subcircuits $statements] \
+                                        [subcircuits $committed]]]
+
+    # multipliers
+    dict for {label lines} $statements {
+        foreach entry $lines {
+            lassign $entry number line
+            set tokens [regexp -all -inline {\S+} $line]
+            if {![string match -nocase x* [lindex $tokens 0]]} {
+                continue
+            }
+            set cell {}
+            set multiplier {}
+            foreach token [lrange $tokens 1 end] {
+                if {[regexp {^([A-Za-z_][A-Za-z0-9_]*)=} $token -> key]} {
+                    if {[string tolower $key] in {m mult}} {
+                        set multiplier $token
+                    }
+                } else {
+                    set cell [string tolower $token]
+                }
+            }
+            if {$multiplier ne {} && $cell in $subcircuits} {
+                fail "$label: line $number: [lindex $tokens 0] carries $multiplier on the\
+                      subcircuit $cell of the project, where the instance must be repeated"
+            }
+        }
+    }
+
+    # fingers
+    foreach path $paths temporary $temporaries {
+        set label [file tail $path]
+        if {[catch {::cosine::netlist::fingers $temporary} devices]} {
+            fail [string map [list [file tail $temporary] $label] $devices]
+        }
+        foreach device $devices {
+            lassign $device number instance model finger
+            if {[::cosine::netlist::too_wide $finger]} {
+                fail [::format "%s: line %d: %s (%s) has a finger of %.6g um, over %g um" \
+                          $label $number $instance $model [expr {$finger * 1e6}] \
+                          [expr {$::cosine::netlist::finger_limit * 1e6}]]
+            }
+        }
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Command
+# ------------------------------------------------------------------------------
+
+proc ::cosine::writer::command {arguments} {
+    variable root
+    variable condition_names
+
+    set settings [dict create \
+        sizes   [file join $root design otra otra.sizes] \
+        spec    [file join $root spec otra.tcl] \
+        out     [file join $root design otra] \
+        benches [file join $root bench otra]]
+    while {[llength $arguments] > 0} {
+        set arguments [lassign $arguments option]
+        set key [string range $option 2 end]
+        if {![string match --* $option] || ![dict exists $settings $key]} {
+            usage "unknown option $option"
+        }
+        if {[llength $arguments] == 0} {
+            usage "option $option needs a value"
+        }
+        set arguments [lassign $arguments value]
+        dict set settings $key $value
+    }
+
+    # sizes and spec
+    set sizes [::cosine::sizes::read [dict get $settings sizes]]
+    set spec_path [dict get $settings spec]
+    if {![file isfile $spec_path]} {
+        fail "[file tail $spec_path]: no such spec file"
+    }
+    set spec [::cosine::spec::load $spec_path]
+    set given [dict create]
+    foreach name $condition_names {
+        if {![dict exists $spec $name]} {
+            fail "[file tail $spec_path]: no bench condition $name"
+        }
+        dict set given $name [dict get $spec $name]
+    }
+
+    # texts
+    set sizes_name [file tail [dict get $settings sizes]]
+    set files [dict create [file join [dict get $settings out] otra.spice] \
+                   [netlist $sizes [list $sizes_name]]]
+    dict for {name text} [benches $sizes $given [list $sizes_name [file tail $spec_path]]] {
+        dict set files [file join [dict get $settings benches] $name.sp] $text
+    }
+
+    write $files
+    puts "netlist: otra.spice in [dict get $settings out],\
+          [expr {[dict size $files] - 1}] testbenches in [dict get $settings benches]"
+}

@@ -1,0 +1,331 @@
+# ==============================================================================
+# sizer.test           OTRA sizer, its models and its spec
+# ==============================================================================
+
+source [file join $root lib sizer.tcl]
+
+variable tables      [file join $root build tables]
+variable spec_path   [file join $root spec otra.tcl]
+variable limits_path [file join $root signoff otra.limits.toml]
+variable baseline    {}
+
+# ------------------------------------------------------------------------------
+# Helpers
+# ------------------------------------------------------------------------------
+
+# The committed spec with some keys set again at its end.
+proc spec_with {settings} {
+    variable spec_path
+    set text [slurp $spec_path]
+    dict for {key value} $settings {
+        append text "set $key [list $value]\n"
+    }
+    set path [file join [folder] otra.tcl]
+    write $path $text
+    return $path
+}
+
+# Sizes and predictions of a spec, in this process, so that the tables are
+# read once for the whole file.
+proc sized {{settings {}}} {
+    variable tables
+    variable limits_path
+    variable spec_path
+    set path [expr {[dict size $settings] == 0 ? $spec_path : [spec_with $settings]}]
+    set spec [::cosine::spec::load $path]
+    set limits [::cosine::limits::load $limits_path]
+    set data [::cosine::sizer::tables $tables $limits $spec]
+    return [::cosine::sizer::size $spec $limits $data]
+}
+
+proc baseline {} {
+    variable baseline
+    if {$baseline eq {}} {
+        set baseline [sized]
+    }
+    return $baseline
+}
+
+# An error of the given code whose message matches the pattern.
+proc fails_with {code pattern script} {
+    if {![catch {uplevel 1 $script} message options]} {
+        error "no error, expected \"$pattern\""
+    }
+    set got [dict get $options -errorcode]
+    if {[lrange $got 0 [expr {[llength $code] - 1}]] ne $code} {
+        error "error code $got, expected $code: $message"
+    }
+    if {![string match $pattern $message]} {
+        error "message \"$message\" does not match \"$pattern\""
+    }
+    return $message
+}
+
+proc least_over {predictions figure} {
+    set values {}
+    dict for {corner prediction} $predictions {
+        lappend values [dict get $prediction figures $figure]
+    }
+    return [tcl::mathfunc::min {*}$values]
+}
+
+proc empty_folder {path} {
+    return [expr {[llength [glob -nocomplain -directory $path *]] == 0}]
+}
+
+# ------------------------------------------------------------------------------
+# Committed design
+# ------------------------------------------------------------------------------
+
+# The command on the committed spec writes exactly the committed files.
+case sizer.committed_rebuilt {
+    variable root
+    set out [folder]
+    set result [tool size otra --out $out]
+    expect {[dict get $result status] == 0} \
+        "exit [dict get $result status]: [string trim [dict get $result stderr]]"
+    foreach file {otra.sizes prediction.tsv} {
+        expect {[slurp [file join $out $file]] eq [slurp [file join $root design otra $file]]} \
+            "$file differs from the committed one"
+    }
+    expect {[string match "*Rm textbook*" [dict get $result stdout]]} \
+        "the report has no textbook Rm column"
+}
+
+# A second sizing in this process gives the same text.
+case sizer.repeatable {
+    variable root
+    lassign [baseline] sizes predictions
+    set first [::cosine::sizes::format $sizes]
+    lassign [sized] again
+    expect {[::cosine::sizes::format $again] eq $first} "a second sizing gave other sizes"
+    set committed [::cosine::sizes::read [file join $root design otra otra.sizes]]
+    expect {[::cosine::sizes::format $committed] eq $first} \
+        "the committed sizes differ from a sizing in this process"
+}
+
+# Every finger is at most 10 um and every binding figure keeps its margin.
+case sizer.holds_margins {
+    lassign [baseline] sizes predictions
+    dict for {name entry} $sizes {
+        if {[dict exists $entry ng]} {
+            expect {[dict get $entry w] / [dict get $entry ng] <= 10e-6 * (1 + 1e-9)} \
+                "$name has a finger over 10 um"
+        }
+    }
+    above "least VDS - VDSsat" [least_over $predictions sat_min] 0.05
+    above "least bw_gain10" [least_over $predictions bw_gain10] 12e6
+}
+
+# ------------------------------------------------------------------------------
+# Spec changes
+# ------------------------------------------------------------------------------
+
+# A wider bandwidth margin leaves less of Cp to Cc.
+case sizer.margin_changed {
+    lassign [baseline] sizes predictions
+    lassign [sized {bw_margin 1.3}] wider wider_predictions
+    below "Cc side with bw_margin 1.3" [dict get $wider cc w] [dict get $sizes cc w]
+    above "least bw_gain10 with bw_margin 1.3" [least_over $wider_predictions bw_gain10] 13e6
+}
+
+# The 1.26 V corners put M1 to M3 at VSB = 0.63 V, inside the grid.
+case sizer.high_supply_on_grid {
+    lassign [baseline] sizes predictions
+    foreach corner {ff_hot_high ss_cold_high} {
+        set devices [dict get $predictions $corner op devices]
+        within "VSB of M3 at $corner" [dict get $devices m3 vsb] 0.63 1e-6
+        foreach name {m1 m2} {
+            set vsb [dict get $devices $name vsb]
+            expect {$vsb > 0.6 && $vsb <= 0.7} "VSB of $name at $corner is $vsb"
+        }
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Models against a hand calculation
+# ------------------------------------------------------------------------------
+
+proc synthetic {} {
+    set zero {cgs 0 cdb 0 cgd 0 cgg 0 gm 0 gmb 0 gds 0 gds/ID 0}
+    set devices [dict create]
+    foreach name {m1 m2 m10 m11 m13 m14 m18 m22 m26} {
+        dict set devices $name $zero
+    }
+    dict set devices m2  [dict merge $zero {gm 1e-3 gmb 0.2e-3 gds 2e-6 gds/ID 0.05
+                                            cgs 0.5e-12 cdb 0.1e-12 cgd 0.05e-12}]
+    dict set devices m11 [dict merge $zero {gds 4e-6 cdb 50e-15 cgd 10e-15}]
+    dict set devices m13 [dict merge $zero {gds 5e-6 gds/ID 0.1 cdb 0.2e-12 cgd 0.1e-12}]
+    dict set devices m18 [dict merge $zero {gds 2e-6}]
+    dict set devices m26 [dict merge $zero {gds 0.5e-6}]
+    dict set devices m14 [dict merge $zero {gm 2.4e-3 gds 10e-6 cgg 1.2e-12 cgd 0.3e-12
+                                            cdb 0.3e-12}]
+    dict set devices m22 [dict merge $zero {gds 4e-6}]
+    dict set devices m1  [dict merge $zero {gm 1e-3}]
+    return [dict create devices $devices ib 40e-6]
+}
+
+# Rz with the cascode M2 over M11, A14 with the 10 kohm load and Cp from the
+# Miller capacitance and C1, worked out by hand for the synthetic point.
+case sizer.models_hand {
+    set spec {rload 10e3 cload 1e-12 rf 20e3 r1_gain1 20e3 r1_gain10 2e3}
+    set model [::cosine::sizer::small_signal [synthetic] 50e-15 $spec]
+
+    # ro2 (1 + (gm2 + gmb2) Rs) + Rs = 5e5 x 301 + 2.5e5 = 150.75 Mohm
+    # Rz = 1 / (5e-6 + 2e-6 + 0.5e-6 + 1 / 150.75e6) = 133216 ohm
+    near "Rz" [dict get $model rz] 133216 1e-4
+
+    # A14 = 2.4e-3 / (10e-6 + 4e-6 + 100e-6) = 21.053
+    near "A14" [dict get $model a14] 21.053 1e-4
+
+    # C1 = (1.2 - 0.3) + 0.1 + 0.05 + 0.2 + 0.1 = 1.35 pF
+    # Cp = (50f + 300f) (1 + 1/21.053) + 1.35p / 21.053 = 430.8 fF
+    near "C1" [dict get $model c1] 1.35e-12 1e-6
+    near "Cp by hand" [dict get $model cp_hand] 430.75e-15 1e-3
+
+    # Rm of the textbook, 1 / (2 x 0.075 x 40 uA) = 166.7 kohm
+    near "Rm textbook" [dict get $model rm_textbook] 166667 1e-4
+
+    # the node solution agrees with the hand relations
+    set figures [::cosine::sizer::responses $model $spec]
+    near "Ro of the node model" [dict get $figures ro] [expr {133216 * 21.053}] 0.02
+    near "Cp = 1/(Ro wo) of the node model" [dict get $figures cp] 430.75e-15 0.05
+    near "rin_inp" [dict get $figures rin_inp] 1000 0.01
+}
+
+# The operating point of the committed design against the op bench at tt.
+case sizer.op_against_ngspice {
+    variable root
+    set prediction [dict get [lindex [baseline] 1] tt figures]
+    set origin [pwd]
+    cd $root
+    set status [catch {exec env PDK=ihp-sg13g2 signoff sim signoff/otra.toml op \
+                           --schematic --corner tt 2>@1} output]
+    cd $origin
+    if {![regexp -line {^op tt: (.*)$} $output -> line]} {
+        error "signoff sim op printed no op line (status $status)"
+    }
+    set measured [dict create]
+    foreach field [split $line ,] {
+        if {[regexp {^\s*(\S+)=(\S+)\s*$} $field -> name value]} {
+            dict set measured $name $value
+        }
+    }
+    within "sat_min" [dict get $prediction sat_min] [dict get $measured sat_min] 0.005
+    near "idd" [dict get $prediction idd] [dict get [lindex [baseline] 1] tt op idd] 1e-9
+    within "systematic ioffset" [dict get $prediction offset_sys] \
+        [dict get $measured ioffset_sys] 0.15e-6
+    set vinn [expr {[dict get [lindex [baseline] 1] tt op nodes inn]
+                    - [dict get [lindex [baseline] 1] tt op nodes vref]}]
+    within "V(INN) - VREF" $vinn [dict get $measured vinn_vref] 1e-3
+}
+
+# ------------------------------------------------------------------------------
+# Infeasible budgets
+# ------------------------------------------------------------------------------
+
+case sizer.infeasible_headroom {
+    fails_with {COSINE SIZER INFEASIBLE} "infeasible: headroom: *" {sized {headroom 0.12}}
+}
+
+case sizer.infeasible_offset {
+    fails_with {COSINE SIZER INFEASIBLE} "infeasible: offset: *" {sized {offset_budget 0.5e-6}}
+}
+
+case sizer.infeasible_rin {
+    set pattern "infeasible: Rin = 1/(gm1 + gmb1) is * ohm at *, above rin_budget 1100 ohm;\
+                 IB = 20.0 uA is too low, about * uA is needed"
+    fails_with {COSINE SIZER INFEASIBLE} $pattern {sized {rin_budget 1100 ib 20e-6}}
+}
+
+# Through the command: one line, exit 1 and nothing written.
+case sizer.infeasible_no_output {
+    set out [folder]
+    set message [refused 1 size otra --spec [spec_with {headroom 0.12}] --out $out]
+    expect {[string match "cosine-gain: infeasible: headroom: *" $message]} $message
+    expect {[empty_folder $out]} "files were left in the out folder"
+}
+
+# ------------------------------------------------------------------------------
+# Bad input
+# ------------------------------------------------------------------------------
+
+case sizer.missing_table {
+    set out [folder]
+    set message [refused 1 size otra --tables [folder] --out $out]
+    expect {[string match "cosine-gain: no table *(run make tables)" $message]} $message
+    expect {[empty_folder $out]} "files were left in the out folder"
+}
+
+case sizer.nokit {
+    variable limits_path
+    set path [file join [folder] nokit.limits.toml]
+    write $path [string map {{kit  = "ihp-sg13g2"} {kit  = "nokit"}} [slurp $limits_path]]
+    set out [folder]
+    set message [refused 1 size otra --limits $path --out $out]
+    expect {[string match "*kit nokit has no device tables*" $message]} $message
+    expect {[empty_folder $out]} "files were left in the out folder"
+}
+
+case sizer.missing_spec {
+    set out [folder]
+    set message [refused 1 size otra --spec [file join [folder] absent.tcl] --out $out]
+    expect {[string match "cosine-gain: absent.tcl: no such file" $message]} $message
+    expect {[empty_folder $out]} "files were left in the out folder"
+}
+
+case spec.empty {
+    set path [file join [folder] otra.tcl]
+    write $path "\n  \n"
+    fails_with {COSINE SPEC} "otra.tcl: file is empty" {::cosine::spec::load $path}
+}
+
+case spec.garbled {
+    set path [file join [folder] otra.tcl]
+    write $path "set ib \{40e-6\n"
+    fails_with {COSINE SPEC} "otra.tcl: *" {::cosine::spec::load $path}
+}
+
+case spec.unknown_key {
+    fails_with {COSINE SPEC} "otra.tcl: unknown key wobble" {
+        ::cosine::spec::load [spec_with {wobble 1}]
+    }
+}
+
+case spec.missing_key {
+    variable spec_path
+    set path [file join [folder] otra.tcl]
+    write $path [regsub -line {^set rload .*$} [slurp $spec_path] {}]
+    fails_with {COSINE SPEC} "otra.tcl: no rload" {::cosine::spec::load $path}
+}
+
+case spec.out_of_range {
+    fails_with {COSINE SPEC} "otra.tcl: headroom = 0.31 lies outside 0.0 to 0.3" {
+        ::cosine::spec::load [spec_with {headroom 0.31}]
+    }
+    ::cosine::spec::load [spec_with {headroom 0.3}]
+}
+
+case spec.finger_over_limit {
+    fails_with {COSINE SPEC} "otra.tcl: finger = 10.05e-6 lies outside *" {
+        ::cosine::spec::load [spec_with {finger 10.05e-6}]
+    }
+}
+
+case spec.not_a_number {
+    fails_with {COSINE SPEC} "otra.tcl: rf holds \"20k\", not a number" {
+        ::cosine::spec::load [spec_with {rf 20k}]
+    }
+}
+
+case spec.unknown_group {
+    fails_with {COSINE SPEC} "otra.tcl: gmid names an unknown group tail *" {
+        ::cosine::spec::load [spec_with {gmid {input 24 mirror 17 feed 14 cascode 27 shift 14 tail 9}}]
+    }
+}
+
+case spec.partial_units {
+    fails_with {COSINE SPEC} "otra.tcl: ib = 45e-6 is not a whole number of bias units*" {
+        ::cosine::spec::load [spec_with {ib 45e-6}]
+    }
+}

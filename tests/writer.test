@@ -1,0 +1,491 @@
+# ==============================================================================
+# writer.test          sizes file, netlist and testbench writer
+# ==============================================================================
+
+source [file join $root lib writer.tcl]
+
+variable hand_sizes  [file join $cases hand.sizes]
+variable hand_folder [file join $cases hand]
+variable hand_benches {op dc ac offset thd rin}
+
+# bench conditions of the hand-written testbenches
+variable hand_conditions {rf 20e3 r1_gain1 20e3 r1_gain10 2e3 rload 10e3 cload 1e-12}
+
+# ------------------------------------------------------------------------------
+# Helpers
+# ------------------------------------------------------------------------------
+
+# a script that must fail with the given error code and a message to match
+proc writer_rejects {code pattern script} {
+    if {![catch {uplevel 1 $script} message options]} {
+        error "accepted: [string trim $script]"
+    }
+    set caught [lrange [dict get $options -errorcode] 0 1]
+    expect {$caught eq $code} "error code $caught, expected $code ($message)"
+    expect {[string match $pattern $message]} "unexpected message: $message"
+}
+
+# hand.sizes with one line replaced, or removed for an empty replacement
+proc sizes_copy {pattern replacement} {
+    variable hand_sizes
+    set text [slurp $hand_sizes]
+    if {[regsub -line $pattern $text $replacement text] != 1} {
+        error "hand.sizes has no single line matching $pattern"
+    }
+    set path [file join [folder] edited.sizes]
+    write $path $text
+    return $path
+}
+
+proc scratch_file {name text} {
+    set path [file join [folder] $name]
+    write $path $text
+    return $path
+}
+
+# Two values are the same where their text is, or where they parse to the
+# same number (w=10u and w=1e-5), under the same key.
+proc same_token {ours theirs} {
+    if {$ours eq $theirs} {
+        return 1
+    }
+    if {[regexp {^([^=]+)=(.+)$} $ours -> our_key ours]} {
+        if {![regexp {^([^=]+)=(.+)$} $theirs -> their_key theirs] || $our_key ne $their_key} {
+            return 0
+        }
+    }
+    if {[catch {::cosine::netlist::value $ours} our_value]
+        || [catch {::cosine::netlist::value $theirs} their_value]} {
+        return 0
+    }
+    return [expr {abs($our_value - $their_value) <= 1e-9 * abs($their_value)}]
+}
+
+# Every statement of a generated deck against the hand deck, comments left
+# out, and the title line as written.
+proc same_deck {label text expected} {
+    set path [scratch_file $label $text]
+    set ours [::cosine::netlist::lines $path]
+    set theirs [::cosine::netlist::lines $expected]
+
+    set our_title [lindex [split $text \n] 0]
+    set their_title [lindex [split [slurp $expected] \n] 0]
+    expect {$our_title eq $their_title} "$label: title \"$our_title\", expected \"$their_title\""
+
+    expect {[llength $ours] == [llength $theirs]} \
+        "$label: [llength $ours] statements, the hand deck has [llength $theirs]"
+    foreach our $ours their $theirs {
+        lassign $our our_line our_text
+        lassign $their their_line their_text
+        set our_tokens [regexp -all -inline {\S+} $our_text]
+        set their_tokens [regexp -all -inline {\S+} $their_text]
+        set same [expr {[llength $our_tokens] == [llength $their_tokens]}]
+        foreach a $our_tokens b $their_tokens {
+            if {$same && ![same_token $a $b]} {
+                set same 0
+            }
+        }
+        expect {$same} "$label: line $our_line \"$our_text\" differs from line\
+                        $their_line \"$their_text\" of the hand deck"
+    }
+}
+
+proc empty_folders {args} {
+    foreach folder $args {
+        set left [concat [glob -nocomplain -tails -directory $folder *] \
+                      [glob -nocomplain -tails -directory $folder -types hidden *]]
+        set left [lsearch -all -inline -not -regexp $left {^\.\.?$}]
+        expect {[llength $left] == 0} "[file tail $folder] holds [join $left {, }]"
+    }
+}
+
+# The command must refuse the sizes with a message to match and write nothing.
+proc netlist_refused {sizes pattern args} {
+    set out [folder]
+    set benches [folder]
+    set reason [refused 1 netlist otra --sizes $sizes --out $out --benches $benches {*}$args]
+    expect {[string match $pattern $reason]} "unexpected message: $reason"
+    empty_folders $out $benches
+}
+
+# ------------------------------------------------------------------------------
+# Sizes file
+# ------------------------------------------------------------------------------
+
+case sizes.devices {
+    set devices [::cosine::sizes::devices]
+    expect {[llength $devices] == 25} "[llength $devices] devices, expected 25"
+    expect {"m4" ni $devices && "m7" ni $devices} "m4 to m7 do not exist"
+    set count 0
+    foreach name $devices {
+        if {[::cosine::sizes::kind $name] in {nmos pmos}} {
+            incr count
+        }
+    }
+    expect {$count == 22} "$count transistors, expected 22"
+    foreach {name kind} {m1 nmos m22 nmos m12 pmos m26 pmos rs rppd cs cmim cc cmim} {
+        set found [::cosine::sizes::kind $name]
+        expect {$found eq $kind} "$name is $found, expected $kind"
+    }
+    writer_rejects {COSINE SIZES} "*m4*" {::cosine::sizes::kind m4}
+}
+
+case sizes.round_trip {
+    variable hand_sizes
+    set sizes [::cosine::sizes::read $hand_sizes]
+    set text [::cosine::sizes::format $sizes {{Written for the round trip.} {}}]
+    set again [::cosine::sizes::read [scratch_file round.sizes $text]]
+    expect {$again eq $sizes} "read after format differs: $again"
+
+    # the same entries as the hand-written file, column for column
+    set entries [lsearch -all -inline -not -regexp [split [slurp $hand_sizes] \n] {^(#|$)}]
+    set written [lsearch -all -inline -not -regexp [split $text \n] {^(#|$)}]
+    expect {$entries eq $written} "format does not give back the entries of hand.sizes"
+}
+
+case sizes.text {
+    variable hand_sizes
+    set sizes [::cosine::sizes::read $hand_sizes]
+    dict set sizes m1 w [expr {26 * 10e-6}]
+    dict set sizes m16 l 1.5e-6
+    dict set sizes ib 0.00004
+    set lines [split [::cosine::sizes::format $sizes {{First line.} {Second line.}}] \n]
+
+    set expected [list \
+        "# [string repeat = 78]" \
+        "# otra.sizes           OTRA device sizes" \
+        "# [string repeat = 78]" \
+        "# First line." \
+        "# Second line." \
+        {} \
+        "ib    40e-6" \
+        "m1    {model sg13_lv_nmos  w 260e-6  l 2e-6    ng 26}"]
+    expect {[lrange $lines 0 7] eq $expected} "head of the file: [join [lrange $lines 0 7] |]"
+    foreach line {
+        "m16   {model sg13_lv_pmos  w 60e-6   l 1.5e-6  ng 6}"
+        "m19   {model sg13_lv_pmos  w 110e-6  l 0.2e-6  ng 11}"
+        "rs    {model rppd          w 1e-6    l 90e-6}"
+        "cs    {model cap_cmim      w 10e-6   l 10e-6}"
+        "cc    {model cap_cmim      w 3e-6    l 3e-6}"
+    } {
+        expect {$line in $lines} "no line \"$line\""
+    }
+}
+
+case sizes.off_grid {
+    variable hand_sizes
+    set sizes [::cosine::sizes::read $hand_sizes]
+    dict set sizes m16 l 0.5005e-6
+    writer_rejects {COSINE SIZES} "*m16*nanometres*" {::cosine::sizes::format $sizes}
+    writer_rejects {COSINE SIZES} "*line*m16*nanometres*" {
+        ::cosine::sizes::read [sizes_copy {^m16 .*$} \
+            "m16   {model sg13_lv_pmos  w 60e-6   l 0.5005e-6 ng 6}"]
+    }
+}
+
+case sizes.finger_grid {
+    writer_rejects {COSINE SIZES} "*m8*4 fingers*" {
+        ::cosine::sizes::read [sizes_copy {^m8 .*$} \
+            "m8    {model sg13_lv_nmos  w 40.002e-6 l 5e-6 ng 4}"]
+    }
+}
+
+case sizes.multiplier_key {
+    writer_rejects {COSINE SIZES} "*m1*unknown key \"m\"*" {
+        ::cosine::sizes::read [sizes_copy {^m1 .*$} \
+            "m1    {model sg13_lv_nmos  w 260e-6  l 2e-6    ng 26 m 2}"]
+    }
+    writer_rejects {COSINE SIZES} "*m2*unknown key \"mult\"*" {
+        ::cosine::sizes::read [sizes_copy {^m2 .*$} \
+            "m2    {model sg13_lv_nmos  w 260e-6  l 2e-6    ng 26 mult 2}"]
+    }
+}
+
+case sizes.bias_range {
+    writer_rejects {COSINE SIZES} "*ib*outside*" {
+        ::cosine::sizes::read [sizes_copy {^ib .*$} "ib    0.5e-6"]
+    }
+    writer_rejects {COSINE SIZES} "*ib*outside*" {
+        ::cosine::sizes::read [sizes_copy {^ib .*$} "ib    2000e-6"]
+    }
+    writer_rejects {COSINE SIZES} "*ib*not a positive number*" {
+        ::cosine::sizes::read [sizes_copy {^ib .*$} "ib    40u"]
+    }
+}
+
+case sizes.twice {
+    writer_rejects {COSINE SIZES} "*line*m9 was given on line*" {
+        ::cosine::sizes::read [sizes_copy {^m9 .*$} \
+            "m9    {model sg13_lv_nmos  w 40e-6   l 5e-6    ng 4}\nm9    {model sg13_lv_nmos  w 40e-6   l 5e-6    ng 4}"]
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Hand design
+# ------------------------------------------------------------------------------
+# The writer must give back the hand-written schematic and testbenches from
+# hand.sizes. Only comments differ: the header of each file names the writer,
+# and the schematic drops the sizes and currents from its section comments.
+
+case writer.hand_netlist {
+    variable hand_sizes
+    variable hand_folder
+    set text [::cosine::writer::netlist [::cosine::sizes::read $hand_sizes] hand.sizes]
+    same_deck otra.spice $text [file join $hand_folder otra.spice]
+}
+
+case writer.hand_benches {
+    variable hand_sizes
+    variable hand_folder
+    variable hand_benches
+    variable hand_conditions
+    set benches [::cosine::writer::benches [::cosine::sizes::read $hand_sizes] $hand_conditions]
+    expect {[lsort [dict keys $benches]] eq [lsort $hand_benches]} \
+        "testbenches [dict keys $benches], expected $hand_benches"
+    foreach name $hand_benches {
+        same_deck $name.sp [dict get $benches $name] [file join $hand_folder $name.sp]
+    }
+}
+
+case writer.headers {
+    variable hand_sizes
+    variable hand_conditions
+    set sizes [::cosine::sizes::read $hand_sizes]
+    set files [dict create otra.spice [::cosine::writer::netlist $sizes]]
+    dict for {name text} [::cosine::writer::benches $sizes $hand_conditions] {
+        dict set files $name.sp $text
+    }
+    dict for {name text} $files {
+        lassign [split $text \n] title rule banner closing written
+        expect {[string match "\\* otra*" $title]} "$name: title line \"$title\""
+        expect {$rule eq "* [string repeat = 78]" && $closing eq $rule} "$name: no ruled banner"
+        expect {[string match "\\* $name *" $banner]} "$name: banner \"$banner\""
+        expect {[string match "*cosine-gain netlist*otra.sizes*" $written]} \
+            "$name: no writer line: $written"
+    }
+}
+
+case writer.op_probes {
+    variable hand_sizes
+    variable hand_conditions
+    set sizes [::cosine::sizes::read $hand_sizes]
+    set op [dict get [::cosine::writer::benches $sizes $hand_conditions] op]
+    regexp -line {^wrdata op.dat (.*)$} $op -> columns
+    foreach name [::cosine::sizes::devices] {
+        if {![dict exists $sizes $name ng]} {
+            continue
+        }
+        # The kit names the PSP instance Nsg13_lv_nmos or Nsg13_lv_pmos.
+        set probe "@n.xdut.x$name.n[dict get $sizes $name model]"
+        foreach {prefix value} {sat vsat id ids gm gm} {
+            expect {[regexp -line "^let ${prefix}_$name +=\
+                    [string map {. \\.} $probe]\\\[$value\\\]\$" $op]} \
+                "no ${prefix}_$name probe"
+            expect {"${prefix}_$name" in $columns} "${prefix}_$name is not written"
+        }
+    }
+}
+
+case writer.conditions {
+    variable hand_sizes
+    set sizes [::cosine::sizes::read $hand_sizes]
+    dict set sizes ib 30e-6
+    set benches [::cosine::writer::benches $sizes \
+                     {rf 15e3 r1_gain1 15e3 r1_gain10 1.5e3 rload 5e3 cload 0.5e-12}]
+    set offset [dict get $benches offset]
+    foreach line {
+        ".param rf = 15k" "ib    0     ibias 30u" "rl    out   vref  5k" "cl    out   0     500f"
+    } {
+        expect {[string first $line $offset] >= 0} "offset.sp has no \"$line\""
+    }
+    set ac [dict get $benches ac]
+    expect {[string first ".param r1b = 1.5k" $ac] >= 0} "ac.sp has no R1 at gain 10 of 1.5k"
+    writer_rejects {COSINE WRITER} "*no rload*" {
+        ::cosine::writer::benches $sizes {rf 20e3 r1_gain1 20e3 r1_gain10 2e3 cload 1e-12}
+    }
+    writer_rejects {COSINE WRITER} "*rf*not positive*" {
+        ::cosine::writer::benches $sizes {rf 0 r1_gain1 20e3 r1_gain10 2e3 rload 1e4 cload 1e-12}
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Finger width and multipliers
+# ------------------------------------------------------------------------------
+
+# hand.sizes holds fingers of exactly 10 um (m1, m14, m17 and others).
+case writer.finger_at_limit {
+    variable hand_sizes
+    set sizes [::cosine::sizes::read $hand_sizes]
+    dict set sizes m16 w 10e-6
+    dict set sizes m16 ng 1
+    set path [scratch_file otra.spice [::cosine::writer::netlist $sizes]]
+    set result [tool fingers $path]
+    expect {[dict get $result status] == 0} [string trim [dict get $result stderr]]
+}
+
+case writer.finger_over_limit {
+    set path [sizes_copy {^m17 .*$} "m17   {model sg13_lv_nmos  w 10.05e-6 l 5e-6 ng 1}"]
+    writer_rejects {COSINE WRITER} "*m17 10.05 um*" {
+        ::cosine::writer::netlist [::cosine::sizes::read $path]
+    }
+    netlist_refused $path "*m17 10.05 um*"
+}
+
+case writer.multiplier_refused {
+    variable hand_sizes
+    variable hand_conditions
+    set sizes [::cosine::sizes::read $hand_sizes]
+    set out [folder]
+    set benches [folder]
+    write [file join $benches ac.sp] "old\n"
+    set ac [dict get [::cosine::writer::benches $sizes $hand_conditions] ac]
+    set ac [string map {"vdd 0 otra\nr1a" "vdd 0 otra m=2\nr1a"} $ac]
+    set files [dict create [file join $out otra.spice] [::cosine::writer::netlist $sizes] \
+                   [file join $benches ac.sp] $ac]
+    writer_rejects {COSINE WRITER} "ac.sp: line *: x1 carries m=2*" {::cosine::writer::write $files}
+    empty_folders $out
+    expect {[slurp [file join $benches ac.sp]] eq "old\n"} "ac.sp was replaced"
+    set left [glob -nocomplain -tails -directory $benches -types hidden *]
+    expect {[llength [lsearch -all -inline -not -regexp $left {^\.\.?$}]] == 0} \
+        "temporary files left: $left"
+
+    # on the subcircuit of the netlist itself
+    set netlist "* case\n.subckt cell a b\nr1 a b 1k\n.ends cell\n"
+    set deck "* case\nx1 n1 n2 cell M=4\n.end\n"
+    writer_rejects {COSINE WRITER} "*deck.sp: line 2: x1 carries M=4*" {
+        ::cosine::writer::write [dict create [file join $out cell.spice] $netlist \
+                                     [file join $out deck.sp] $deck]
+    }
+    empty_folders $out
+
+    # on a leaf cell of the layout, defined in a committed netlist
+    set deck "* case\nx1 d g s b unit_nmos m=2\n.end\n"
+    writer_rejects {COSINE WRITER} "*deck.sp: line 2: x1 carries m=2 on the subcircuit unit_nmos*" {
+        ::cosine::writer::write [dict create [file join $out deck.sp] $deck]
+    }
+    empty_folders $out
+
+    # a kit device may carry one
+    set deck "* case\nx1 d g s b sg13_lv_nmos w=2u l=1u m=2\n.end\n"
+    ::cosine::writer::write [dict create [file join $out deck.sp] $deck]
+    expect {[file exists [file join $out deck.sp]]} "deck.sp with m= on a kit device not written"
+}
+
+# The sizes reader and the netlist refuse a wide finger first, so the check
+# of the written files is tried on a netlist of its own.
+case writer.audit_fingers {
+    set out [folder]
+    set netlist "* case\nxa d g s b sg13_lv_nmos w=20u l=1u ng=2\nxb d g s b sg13_lv_pmos w=40u l=1u ng=3\n"
+    writer_rejects {COSINE WRITER} "wide.spice: line 3: xb (sg13_lv_pmos) has a finger of 13.3333 um*" {
+        ::cosine::writer::write [dict create [file join $out wide.spice] $netlist]
+    }
+    empty_folders $out
+}
+
+# ------------------------------------------------------------------------------
+# Command
+# ------------------------------------------------------------------------------
+
+case writer.command_writes {
+    variable hand_sizes
+    variable hand_folder
+    variable hand_benches
+    set out [folder]
+    set benches [file join [folder] new]
+    set result [tool netlist otra --sizes $hand_sizes --out $out --benches $benches]
+    expect {[dict get $result status] == 0} \
+        "exit [dict get $result status]: [string trim [dict get $result stderr]]"
+    set written [lsort [glob -nocomplain -tails -directory $benches *]]
+    expect {$written eq [lsort [lmap name $hand_benches {set name $name.sp}]]} \
+        "testbenches written: $written"
+    expect {[glob -nocomplain -tails -directory $out *] eq "otra.spice"} "no otra.spice alone"
+    same_deck otra.spice [slurp [file join $out otra.spice]] [file join $hand_folder otra.spice]
+    foreach name $hand_benches {
+        set text [slurp [file join $benches $name.sp]]
+        expect {[string match "* otra $name bench:*" $text]} "$name.sp: title line"
+        expect {[string match "*.end\n" $text]} "$name.sp: no .end"
+    }
+}
+
+case writer.old_files_kept {
+    set out [folder]
+    set benches [folder]
+    write [file join $out otra.spice] "old\n"
+    write [file join $benches op.sp] "old\n"
+    set path [sizes_copy {^m3 .*$} "m3    \{model sg13_lv_nmos  w 260e-6  l 2e-6"]
+    refused 1 netlist otra --sizes $path --out $out --benches $benches
+    expect {[slurp [file join $out otra.spice]] eq "old\n"} "otra.spice was replaced"
+    expect {[slurp [file join $benches op.sp]] eq "old\n"} "op.sp was replaced"
+    expect {[llength [glob -nocomplain -directory $benches *]] == 1} "files added to the benches"
+}
+
+case writer.garbled_sizes {
+    netlist_refused [sizes_copy {^m3 .*$} "m3    \{model sg13_lv_nmos  w 260e-6  l 2e-6"] \
+        "cosine-gain: edited.sizes: line 11 is not one entry*"
+}
+
+case writer.empty_sizes {
+    netlist_refused [scratch_file empty.sizes {}] "cosine-gain: empty.sizes: file is empty"
+    netlist_refused [scratch_file comments.sizes "# only a comment\n"] \
+        "cosine-gain: comments.sizes: no entries*"
+}
+
+case writer.missing_sizes {
+    netlist_refused [file join [folder] none.sizes] "cosine-gain: none.sizes: no such sizes file"
+}
+
+case writer.missing_device {
+    netlist_refused [sizes_copy {^m22 .*$} {}] "cosine-gain: edited.sizes: no entry for m22"
+}
+
+case writer.unknown_device {
+    netlist_refused [sizes_copy {^m23 .*$} "m5    {model sg13_lv_nmos  w 10e-6   l 5e-6    ng 1}"] \
+        "cosine-gain: edited.sizes: line *: m5 is not a device of the OTRA"
+}
+
+case writer.unknown_key {
+    netlist_refused [sizes_copy {^m1 .*$} \
+        "m1    {model sg13_lv_nmos  w 260e-6  l 2e-6    ng 26 m 2}"] \
+        "cosine-gain: edited.sizes: line 9: m1: unknown key \"m\"*"
+}
+
+case writer.missing_key {
+    netlist_refused [sizes_copy {^m1 .*$} "m1    {model sg13_lv_nmos  w 260e-6  l 2e-6}"] \
+        "cosine-gain: edited.sizes: line 9: m1: no ng"
+}
+
+case writer.wrong_model {
+    netlist_refused [sizes_copy {^m12 .*$} \
+        "m12   {model sg13_lv_nmos  w 300e-6  l 2e-6    ng 30}"] \
+        "cosine-gain: edited.sizes: line *: m12: model sg13_lv_nmos, expected sg13_lv_pmos"
+    netlist_refused [sizes_copy {^cs .*$} "cs    {model rppd  w 10e-6   l 10e-6}"] \
+        "cosine-gain: edited.sizes: line *: cs: model rppd, expected cap_cmim"
+}
+
+case writer.negative_width {
+    netlist_refused [sizes_copy {^m8 .*$} "m8    {model sg13_lv_nmos  w -40e-6  l 5e-6    ng 4}"] \
+        "cosine-gain: edited.sizes: line *: m8: w \"-40e-6\" is not a positive number"
+    netlist_refused [sizes_copy {^cc .*$} "cc    {model cap_cmim      w 0       l 3e-6}"] \
+        "cosine-gain: edited.sizes: line *: cc: w \"0\" is not a positive number"
+}
+
+case writer.fractional_ng {
+    netlist_refused [sizes_copy {^m9 .*$} "m9    {model sg13_lv_nmos  w 40e-6   l 5e-6    ng 2.5}"] \
+        "cosine-gain: edited.sizes: line *: m9: ng \"2.5\" is not a whole number*"
+    netlist_refused [sizes_copy {^m9 .*$} "m9    {model sg13_lv_nmos  w 40e-6   l 5e-6    ng 0}"] \
+        "cosine-gain: edited.sizes: line *: m9: ng \"0\" is not a whole number*"
+}
+
+case writer.missing_spec {
+    variable hand_sizes
+    netlist_refused $hand_sizes "cosine-gain: none.tcl: no such spec file" \
+        --spec [file join [folder] none.tcl]
+}
+
+case writer.usage {
+    variable hand_sizes
+    refused 2 netlist otra --size $hand_sizes
+    refused 2 netlist otra --sizes
+    refused 2 netlist
+    refused 2 netlist vga
+}

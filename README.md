@@ -11,9 +11,12 @@ Section 6), where a voltage amplifier of fixed gain-bandwidth product would
 lose a factor of 5.5. A two-stage digitally controlled VGA built from two
 OTRAs follows.
 
-The OTRA is built from sg13_lv_nmos, sg13_lv_pmos, rppd and cap_cmim. Its
-schematic is `design/otra/otra.spice`, its testbenches are in `bench/otra/`,
-and its datasheet is `doc/otra_design.rst`. Its layout is to be tiled in
+The OTRA is built from sg13_lv_nmos, sg13_lv_pmos, rppd and cap_cmim. It is
+sized by `cosine-gain size otra` from `spec/otra.tcl` and the device tables.
+Its sizes are `design/otra/otra.sizes`, its schematic is
+`design/otra/otra.spice` and its testbenches are in `bench/otra/`, all three
+written by the tool. Its datasheet is `doc/otra_design.rst`, and the sizing
+is described in `doc/sizing.rst`. Its layout is to be tiled in
 Magic from leaf cells drawn in `layout/leaf/`, where the first two unit cells
 stand.
 
@@ -50,38 +53,55 @@ or later (whose `tomllib` reads the limits) come from the Debian packages
 
 ## Device tables
 
-The sizer works from gm/ID tables of sg13_lv_nmos and sg13_lv_pmos at every
-corner of `signoff/otra.limits.toml`. They are built with
+The sizer works from gm/ID tables of sg13_lv_nmos and sg13_lv_pmos, and from
+fitted values of rppd and cap_cmim, at every corner of
+`signoff/otra.limits.toml`. No passive is simulated at sizing time. The tables
+are built with
 
     make tables
 
 which runs `bin/cosine-gain characterise`. The grid (lengths, sweeps, finger
 counts and the pair Monte Carlo) is `spec/devices.tcl`. Each device, corner and
-length gets its own ngspice run folder under `build/characterise/`, and the
-runs share a pool of `--jobs` slots (the number of cores by default), one
-ngspice thread each. The command takes these options:
+length gets its own ngspice run folder under `build/characterise/`, as do the
+passives of each corner, and the runs share a pool of `--jobs` slots (the
+number of cores by default), one ngspice thread each. The command takes these
+options:
 
 | Option | Meaning |
 |---|---|
 | `--corner NAME` | only this corner (repeatable) |
-| `--device NAME` | only this device (repeatable) |
+| `--device NAME` | only this device (repeatable), where `passives` names rppd and cap_cmim |
 | `--length L` | only this channel length, such as `0.5u` (repeatable, needs `--out`) |
 | `--jobs N` | runs at a time |
 | `--out DIR` | table folder, `build/tables` by default |
 | `--grid FILE`, `--limits FILE` | another grid or limits file |
+
+The passive run of a corner applies its temperature and its sections of
+`cornerRES.lib` and `cornerCAP.lib`, or the typical sections where the corner
+sets no `res` or `cap`. Each rppd (1u x 5u, 1u x 100u and 2u x 50u) carries
+10 mV about mid-rail with its body at ground, as in the OTRA, and each cap_cmim
+(2u x 2u, 40u x 40u and 5u x 20u) is driven with 1 V of AC at 1 MHz. The
+passive table holds the corners of the run that wrote it. To avoid cutting it
+down to a few corners, it is rewritten only by a run without `--corner`,
+`--device` and `--length`, which covers every corner, or by a run with
+`--device passives`, which covers the chosen corners. `--device passives`
+does not take `--length`.
 
 A failed run, an ngspice error line or a malformed data file stops the
 command with status 1, and no table of the chosen corners and devices is
 left behind. The tables are tab-separated text in SI units. Their first line
 is a `#` header of `key=value` fields (generator, table kind, device, corner
 with its process, vdd, temp, res and cap, kit, kit version and model
-checksum, finger width), and the second line names the columns.
+checksum, finger width), and the second line names the columns. The header
+of the passive table lists its corners and carries the checksum of the
+resistor and capacitor models instead.
 
 | File | Columns | Rows |
 |---|---|---|
 | `DEVICE.CORNER.tsv` | L VGS VDS VSB ID/W gm/ID gds/ID gmb/gm Cgg/W Cgd/W Cgs/W Cdb/W fT VDSsat | the full grid, ordered by L, VSB, VDS and VGS, VGS fastest |
 | `DEVICE.CORNER.fingers.tsv` | L NG VGS VDS VSB Cgg/W Cgd/W Cgs/W Cdb/W | every length at each finger count and capacitance bias |
 | `mismatch.tsv` | device W L NG pairs VGS_weak VGS_strong sigma_dVT sigma_dbeta AVT Abeta | one row per device and pair size, at tt |
+| `passives.tsv` | corner device W L value | three rppd rows (ohm) and three cap_cmim rows (farad) per corner |
 
 Voltages are magnitudes, so a PMOS row holds VSG, VSD and VBS. The Tcl
 package `lib/table.tcl` reads the tables:
@@ -91,7 +111,73 @@ package `lib/table.tcl` reads the tables:
     ::cosine::table::load_fingers PATH
     ::cosine::table::capacitance TABLE COLUMN -l L -ng N -vgs V
     ::cosine::table::mismatch PATH DEVICE
+    ::cosine::table::load_passives PATH
+    ::cosine::table::resistance TABLE -corner NAME -w W -l L
+    ::cosine::table::capacitor TABLE -corner NAME -w W -l L
+    ::cosine::table::passive_fit TABLE -corner NAME
 
 A lookup interpolates linearly in VGS, VDS and VSB at a characterised length,
 and refuses a point off the grid. `make summary` writes
 `doc/characterisation.rst` from the tables and their run record.
+
+`resistance` gives R = Rsh L / W + Rend in ohm, with W and L in metres, at a
+characterised width (1u or 2u) and a length from 5u to 100u. The 1u line
+passes through both of its points. The 2u width has one point, so it takes
+the end resistance of the 1u line scaled by 1/W, as the kit scales its head
+resistance, and its own Rsh through that point. `capacitor` gives
+C = Ca W L + Cf 2 (W + L) in farad for sides from 2u to 40u, fitted by least
+squares to the three sizes, each of which must lie within 0.1 % of the fit. A
+width, length or side outside these ranges is refused with the error code
+`COSINE TABLE OFFGRID`. `passive_fit` returns the fitted Rsh, Rend, Ca and Cf
+of a corner with their ranges.
+
+## Sizing
+
+The OTRA is sized, written and checked by three commands, which `make otra`
+and `make compare` run in order:
+
+    tclsh bin/cosine-gain size otra      [--spec FILE] [--tables DIR] [--limits FILE] [--out DIR]
+    tclsh bin/cosine-gain netlist otra   [--sizes FILE] [--spec FILE] [--out DIR] [--benches DIR]
+    tclsh bin/cosine-gain compare otra   [--prediction FILE] [--config FILE] [--out FILE]
+
+`size` reads the design intent in `spec/otra.tcl` (bias current, margins,
+bench conditions, the length and gm/ID of each device group and the branch
+currents in bias units), the corners and rows of `signoff/otra.limits.toml`
+and the tables, and never simulates. It writes `design/otra/otra.sizes` and
+`design/otra/prediction.tsv`, both or neither, and prints the predicted
+figures of every corner beside the textbook Rm = 1/(2 lambda IB). A budget
+that cannot be met stops it with the constraint, the corner and the numbers.
+The rules are given in `doc/sizing.rst`. `netlist` writes
+`design/otra/otra.spice` and the six testbenches in `bench/otra/` from the
+sizes, and refuses a finger over 10 um and an `m=` on a subcircuit of the
+project. `compare` runs the dc, ac and rin testbenches at tt on the schematic
+through `signoff sim` and holds Ro, Cp, fo, both bandwidths and both input
+resistances of the prediction to the measurement within a factor of sqrt(2)
+either way. It prints one table and exits with status 1 on a miss, a missing
+figure or an unparsed line.
+
+All three files are generated and committed with their generator. `make
+signoff` sizes and writes them again under `build/otra`, and the sign-off
+holds the committed files equal to that rebuild, so a change of the spec,
+the tables or the sizer that is not committed fails it.
+
+The sizes file is the interface to the layout. It is a Tcl dict after its
+comment lines, one device a line, with lengths and widths in metres written
+as micrometre mantissas (`260e-6`). `w` is the total width and `ng` the finger
+count, so a finger is `w/ng`.
+
+    ib    40e-6
+    m1    {model sg13_lv_nmos  w 230e-6  l 2e-6    ng 23}
+    rs    {model rppd          w 1e-6    l 86e-6}
+    cc    {model cap_cmim      w 7e-6    l 7e-6}
+
+The devices are m1 to m3, m8 to m26, rs, cs and cc. `lib/sizes.tcl` reads
+(`::cosine::sizes::read PATH`) and writes (`::cosine::sizes::format SIZES`)
+it. The prediction is tab-separated like the tables, with a `#` header
+(`generator=cosine-gain-size table=prediction`), a line of column names and
+one row per corner. Its columns are the figures of the testbenches (ro, cp,
+fo, bw_gain1, bw_gain10, bw_ratio, peaking_gain1, peaking_gain10, rin_inp,
+rin_inn, idd), the offset current (offset_sys, offset_sigma, offset_worst),
+the least headroom and its device (sat_min, sat_device) and the hand
+relations of the model (rin_dc, rz, a14, ro_hand, cp_hand, rm_textbook, cgd14,
+c1, cm, cc, cc_share), all in SI units.
