@@ -5,19 +5,24 @@ OTRA design review
 1. Scope
 ========
 
-"Design review of the OTRA plan" found eleven faults in the first plan of
-the OTRA. The table below gives, for each of them, the failing case in the
-terms of this design, its severity, the fix or the reason for none, and the
-test or run that covers it. The figures quoted are from the schematic runs
-of the datasheet "OTRA for a single 1.2 V supply", Section 6, at commit
-8dacdda. Where the covering test belongs to a part that is not built yet,
-that part is named, and its item stands in the pending list of the
-sign-off.
+"Design review of the OTRA plan" has two parts. The first was made before any
+design work and found eleven faults in the first plan of the OTRA (findings
+1 to 11). The second reviewed the hand-sized OTRA as built, before the sizer
+and the layout, and found nine more (findings 12 to 20). The tables below
+give, for each finding, the failing case in the terms of this design, its
+severity, the fix or the reason for none, and the test or run that covers
+it. The figures of the sized design are from the schematic runs of the
+datasheet "OTRA for a single 1.2 V supply", Section 6, and from
+``cosine-gain compare otra`` and the sizer's prediction, all at commit
+5eff0bd. The failing cases of the second part quote the review's own probes
+on the hand-sized design. Where the covering test belongs to a part that is
+not built yet, that part is named, and its item stands in the pending list
+of the sign-off.
 
-2. Findings
-===========
+2. Findings on the plan
+=======================
 
-The findings keep the numbers that the review gave them.
+The findings of the first review keep the numbers that the review gave them.
 
 .. list-table::
    :header-rows: 1
@@ -34,14 +39,14 @@ The findings keep the numbers that the review gave them.
        ioffset reaches about -2 uA before mismatch.
      - serious, offset row
      - D1 is set by the replica M19 and M20 through the mirror loop of M16,
-       and VSD12 - VSD13 stays within -3.2 to +6.2 mV. M3 is not held at the
-       VDS of M1 and M2. At the cold corners its gate sits up to 180 mV above
+       and VSD12 - VSD13 stays within -4.3 to +4.7 mV. M3 is not held at the
+       VDS of M1 and M2. At the cold corners its gate sits up to 190 mV above
        D1 and Z, so a common-gate device that held its drain at their level
        would need a gate above VDD at ss_cold_low. A local loop around M3 was
        estimated to cross over near gm3 / C of its sensing node, about 1 GHz
        with the 1 mS of M3, which no integrable capacitor brings under the
        pole of G. M1 to M3 are long (2 um) instead, and V(INN) - VREF stays
-       within -6.0 to +10.1 mV, which is 0.5 uA of ioffset at most.
+       within -6.2 to +9.9 mV, which is 0.5 uA of ioffset at most.
      - The op testbench prints vsd12_13, vinn_vref and ioffset_sys at all
        seven corners, without a limit of their own. The offset row holds
        their effect, with 30 samples at every corner, and is met at 1.62 uA
@@ -53,7 +58,8 @@ The findings keep the numbers that the review gave them.
      - M14 is a PMOS driven from Z directly. An NMOS follower into the PMOS
        M14 was tried and dropped, because it cost loop gain and thd_db
        (datasheet, Section 7, step 2). Every saturated device keeps
-       VDS - VDSsat >= 51 mV at all seven corners.
+       VDS - VDSsat >= 52.1 mV at all seven corners, the least being M2 at
+       ss_cold_low.
      - The op testbench prints the margin of each device at each corner.
        The own row headroom holds the least margin to 50 mV in every
        sign-off run.
@@ -62,37 +68,49 @@ The findings keep the numbers that the review gave them.
        predicted Rm is 1.75 to 1.9 times low, the comparison fails on a good
        design and the f-for-w fault cannot count.
      - serious, comparison and a fault
-     - The sizer is to use Rz = ro13 || ro2 (1 + (gm2 + gmb2) Rs) + Rs with
-       every other load of Z. At tt the schematic has Rz = 149 kohm, set by
-       ro13, ro18 and ro26 in parallel (datasheet, Section 4.3).
-     - The sizer and ``cosine-gain compare otra``, which come with the
-       sizer part (cosine:sizer and cosine:compare).
+     - The sizer takes Rz from every device on Z, which is ro13, ro18, ro26
+       and the cascode ro2 (1 + (gm2 + gmb2) ro11) + ro11, each gds at its
+       own VDS, and prints the textbook figure beside it. At tt it predicts
+       Rz = 150 kohm and Ro = 2.348 Mohm against 2.347 Mohm measured
+       (datasheet, Section 4.3).
+     - The sizer tests sizer.models_hand (Rz, A14 and Cp against a hand
+       calculation) and sizer.op_against_ngspice. ``cosine-gain compare
+       otra`` holds Ro, Cp, fo, bw_gain1, bw_gain10, rin_inp and rin_inn at
+       tt within sqrt(2), and read Ro at a ratio of 1.001. The sign-off's
+       fault check runs the Cp fault with f in place of w, which compare
+       fails on Cp with a ratio of 6.2.
    * - 4
      - A Cp model without Cgd14 and C1/A14 puts bw_gain10 at 9.3 to
        10.6 MHz.
      - serious, bw_gain10 row
-     - Cc is small (3 um by 3 um), and Cp is set by the wide M14 and the
-       other capacitance at Z. The measured Cp is 0.42 to 0.46 pF, and
-       bw_gain10 is 14.7 MHz at least, at the corners with cap wcs too.
-     - The ac testbench and the bw_gain10 row at all seven corners. The
-       comparison of predicted and measured Cp comes with cosine:compare.
+     - The sizer's Cp holds Cgd14 as cgd plus cgdol and adds C1/A14. Cc is
+       sized from what the bandwidth margin leaves of Cp at cap wcs, and is
+       7 um by 7 um. The measured Cp is 0.46 to 0.52 pF, and bw_gain10 is
+       12.5 MHz at least (ff_hot_low, cap wcs).
+     - The ac testbench and the bw_gain10 row at all seven corners.
+       sizer.models_hand holds Cp against a hand calculation, and compare
+       read Cp at a ratio of 0.988 and bw_gain10 at 0.964 at tt.
    * - 5
      - Cp read at a fixed 1 MHz is high when Ro is low, and the single-pole
        bandwidth is 1.41 times off at a damping of 0.74.
      - serious, comparison
-     - The dc testbench measures Cp = 1/(2 pi fo Ro) from its own fo and Ro.
-       The single-pole estimate is 1.5 times below the measured bandwidth
-       (datasheet, Section 4.3), so the two-pole prediction is needed.
+     - The dc testbench measures Cp = 1/(2 pi fo Ro) from its own fo and Ro,
+       and the sizer reads its Cp from the Ro(f) of its model in the same
+       way. The bandwidths are predicted from the two-pole closed loop
+       (datasheet, Section 4.3).
      - The own test dc.single_pole holds rm_fo and cp to a pole of 1 Mohm
-       and 1 pF. The two-pole prediction comes with cosine:compare.
+       and 1 pF, and sizer.models_hand holds the model's Cp to the hand
+       relation. Compare read fo at a ratio of 1.012, bw_gain1 at 0.967 and
+       bw_gain10 at 0.964 at tt, and fails the Cp fault on Cp with a ratio
+       of 6.2.
    * - 6
      - A PMOS M14 of 400 to 500 um puts 1.5 pF on Z and the second pole at
        26 to 34 MHz, against a crossover near 20 MHz.
      - serious, stability
-     - M14 is 880 um by 0.2 um with an 80 uA load, and Cc is small. No
-       peaking shows at either gain.
+     - M14 is 850 um by 0.2 um with an 80 uA load, and Cc is 7 um by 7 um
+       (74.6 fF at tt). No peaking shows at either gain.
      - The ac testbench reads peaking_gain1 and peaking_gain10 at 0 dB at
-       all seven corners. The thd testbench reads -46.2 to -48.6 dB, with
+       all seven corners. The thd testbench reads -46.1 to -48.4 dB, with
        the second harmonic largest, which an oscillating loop would not
        give.
    * - 7
@@ -100,11 +118,13 @@ The findings keep the numbers that the review gave them.
        devices of 16 um2, 3 sigma is 1.5 to 1.6 uA, which with 0.74 uA
        systematic reaches 2.35 uA.
      - serious, offset row marginal
-     - M10 and M11 are 200 um2 and M12 and M13 are 600 um2. With the same
-       coefficients the pair terms add to 0.22 uA sigma, against 0.22 to
-       0.29 uA in the Monte Carlo.
+     - M10 and M11 are 200 um2 and M12 and M13 are 540 um2. With the
+       measured coefficients of 5.37 mV um (NMOS) and 3.10 mV um (PMOS) the
+       pair terms add to 0.22 uA sigma, against 0.22 to 0.29 uA in the
+       Monte Carlo.
      - The offset row, with 30 samples at all seven corners. The
-       coefficients are to be measured by cosine:characterise.
+       coefficients were measured by the characterisation ("Characterisation
+       of the lv devices", Section 5), and the sizer uses them.
    * - 8
      - M14 at a quarter of its width leaves Ro above 100 dBohm and moves
        only Z, so the fault may go uncaught.
@@ -125,15 +145,129 @@ The findings keep the numbers that the review gave them.
      - A grid that stops at VSB and VDS of 0.6 V misses the 1.26 V corners,
        where M1 to M3 sit at VSB = 0.63 V.
      - serious, the sizer cannot pass
-     - The characterisation grid is to reach VSB 0.7 V and VDS 1.3 V.
-     - Characterisation tests and a sizer test at VDD = 1.26 V, with
-       cosine:characterise and cosine:sizer.
+     - The characterisation grid reaches VSB 0.7 V and VDS 1.3 V. At the
+       1.26 V corners the sizer puts M3 at VSB = 0.63 V and M1 and M2
+       between 0.6 and 0.7 V, on the grid.
+     - The characterisation tests, and sizer.high_supply_on_grid, which
+       checks these VSB at ff_hot_high and ss_cold_high.
    * - 11
      - A single wide finger is mis-modelled. The review found a 40 um PMOS
        finger reading 150 mV more VSG than four of 10 um.
      - trap
-     - No finger is wider than 10 um in the schematic (M14 has 88 fingers
-       of 10 um) or in the leaf cells (5 um).
+     - No finger is wider than 10 um in the schematic (M14 has 85 fingers
+       of 10 um) or in the leaf cells (5 um). The netlist writer refuses a
+       finger over 10 um.
      - ``cosine-gain fingers``, run by ``make test`` on the schematic and
-       the leaf schematics, with cases just over 10 um. The sizer's netlist
-       writer is to call the same check.
+       the leaf schematics, with cases just over 10 um. The writer tests
+       writer.finger_over_limit (10.05 um refused) and
+       writer.finger_at_limit (10 um accepted).
+
+3. Findings on the OTRA as built
+================================
+
+The findings of the second review are listed below. Findings 12 to 15 come
+from probes on copies of the sign-off testbenches at all seven corners, and
+16 to 20 from a reading of the schematic, its datasheet and its testbenches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 10 32 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - 12
+     - On the hand design, Cc of 3 um by 3 um (about 15 fF) set 3.5 % of
+       Cp. With Cc removed, Cp went from 0.437 to 0.422 pF and bw_gain10
+       from 16.2 to 17.0 MHz at tt, and no row failed at any corner, so an
+       opened Cc cannot be caught.
+     - serious, a required fault uncaught
+     - The sizer now sizes Cc from the Cp budget at cap wcs. It takes the
+       largest side that keeps bw_gain10 at 1.2 times its limit and
+       bw_ratio within its limit over 1.2 at every corner, which is 7 um by
+       7 um, and reports cc_share at every corner in its prediction (15.2 to
+       18.5 % at commit 5eff0bd). Cc still does not set the larger share of
+       Cp, because the gate-drain capacitance of M14 is four times Cc.
+     - Open. The design study that aims at a larger share and the run with
+       Cc removed belong to the design-study issue. The opened-Cc fault
+       belongs to the faults issue (cosine:faults in the pending list).
+   * - 13
+     - High gain with a small R1. Rf = 100 kohm with R1 = 1 kohm read a gain
+       of 77.8 at tt and 14.9 at ff_hot_low against 100 on the hand design,
+       because V(INN) - VREF reaches +10 mV and the loop gain is about 9.
+       The coarse VGA stage at 36 dB has R1 = 1 kohm.
+     - serious, the top code of the VGA fails
+     - Open. The sized design still has V(INN) - VREF of +9.9 mV at
+       ff_hot_high, and the sizer does not yet hold the loop gain at the top
+       code or the input offset voltage.
+     - The design-study issue, with own rows for the gain error at the top
+       code and the input offset voltage.
+   * - 14
+     - The own row headroom reads the @m probes of the op testbench, which
+       fail on the extraction, where devices are renumbered. Every row must
+       hold there.
+     - serious, a row cannot be judged after layout
+     - Open. The headroom testbench is to find each device of the extracted
+       netlist by its terminal nets.
+     - The layout issue (cosine:layout), with tests of a renumbered netlist,
+       a missing device and a duplicate, and the headroom row on the
+       extraction.
+   * - 15
+     - M14 at a quarter of its width kept Rm above 124 dBohm and raised
+       bw_gain10 to 44 to 52 MHz on the hand design. Only the headroom row
+       failed (M2 at 10.7 mV at ss_cold_low and 32 mV at fs_cold_low).
+     - serious, a required fault caught by one own row
+     - Open. The fault is to name the headroom row, which finding 14 makes
+       judge the extraction.
+     - The M14 fault entry, with the faults issue (cosine:faults).
+   * - 16
+     - An Rz of ro13 and the cascoded M2 leaves out M18 and M26, which also
+       load Z, and predicts Ro 1.45 times high at tt and 1.54 to 1.59 times
+       at the cold corners. PSP's [cgd] leaves out the overlap (3 fF against
+       320 fF of [cgdol] for M14), and single-finger capacitances are 24 %
+       high for M14, because the kit divides the fringe by the finger count.
+     - serious, the comparison fails on the clean design and the Cp fault
+       cannot count
+     - Fixed in the sizer. Rz is taken from every device on Z, Cgd is cgd
+       plus cgdol from the tables, and every capacitance is taken at the
+       device's real finger count.
+     - sizer.models_hand, and ``cosine-gain compare otra`` on the clean
+       design, which read Ro at a ratio of 1.001 and Cp at 0.988 at tt.
+   * - 17
+     - On the hand design the thd testbench runs with OUT 93 to 114 mV above
+       VREF at the hot corners. With OUT centred it read -42.6 dB at
+       ff_hot_low, and -40.3 dB with OUT 40 mV below VREF, because M26 and
+       M13 keep 27 to 47 mV at the low peak. M2 keeps 40 mV at ss_cold_low
+       with OUT at VREF + 0.2 V. The headroom row checks only the rest
+       point.
+     - serious, the THD margin rests on an offset that the VGA removes
+     - Open.
+     - The design-study issue, with the op testbench at three output levels
+       (VREF and VREF +- 0.2 V) and an own row for THD with OUT centred.
+   * - 18
+     - The area budget of 5,000 um2 in the first plan is below the gate area
+       alone (5,168 um2). On the pitch of the unit leaf cells the transistor
+       cells take about 10,000 um2.
+     - moderate, stretch row
+     - The budget is 20,000 um2, the stretch row area.
+     - The area figure of the layout, with the layout issue
+       (cosine:layout).
+   * - 19
+     - An end dummy whose drain shares a diffusion with a signal net is a
+       device that netgen keeps. Fifteen such dummies in the OTRA would not
+       match a 22-transistor schematic, and each leaks 68 to 122 nA at ff
+       and 85 C.
+     - serious, LVS fails
+     - Open. The netlist writer will emit the dummies that the leaf cells
+       draw.
+     - LVS of the OTRA, with the layout issue (cosine:layout).
+   * - 20
+     - Nine bias devices are 5 um long, and the characterisation grid
+       stopped at 4 um, so the sizer would stop off the grid or change them.
+     - moderate, the sizer cannot reproduce the design
+     - The grid has L = 5 um ("Characterisation of the lv devices",
+       Section 1), and the sizer sizes the bias units at 5 um.
+     - The sizer tests, which run the sizer on the full tables, and the
+       characterisation tests of the grid.

@@ -8,6 +8,8 @@ namespace eval ::cosine::spec {
     namespace export load
 
     # key, least, greatest
+    # The bench conditions are those of the limits file, which the
+    # post-processors assume too, so they are held to exactly that value.
     variable numbers {
         ib                1e-6     400e-6
         bias_unit         1e-6     100e-6
@@ -17,11 +19,11 @@ namespace eval ::cosine::spec {
         ratio_margin      1.0      2.0
         offset_budget     0.1e-6   2.5e-6
         rin_budget        50       2.86e3
-        rf                1e3      1e6
-        r1_gain1          1e3      1e6
-        r1_gain10         100      1e6
-        rload             1e3      1e6
-        cload             0.0      100e-12
+        rf                20e3     20e3
+        r1_gain1          20e3     20e3
+        r1_gain10         2e3      2e3
+        rload             10e3     10e3
+        cload             1e-12    1e-12
         cascode_headroom  0.0      0.4
         rs_width          0.5e-6   10e-6
         cs_side           2e-6     40e-6
@@ -111,6 +113,9 @@ proc ::cosine::spec::load {path} {
 proc ::cosine::spec::number {label key value least most} {
     if {![string is double -strict $value] || $value != $value} {
         fail "$label: $key holds \"$value\", not a number"
+    }
+    if {$least == $most && abs($value - $least) > 1e-9 * abs($least)} {
+        fail "$label: $key = $value, but the bench condition of the limits is $least"
     }
     if {$value < $least || $value > $most} {
         fail "$label: $key = $value lies outside $least to $most"

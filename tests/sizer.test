@@ -318,6 +318,16 @@ case spec.not_a_number {
     }
 }
 
+# The post-processors take Rf = 20 kohm, so the spec may not move it.
+case spec.bench_condition {
+    fails_with {COSINE SPEC} "otra.tcl: rf = 22e3, but the bench condition of the limits is 20e3" {
+        ::cosine::spec::load [spec_with {rf 22e3}]
+    }
+    fails_with {COSINE SPEC} "otra.tcl: cload = 0, but the bench condition *" {
+        ::cosine::spec::load [spec_with {cload 0}]
+    }
+}
+
 case spec.unknown_group {
     fails_with {COSINE SPEC} "otra.tcl: gmid names an unknown group tail *" {
         ::cosine::spec::load [spec_with {gmid {input 24 mirror 17 feed 14 cascode 27 shift 14 tail 9}}]
