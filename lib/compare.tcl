@@ -2,6 +2,8 @@
 # compare.tcl          sizer prediction against schematic simulation
 # ==============================================================================
 
+source [file join [file dirname [file normalize [info script]]] table.tcl]
+
 namespace eval ::cosine::compare {
     namespace export command judge read_prediction find_line parse_line measurements
 
@@ -93,43 +95,11 @@ proc ::cosine::compare::read_prediction {path} {
     variable corner
     set label [file tail $path]
 
-    # text
+    # The default path is named in full, since the file is usually not given.
     if {![file isfile $path]} {
         fail "$label: no such prediction file ([shown $path])"
     }
-    if {[catch {open $path r} channel]} {
-        fail "$label: cannot be opened ($channel)"
-    }
-    set text [read $channel]
-    close $channel
-    if {[string trim $text] eq {}} {
-        fail "$label: file is empty"
-    }
-    set lines [split [string trimright $text \n] \n]
-
-    # header
-    set first [lindex $lines 0]
-    if {![string match "# *" $first]} {
-        fail "$label: line 1 is not a table header"
-    }
-    set header [dict create]
-    foreach field [split [string range $first 2 end] " "] {
-        if {$field eq {}} {
-            continue
-        }
-        if {![regexp {^([A-Za-z_][A-Za-z0-9_.]*)=(\S*)$} $field -> key value]} {
-            fail "$label: header field \"$field\" is not key=value"
-        }
-        dict set header $key $value
-    }
-    foreach {key expected} {generator cosine-gain-size table prediction} {
-        if {![dict exists $header $key]} {
-            fail "$label: header has no $key field, expected $key=$expected"
-        }
-        if {[dict get $header $key] ne $expected} {
-            fail "$label: header has $key=[dict get $header $key], expected $key=$expected"
-        }
-    }
+    lassign [::cosine::table::read_text $path cosine-gain-size prediction] label header lines
 
     # column names
     if {[llength $lines] < 2} {

@@ -6,7 +6,7 @@ set library [file dirname [file normalize [info script]]]
 source [file join $library table.tcl]
 source [file join $library limits.tcl]
 source [file join $library spec.tcl]
-source [file join $library sizes.tcl]
+source [file join $library writer.tcl]
 source [file join $library measure.tcl]
 
 namespace eval ::cosine::sizer {
@@ -1144,30 +1144,6 @@ proc ::cosine::sizer::report {predictions} {
     return $text
 }
 
-# Both files are written beside their final names and renamed together.
-proc ::cosine::sizer::write_outputs {files} {
-    set written {}
-    try {
-        dict for {path text} $files {
-            file mkdir [file dirname $path]
-            set temporary "$path.part"
-            set channel [open $temporary w]
-            fconfigure $channel -translation lf
-            puts -nonewline $channel $text
-            close $channel
-            lappend written $temporary
-        }
-        dict for {path text} $files {
-            file rename -force "$path.part" $path
-        }
-    } on error {message options} {
-        foreach temporary $written {
-            file delete -force $temporary
-        }
-        return -options $options $message
-    }
-}
-
 # ------------------------------------------------------------------------------
 # Command
 # ------------------------------------------------------------------------------
@@ -1214,9 +1190,9 @@ proc ::cosine::sizer::command {arguments} {
         "Written by cosine-gain size from [file tail [dict get $settings spec]] and the device tables" \
         "of [dict get $first kit] [dict get $first kit_version]. Change the spec and rerun, never this file."]
     set out [dict get $settings out]
-    write_outputs [dict create \
+    ::cosine::writer::write [dict create \
         [file join $out otra.sizes] [::cosine::sizes::format $sizes $comments] \
-        [file join $out prediction.tsv] [prediction_text $predictions $sources]]
+        [file join $out prediction.tsv] [prediction_text $predictions $sources]] 0
 
     puts -nonewline [report $predictions]
     puts "sizes: [file join $out otra.sizes]"

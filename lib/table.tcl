@@ -36,8 +36,10 @@ proc ::cosine::table::micron {metres} {
 # Reading
 # ------------------------------------------------------------------------------
 
-# Header fields, column names and data lines of a table file.
-proc ::cosine::table::read_file {path kind names} {
+# Header fields and lines of a generated table: the first line is a # header
+# of key=value fields naming the generator and the table kind. The sizer's
+# prediction shares this form.
+proc ::cosine::table::read_text {path generator kind} {
     set label [file tail $path]
     if {![file isfile $path]} {
         fail "$label: no such table"
@@ -57,21 +59,31 @@ proc ::cosine::table::read_file {path kind names} {
     if {![string match "# *" $first]} {
         fail "$label: line 1 is not a table header"
     }
-    foreach field [lrange [split [string range $first 2 end] " "] 0 end] {
+    foreach field [split [string range $first 2 end] " "] {
         if {$field eq {}} {
             continue
         }
-        if {![regexp {^([a-z_]+)=(\S+)$} $field -> key value]} {
+        if {![regexp {^([A-Za-z_][A-Za-z0-9_.]*)=(\S+)$} $field -> key value]} {
             fail "$label: header field \"$field\" is not key=value"
         }
         dict set header $key $value
     }
-    if {![dict exists $header generator] || [dict get $header generator] ne "cosine-gain-characterise"} {
-        fail "$label: header does not name cosine-gain-characterise as its generator"
+    if {![dict exists $header generator]} {
+        fail "$label: header has no generator, expected generator=$generator"
+    }
+    if {[dict get $header generator] ne $generator} {
+        fail "$label: header has generator=[dict get $header generator],\
+              expected generator=$generator"
     }
     if {![dict exists $header table] || [dict get $header table] ne $kind} {
-        fail "$label: not a $kind table"
+        fail "$label: not a $kind table (expected table=$kind)"
     }
+    return [list $label $header $lines]
+}
+
+# Header fields, column names and data lines of a table file.
+proc ::cosine::table::read_file {path kind names} {
+    lassign [read_text $path cosine-gain-characterise $kind] label header lines
     if {[split [lindex $lines 1] \t] ne [lrange $names 0 end]} {
         fail "$label: line 2 has columns \"[lindex $lines 1]\", expected \"[join $names { }]\""
     }

@@ -571,8 +571,9 @@ proc ::cosine::writer::fields {sizes conditions} {
 
 # Writes every file of a dict of path and text, or none. Each text goes to a
 # temporary name beside its target and is checked there, and the targets are
-# replaced only once every file has passed.
-proc ::cosine::writer::write {files} {
+# replaced only once every file has passed. Files that are not netlists, such
+# as the sizes, are written with audit 0.
+proc ::cosine::writer::write {files {audit 1}} {
     set created {}
     set temporaries {}
     try {
@@ -596,7 +597,9 @@ proc ::cosine::writer::write {files} {
                 fail "cannot write [file tail $path] ($message)"
             }
         }
-        audit [lmap {path text} $files {set path}] $temporaries
+        if {$audit} {
+            audit [lmap {path text} $files {set path}] $temporaries
+        }
         foreach {path text} $files temporary $temporaries {
             if {[catch {file rename -force $temporary $path} message]} {
                 fail "cannot replace [file tail $path] ($message)"
