@@ -3,6 +3,7 @@
 # ==============================================================================
 
 source [file join [file dirname [file normalize [info script]]] table.tcl]
+source [file join [file dirname [file normalize [info script]]] writer.tcl]
 
 namespace eval ::cosine::compare {
     namespace export command judge read_prediction find_line parse_line measurements
@@ -321,19 +322,16 @@ proc ::cosine::compare::print {rows} {
     }
 }
 
-# Written to a side file first, so an interrupted write leaves no table.
+# Written through the writer's all-or-nothing write, so an interrupted
+# write leaves no table.
 proc ::cosine::compare::save {rows path} {
     variable corner
-    file mkdir [file dirname $path]
-    set partial $path.partial
-    set channel [open $partial w]
-    puts $channel "# generator=cosine-gain-compare table=compare corner=$corner limit=sqrt2"
-    puts $channel [join {figure predicted measured ratio verdict} \t]
+    set lines [list "# generator=cosine-gain-compare table=compare corner=$corner limit=sqrt2" \
+                   [join {figure predicted measured ratio verdict} \t]]
     foreach row $rows {
-        puts $channel [join $row \t]
+        lappend lines [join $row \t]
     }
-    close $channel
-    file rename -force $partial $path
+    ::cosine::writer::write [dict create $path "[join $lines \n]\n"] 0
 }
 
 # ------------------------------------------------------------------------------

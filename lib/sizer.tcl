@@ -858,6 +858,7 @@ proc ::cosine::sizer::choose_shift {data sizes spec} {
     set target [dict get $spec cascode_headroom]
     set width [dict get $sizes rs w]
     set passives [dict get $data passives]
+    set microns {}
     for {set pass 0} {$pass < 4} {incr pass} {
         set longest 0.0
         foreach name [dict keys [dict get $data corners]] {
@@ -874,8 +875,13 @@ proc ::cosine::sizer::choose_shift {data sizes spec} {
             set length [expr {10e-6 + ($needed - $r1) / $slope}]
             set longest [expr {max($longest, $length)}]
         }
+        set previous $microns
         set microns [expr {max(2, int(ceil($longest * 1e6 - 1e-6)))}]
         dict set sizes rs l [expr {$microns * 1e-6}]
+        # a length that a pass leaves unchanged is settled
+        if {$microns eq $previous} {
+            break
+        }
     }
     return $sizes
 }
@@ -900,7 +906,6 @@ proc ::cosine::sizer::choose_cc {data sizes spec limits} {
     lassign $cc_sides low high
     set low [expr {round($low * 1e7)}]
     set high [expr {round($high * 1e7)}]
-    set worst {}
     set fits [list apply {{data sizes spec points bw_floor ratio_ceiling steps} {
         set side [expr {$steps * 1e-7}]
         dict set sizes cc w $side

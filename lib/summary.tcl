@@ -5,6 +5,7 @@
 source [file join [file dirname [file normalize [info script]]] limits.tcl]
 source [file join [file dirname [file normalize [info script]]] grid.tcl]
 source [file join [file dirname [file normalize [info script]]] table.tcl]
+source [file join [file dirname [file normalize [info script]]] writer.tcl]
 
 namespace eval ::cosine::summary {
     namespace export write text extremes rst_table
@@ -427,10 +428,5 @@ proc ::cosine::summary::record {path} {
 }
 
 proc ::cosine::summary::write {settings path} {
-    set text [text $settings]
-    set channel [open $path.part w]
-    chan configure $channel -translation lf
-    puts -nonewline $channel $text
-    close $channel
-    file rename -force $path.part $path
+    ::cosine::writer::write [dict create $path [text $settings]] 0
 }
