@@ -8,13 +8,13 @@ SHELL   := bash
 ROOT    := $(CURDIR)
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIG  := signoff/otra.toml
-BENCHES := op dc ac offset thd rin
+BENCHES := op dc ac offset thd rin topgain thdc
 LEAVES  := unit_nmos unit_pmos
 TABLES  := build/tables/characterise.run
 CHARLIB := $(addprefix lib/,characterise.tcl grid.tcl limits.tcl pool.tcl wrdata.tcl)
 BUILT   := build/otra
 
-.PHONY: all pdk layout tables summary otra size netlist compare rebuild signoff test sims \
+.PHONY: all pdk layout tables summary otra size netlist compare rebuild signoff test sims study-cc \
         $(addprefix sim-,$(BENCHES)) clean
 
 all: layout
@@ -88,6 +88,17 @@ sim-offset: pdk
 
 sim-%: pdk
 	signoff sim $(CONFIG) $* --schematic
+
+# Every bench at every corner with Cc taken out of the schematic, for the
+# design study of Cc. signoff sim exits non-zero when a row is missed, which
+# the study expects, so each exit status is logged and the loop goes on.
+study-cc: pdk
+	mkdir -p build/study
+	grep -v '^xcc ' design/otra/otra.spice > build/study/otra_nocc.spice
+	for bench in $(BENCHES); do \
+	    signoff sim $(CONFIG) $$bench --schematic -D schematic=build/study/otra_nocc.spice; \
+	    echo "study-cc: $$bench exited $$?"; \
+	done 2>&1 | tee build/study/nocc.txt
 
 # ------------------------------------------------------------------------------
 # Own tests

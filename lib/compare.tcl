@@ -11,17 +11,24 @@ namespace eval ::cosine::compare {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable corner tt
     variable pdk ihp-sg13g2
-    variable benches {dc ac rin}
+    variable benches {dc ac rin offset topgain}
+    variable samples 30
 
-    # figure      column     bench  field
+    # figure      column          bench     field                 sense
+    # Sense turns a figure positive for its ratio: - for a gain error that
+    # must read low, sign for one whose sign the prediction gives. A sense
+    # or side that differs then fails as a value that is not positive.
     variable figures {
-        Ro          ro         dc     rm_db
-        Cp          cp         dc     cp
-        fo          fo         dc     rm_fo
-        bw_gain1    bw_gain1   ac     bw_gain1
-        bw_gain10   bw_gain10  ac     bw_gain10
-        rin_inp     rin_inp    rin    rin_inp
-        rin_inn     rin_inn    rin    rin_inn
+        Ro          ro              dc        rm_db                 +
+        Cp          cp              dc        cp                    +
+        fo          fo              dc        rm_fo                 +
+        bw_gain1    bw_gain1        ac        bw_gain1              +
+        bw_gain10   bw_gain10       ac        bw_gain10             +
+        rin_inp     rin_inp         rin       rin_inp               +
+        rin_inn     rin_inn         rin       rin_inn               +
+        vos_sys     vos_sys         offset    vos                   sign
+        vos_worst   vos_worst       mismatch  vos                   +
+        top_error   topgain_err_db  topgain   gain_err_centred_db   -
     }
 
     variable limit [expr {sqrt(2.0)}]
@@ -55,10 +62,20 @@ proc ::cosine::compare::shown {path} {
 proc ::cosine::compare::columns {} {
     variable figures
     set names {}
-    foreach {figure column bench field} $figures {
+    foreach {figure column bench field sense} $figures {
         lappend names $column
     }
     return $names
+}
+
+# Multiplier of a figure's sense for a predicted value.
+proc ::cosine::compare::factor {sense predicted} {
+    switch -exact -- $sense {
+        +    {return 1.0}
+        -    {return -1.0}
+        sign {return [expr {$predicted < 0 ? -1.0 : 1.0}]}
+    }
+    fail "sense \"$sense\" is not +, - or sign"
 }
 
 # ------------------------------------------------------------------------------
@@ -147,16 +164,18 @@ proc ::cosine::compare::read_prediction {path} {
         fail "$label: no $corner row"
     }
 
-    # values
+    # values, each on the side that its sense expects
+    variable figures
     lassign $found number fields
     set values [dict create]
-    foreach name [columns] {
+    foreach {figure name bench field sense} $figures {
         set value [lindex $fields [lsearch -exact $names $name]]
         if {![number $value]} {
             fail "$label: $name on line $number is \"$value\", not a number"
         }
-        if {$value <= 0} {
-            fail "$label: $name on line $number is $value, not positive"
+        if {[factor $sense $value] * $value <= 0} {
+            set side [expr {$sense eq "-" ? "negative" : $sense eq "+" ? "positive" : "non-zero"}]
+            fail "$label: $name on line $number is $value, not $side"
         }
         dict set values $name $value
     }
@@ -167,10 +186,13 @@ proc ::cosine::compare::read_prediction {path} {
 # Simulation output
 # ------------------------------------------------------------------------------
 
-# The one "BENCH tt:" line of a signoff sim output.
-proc ::cosine::compare::find_line {bench output} {
+# The one "BENCH tt:" line of a signoff sim output, or "BENCH tt mismatch:".
+proc ::cosine::compare::find_line {bench output {where {}}} {
     variable corner
-    set prefix "$bench $corner: "
+    if {$where eq {}} {
+        set where $corner
+    }
+    set prefix "$bench $where: "
     set found {}
     foreach line [split $output \n] {
         if {[string equal -length [string length $prefix] $prefix $line]} {
@@ -178,10 +200,10 @@ proc ::cosine::compare::find_line {bench output} {
         }
     }
     if {[llength $found] == 0} {
-        fail "$bench: signoff sim printed no \"$bench $corner:\" line"
+        fail "$bench: signoff sim printed no \"$bench $where:\" line"
     }
     if {[llength $found] > 1} {
-        fail "$bench: signoff sim printed [llength $found] \"$bench $corner:\" lines, expected one"
+        fail "$bench: signoff sim printed [llength $found] \"$bench $where:\" lines, expected one"
     }
     return [lindex $found 0]
 }
@@ -209,23 +231,62 @@ proc ::cosine::compare::parse_line {bench line} {
     return $figures
 }
 
+# Sigma of every figure of a mismatch line such as
+# "offset tt mismatch: ioffset=-1.5e-08..9.9e-07(sigma 2.5e-07), vos=...".
+proc ::cosine::compare::parse_mismatch {bench line} {
+    variable corner
+    set prefix "$bench $corner mismatch: "
+    if {![string equal -length [string length $prefix] $prefix $line]} {
+        fail "$bench: line \"$line\" does not start with \"$prefix\""
+    }
+
+    set sigmas [dict create]
+    set rest [string range $line [string length $prefix] end]
+    foreach field [regexp -all -inline {[^,]+\([^)]*\)} $rest] {
+        set field [string trim $field]
+        if {![regexp {^([A-Za-z_][A-Za-z0-9_]*)=(\S+)\.\.(\S+)\(sigma (\S+)\)$} $field \
+                  -> name low high sigma]
+            || ![number $low] || ![number $high] || ![number $sigma]} {
+            fail "$bench: field \"$field\" of the $bench $corner mismatch line is not\
+                  name=low..high(sigma value)"
+        }
+        if {[dict exists $sigmas $name]} {
+            fail "$bench: figure $name appears twice on the $bench $corner mismatch line"
+        }
+        dict set sigmas $name $sigma
+    }
+    if {[dict size $sigmas] == 0} {
+        fail "$bench: the $bench $corner mismatch line holds no figure"
+    }
+    return $sigmas
+}
+
 # Measured value of every figure, from the parsed lines of each bench.
-# Ro comes back from the dB value of the dc bench.
+# Ro comes back from the dB value of the dc bench. A mismatch figure is the
+# statistic of its row, |nominal| + 3 sigma, from the nominal run of its
+# bench and the sigma of the mismatch run.
 proc ::cosine::compare::measurements {lines} {
     variable figures
     variable corner
     set values [dict create]
-    foreach {figure column bench field} $figures {
+    foreach {figure column bench field sense} $figures {
+        set source [expr {$bench eq "mismatch" ? "offset" : $bench}]
         if {![dict exists $lines $bench]} {
-            fail "$bench: no $bench $corner line, so $figure is missing"
+            fail "$source: no $source $corner $bench line, so $figure is missing"
         }
         set parsed [dict get $lines $bench]
         if {![dict exists $parsed $field]} {
-            fail "$bench: figure $field is missing from the $bench $corner line, so $figure cannot be compared"
+            fail "$source: figure $field is missing from the $source $corner line, so $figure cannot be compared"
         }
         set value [dict get $parsed $field]
         if {$figure eq "Ro"} {
             set value [expr {10.0 ** ($value / 20.0)}]
+        }
+        if {$bench eq "mismatch"} {
+            if {![dict exists $lines offset $field]} {
+                fail "offset: figure $field is missing from the offset $corner line, so $figure cannot be compared"
+            }
+            set value [expr {abs([dict get $lines offset $field]) + 3.0 * $value}]
         }
         dict set values $figure $value
     }
@@ -251,7 +312,8 @@ proc ::cosine::compare::reason {bench output} {
     return [lindex $lines end]
 }
 
-proc ::cosine::compare::simulate {config bench} {
+# The nominal run of a bench, or with samples its mismatch run.
+proc ::cosine::compare::simulate {config bench {samples 0}} {
     variable root
     variable corner
     variable pdk
@@ -259,7 +321,8 @@ proc ::cosine::compare::simulate {config bench} {
     if {[auto_execok signoff] eq {}} {
         fail "$bench: signoff is not on PATH"
     }
-    set command [list env PDK=$pdk signoff sim $config $bench --schematic --corner $corner]
+    set command [list env PDK=$pdk signoff sim $config $bench --schematic --corner $corner \
+                     --samples $samples]
     set origin [pwd]
     cd $root
     try {
@@ -276,6 +339,9 @@ proc ::cosine::compare::simulate {config bench} {
         }
         fail "$bench: signoff sim did not run: $output"
     }
+    if {$samples > 0} {
+        return [parse_mismatch $bench [find_line $bench $output "$corner mismatch"]]
+    }
     return [parse_line $bench [find_line $bench $output]]
 }
 
@@ -287,10 +353,11 @@ proc ::cosine::compare::simulate {config bench} {
 proc ::cosine::compare::table {prediction measured} {
     variable figures
     set rows {}
-    foreach {figure column bench field} $figures {
+    foreach {figure column bench field sense} $figures {
         set predicted [dict get $prediction $column]
         set value [dict get $measured $figure]
-        set result [judge $predicted $value]
+        set factor [factor $sense $predicted]
+        set result [judge [expr {$factor * $predicted}] [expr {$factor * $value}]]
         set ratio [dict get $result ratio]
         if {$ratio ne {}} {
             set ratio [format %.4g $ratio]
@@ -341,6 +408,7 @@ proc ::cosine::compare::save {rows path} {
 proc ::cosine::compare::command {arguments} {
     variable root
     variable benches
+    variable samples
 
     set prediction [file join $root design otra prediction.tsv]
     set config     [file join $root signoff otra.toml]
@@ -375,6 +443,7 @@ proc ::cosine::compare::command {arguments} {
     foreach bench $benches {
         dict set lines $bench [simulate $config $bench]
     }
+    dict set lines mismatch [simulate $config offset $samples]
     set measured [measurements $lines]
 
     # verdict

@@ -16,7 +16,9 @@ namespace eval ::cosine::measure {
         offset {rf 20e3}
         thd    {f0 1e6 periods 10}
         rin    {}
-        op     {rf 20e3}
+        op     {rf 20e3 settle 1e-3}
+        topgain {settle 1e-3}
+        thdc   {f0 1e6 periods 10 settle 1e-3}
     }
 }
 
@@ -265,10 +267,13 @@ proc ::cosine::measure::bench_ac {folder settings} {
 proc ::cosine::measure::bench_offset {folder settings} {
     set table [load $folder offset.dat]
     set vout [single $table vout]
+    set vinn [single $table vinn]
     set vref [single $table vref]
     set rf   [dict get $settings rf]
 
-    return [dict create ioffset [expr {($vout - $vref) / $rf}]]
+    return [dict create \
+        ioffset [expr {($vout - $vref) / $rf}] \
+        vos     [expr {$vinn - $vref}]]
 }
 
 # ------------------------------------------------------------------------------
@@ -276,7 +281,26 @@ proc ::cosine::measure::bench_offset {folder settings} {
 # ------------------------------------------------------------------------------
 
 proc ::cosine::measure::bench_thd {folder settings} {
-    set table [load $folder thd.dat]
+    return [distortion $folder thd.dat $settings]
+}
+
+# The thd bench with OUT centred: the servo must have put OUT on VREF.
+proc ::cosine::measure::bench_thdc {folder settings} {
+    set table [load $folder thdc_op.dat]
+    set rest [single $table rest]
+    set settle [dict get $settings settle]
+    if {abs($rest) > $settle} {
+        fail "[dict get $table label]: OUT rests [format %.4g [expr {$rest * 1e3}]] mV from\
+              VREF, more than [format %.4g [expr {$settle * 1e3}]] mV; the servo did not centre it"
+    }
+    set figures [distortion $folder thdc.dat $settings]
+    dict set figures out_rest $rest
+    return $figures
+}
+
+# THD of the output record of a transient, over whole periods at its end.
+proc ::cosine::measure::distortion {folder file settings} {
+    set table [load $folder $file]
     set label [dict get $table label]
     set time [::cosine::wrdata::column $table time]
     set vout [::cosine::wrdata::column $table vout]
@@ -336,6 +360,37 @@ proc ::cosine::measure::bench_thd {folder settings} {
 }
 
 # ------------------------------------------------------------------------------
+# topgain bench
+# ------------------------------------------------------------------------------
+
+# Gain error at 1 kHz of the top code against the ideal gain Rf/R1 that the
+# deck writes, at the amplifier's own operating point and with OUT centred.
+proc ::cosine::measure::bench_topgain {folder settings} {
+    set op [load $folder topgain_op.dat]
+    set ac [load $folder topgain_ac.dat]
+    set label [dict get $op label]
+    set ideal [single $op ideal]
+    if {$ideal <= 1.0} {
+        fail "$label: ideal gain $ideal is not above 1"
+    }
+    set centred [single $op out_cen]
+    set settle [dict get $settings settle]
+    if {abs($centred) > $settle} {
+        fail "$label: the centred amplifier rests [format %.4g [expr {$centred * 1e3}]] mV\
+              from VREF, more than [format %.4g [expr {$settle * 1e3}]] mV"
+    }
+
+    set figures [dict create ideal_db [decibel $ideal "$label: ideal"]]
+    foreach {figure column} {gain_err_db g_raw gain_err_centred_db g_cen} {
+        set gain [single $ac $column]
+        dict set figures $figure [decibel [expr {double($gain) / $ideal}] \
+                                      "[dict get $ac label]: $column"]
+    }
+    dict set figures out_offset [single $op out_raw]
+    return $figures
+}
+
+# ------------------------------------------------------------------------------
 # rin bench
 # ------------------------------------------------------------------------------
 
@@ -366,20 +421,50 @@ proc ::cosine::measure::bench_op {folder settings} {
     # the scale column is excluded from every group below
     set names [lrange [::cosine::wrdata::names $table] 1 end]
 
-    # saturation margins
+    # levels that the held copies reached
+    set swing [single $table swing]
+    if {$swing <= 0} {
+        fail "$label: swing $swing is not positive"
+    }
+    set settle [dict get $settings settle]
+    foreach {level target} [list low [expr {-$swing}] mid 0.0 high $swing] {
+        set reached [single $table out_$level]
+        if {abs($reached - $target) > $settle} {
+            fail [format "%s: OUT of the %s copy sits %.4g mV from VREF, not %.4g mV;\
+                          the current into INN did not settle" $label $level \
+                      [expr {$reached * 1e3}] [expr {$target * 1e3}]]
+        }
+    }
+
+    # saturation margins at each level, and the least of each level and of all
+    foreach name {sat_min sat_min_low sat_min_mid sat_min_high} {
+        if {$name in $names} {
+            fail "$label: column $name clashes with the figure of that name"
+        }
+    }
+    foreach level {low mid high} {
+        set margins {}
+        foreach name $names {
+            if {![string match sat_${level}_* $name]} {
+                continue
+            }
+            set value [single $table $name]
+            dict set figures $name $value
+            lappend margins $value
+        }
+        if {[llength $margins] == 0} {
+            fail "$label: no sat_${level}_ columns"
+        }
+        dict set figures sat_min_$level [tcl::mathfunc::min {*}$margins]
+    }
     foreach name $names {
-        if {![string match sat_* $name] || [dict exists $figures $name]} {
-            continue
+        if {[string match sat_* $name] && ![dict exists $figures $name]} {
+            fail "$label: column $name names no level (low, mid or high)"
         }
-        if {$name eq "sat_min"} {
-            fail "$label: column sat_min clashes with the figure of that name"
-        }
-        dict set figures $name [single $table $name]
     }
-    if {[dict size $figures] == 0} {
-        fail "$label: no sat_ columns"
-    }
-    dict set figures sat_min [tcl::mathfunc::min {*}[dict values $figures]]
+    dict set figures sat_min [expr {min([dict get $figures sat_min_low],
+                                        [dict get $figures sat_min_mid],
+                                        [dict get $figures sat_min_high])}]
 
     # mirror and input node checks
     set vsd12 [single $table vsd12]
@@ -419,7 +504,7 @@ proc ::cosine::measure::bench_op {folder settings} {
             if {$current <= 0.0} {
                 fail "$label: $name is $current, so gm/ID is undefined"
             }
-            dict set figures gmid_$device [expr {[single $table gm_$device] / $current}]
+            dict set figures gmid_$device [expr {double([single $table gm_$device]) / $current}]
         }
     }
     return $figures

@@ -317,11 +317,15 @@ proc ::cosine::sizer::bisect {function low high what} {
 # Operating point
 # ------------------------------------------------------------------------------
 
-# Node voltages and branch currents in the offset connection (OUT near VREF,
-# INP open), found from the tables by walking the bias chain.
-proc ::cosine::sizer::operating_point {context sizes spec} {
+# Node voltages and branch currents in the offset connection (INP open),
+# found from the tables by walking the bias chain. OUT sits at VREF + swing,
+# as the op bench holds it with a current into INN: M14 then carries the
+# current of M22 and the currents of the load and of Rf. With swing 0 the
+# Rf current of the offset (V(INN) - VREF over Rf) is left out.
+proc ::cosine::sizer::operating_point {context sizes spec {swing 0.0}} {
     set vdd  [dict get $context vdd]
     set vref [expr {$vdd / 2.0}]
+    set out  [expr {$vref + $swing}]
     set ib   [dict get $sizes ib]
     set rs   [dict get $context rs_value]
 
@@ -354,9 +358,14 @@ proc ::cosine::sizer::operating_point {context sizes spec} {
     }
     set r [expr {$vdd - $vsg19}]
 
-    # output stage at OUT = VREF
-    set i22 [{*}$sink m22 $vgs8 $vref 0]
-    set vsg14 [gate $context $sizes m14 $i22 [expr {$vdd - $vref}] 0]
+    # output stage at OUT = VREF + swing
+    set i22 [{*}$sink m22 $vgs8 $out 0]
+    set i14 [expr {$i22 + $swing / [dict get $spec rload] + $swing / [dict get $spec rf]}]
+    if {$i14 <= 0} {
+        infeasible [format "M14 gets no current at %s with OUT %+.0f mV from VREF" \
+                        [dict get $context name] [expr {$swing * 1e3}]]
+    }
+    set vsg14 [gate $context $sizes m14 $i14 [expr {$vdd - $out}] 0]
     set z [expr {$vdd - $vsg14}]
 
     # level-shifted mirror and M1
@@ -398,7 +407,7 @@ proc ::cosine::sizer::operating_point {context sizes spec} {
     # every device at its terminal voltages
     set bias {}
     foreach {name vds} [list m8 $vgs8 m9 $vref m10 $inp m11 $inn m17 $p2 m18 $z \
-                            m21 $vbc m22 $vref m23 $pb] {
+                            m21 $vbc m22 $out m23 $pb] {
         lappend bias $name [list $vgs8 $vds 0]
     }
     set points [dict create {*}$bias \
@@ -407,7 +416,7 @@ proc ::cosine::sizer::operating_point {context sizes spec} {
         m3  [list [expr {$g - $vref}] [expr {$g - $vref}] $vref] \
         m12 [list $vsg12 [expr {$vdd - $d1}] 0] \
         m13 [list $vsg12 [expr {$vdd - $z}] 0] \
-        m14 [list $vsg14 [expr {$vdd - $vref}] 0] \
+        m14 [list $vsg14 [expr {$vdd - $out}] 0] \
         m15 [list $vsg24 [expr {$vdd - $g}] 0] \
         m16 [list $vsg16 [expr {$d1 - $p2}] [expr {$vdd - $d1}]] \
         m19 [list $vsg19 $vsg19 0] \
@@ -440,8 +449,9 @@ proc ::cosine::sizer::operating_point {context sizes spec} {
 
     return [dict create devices $devices \
         nodes [dict create vref $vref g $g d1 $d1 z $z p $p p2 $p2 vbc $vbc r $r pb $pb \
-                   inp $inp inn $inn] \
-        idd $idd offset_sys $offset vsd12_13 [expr {$z - $d1}] \
+                   inp $inp inn $inn out $out] \
+        swing $swing idd $idd offset_sys $offset vos_sys [expr {$inn - $vref}] \
+        vsd12_13 [expr {$z - $d1}] \
         sat_min [dict get $devices $least margin] sat_device $least]
 }
 
@@ -614,6 +624,12 @@ proc ::cosine::sizer::responses {model spec} {
     }
     dict set result bw_ratio [expr {[dict get $result bw_gain1] / [dict get $result bw_gain10]}]
 
+    # gain at 1 kHz of the coarse VGA stage's top code, against Rf / R1
+    set rf_top [dict get $spec rf_top]
+    set r1_top [dict get $spec r1_top]
+    set gain [magnitude [lindex [nodes $model 1e3 $rf_top $r1_top voltage] 2]]
+    dict set result topgain_err_db [expr {20.0 * log10($gain * $r1_top / $rf_top)}]
+
     # input resistance at 1 MHz, open loop
     dict set result rin_inn [magnitude [lindex [nodes $model 1e6 {} {} current] 0]]
     set w [expr {2.0 * $pi * 1e6}]
@@ -645,6 +661,75 @@ proc ::cosine::sizer::offset_sigma {op sizes pairs spec} {
     return [expr {sqrt($sum)}]
 }
 
+# Random part of the input offset voltage V(INN) - VREF. M2 against M3 moves
+# it directly, and every current error between M2 and M3 moves it by that
+# error over gm2. M2 carries the copy of IB in M1 (M10), the M12 to M13
+# mirror and the differences of M17 and M18 and of M25 and M26. M3 carries
+# what M15 copies from M24, which takes the unit of M23. M8 sets M10 and M23
+# alike, so only their own errors count, and M15 repeats M23's error times
+# its current ratio. The characterised coefficients are those of a pair, so
+# a single device has 1/sqrt(2) of them.
+proc ::cosine::sizer::vos_sigma {op sizes pairs} {
+    set devices [dict get $op devices]
+    set gm2 [expr {[dict get $devices m2 gm] + [dict get $devices m2 gmb]}]
+    set ratio [expr {[dict get $devices m15 id] / [dict get $devices m23 id]}]
+
+    # device, partner (none for a single device), current scale
+    set terms [list m2 m3 0 m10 {} 1.0 m23 {} $ratio m12 m13 1.0 m17 m18 1.0 \
+                   m25 m26 1.0 m24 m15 1.0]
+    set sum 0.0
+    foreach {a b scale} $terms {
+        set coefficients [dict get $pairs [polarity $a]]
+        set inverse [expr {1.0 / ([dict get $sizes $a w] * [dict get $sizes $a l])}]
+        set device $a
+        if {$b ne {}} {
+            set inverse [expr {$inverse + 1.0 / ([dict get $sizes $b w] * [dict get $sizes $b l])}]
+            set device $b
+        }
+        set vt [expr {[dict get $coefficients avt] * sqrt($inverse / 2.0)}]
+        set beta [expr {[dict get $coefficients abeta] * sqrt($inverse / 2.0)}]
+        if {$scale == 0} {
+            set sum [expr {$sum + $vt ** 2}]
+            continue
+        }
+        set gm [dict get $devices $device gm]
+        set id [dict get $devices $device id]
+        set sum [expr {$sum + $scale ** 2 * (($gm * $vt) ** 2 + ($id * $beta) ** 2) / $gm2 ** 2}]
+    }
+    return [expr {sqrt($sum)}]
+}
+
+# Least headroom of the operating points at OUT = VREF and at both ends of
+# the swing: the margin, the device and the swing of the point that sets it,
+# and the least margin at each of the three points.
+proc ::cosine::sizer::swing_margins {context sizes spec {op {}} {skip {}}} {
+    set swing [dict get $spec swing]
+    set least {}
+    set levels [dict create]
+    foreach {level offset} [list mid 0.0 low [expr {-$swing}] high $swing] {
+        if {$offset == 0.0 && $op ne {}} {
+            set point $op
+        } else {
+            set point [operating_point $context $sizes $spec $offset]
+        }
+        set lowest {}
+        dict for {device values} [dict get $point devices] {
+            if {$device in $skip} {
+                continue
+            }
+            set margin [dict get $values margin]
+            if {$lowest eq {} || $margin < $lowest} {
+                set lowest $margin
+            }
+            if {$least eq {} || $margin < [lindex $least 0]} {
+                set least [list $margin $device $offset]
+            }
+        }
+        dict set levels $level $lowest
+    }
+    return [list {*}$least $levels]
+}
+
 # Every figure of one corner for a full set of sizes.
 proc ::cosine::sizer::predict {context sizes spec pairs {op {}}} {
     if {$op eq {}} {
@@ -658,8 +743,17 @@ proc ::cosine::sizer::predict {context sizes spec pairs {op {}}} {
     dict set figures offset_sys [dict get $op offset_sys]
     dict set figures offset_sigma $sigma
     dict set figures offset_worst [expr {abs([dict get $op offset_sys]) + 3.0 * $sigma}]
-    dict set figures sat_min [dict get $op sat_min]
-    dict set figures sat_device [dict get $op sat_device]
+    lassign [swing_margins $context $sizes $spec $op] margin device offset levels
+    dict set figures sat_min $margin
+    dict set figures sat_device $device
+    dict set figures sat_swing $offset
+    foreach level {mid low high} {
+        dict set figures sat_$level [dict get $levels $level]
+    }
+    set vsigma [vos_sigma $op $sizes $pairs]
+    dict set figures vos_sys [dict get $op vos_sys]
+    dict set figures vos_sigma $vsigma
+    dict set figures vos_worst [expr {abs([dict get $op vos_sys]) + 3.0 * $vsigma}]
     foreach key {rz a14 ro_hand cp_hand rm_textbook cgd14 c1 cm} {
         dict set figures $key [dict get $model $key]
     }
@@ -790,20 +884,15 @@ proc ::cosine::sizer::with_output {sizes spec ng} {
     return $sizes
 }
 
-# Least headroom over the corners, with the corner and device that set it.
+# Least headroom over the corners and the three output levels, with the
+# corner and device that set it.
 proc ::cosine::sizer::least_margin {data sizes spec {skip {}}} {
     set least {}
     foreach name [dict keys [dict get $data corners]] {
         set context [context $data $name $sizes]
-        set op [operating_point $context $sizes $spec]
-        dict for {device values} [dict get $op devices] {
-            if {$device in $skip} {
-                continue
-            }
-            set margin [dict get $values margin]
-            if {$least eq {} || $margin < [lindex $least 0]} {
-                set least [list $margin $name $device]
-            }
+        lassign [swing_margins $context $sizes $spec {} $skip] margin device
+        if {$least eq {} || $margin < [lindex $least 0]} {
+            set least [list $margin $name $device]
         }
     }
     return $least
@@ -811,11 +900,14 @@ proc ::cosine::sizer::least_margin {data sizes spec {skip {}}} {
 
 # M14 sets Z = VDD - VSG14. A wider M14 lifts Z, which M2 and M1 need at the
 # cold corners, and takes VSD from M13 and M26, which bind at the hot ones.
-# The finger count with the largest least margin is taken; M16 and M17 are
-# left to RS.
-proc ::cosine::sizer::choose_output {data sizes spec} {
+# Its gate-drain overlap is also the larger part of Cp, so a width whose Cp
+# leaves bw_gain10 or bw_ratio outside their margins with the smallest Cc is
+# passed over. Of the rest, the finger count with the largest least margin
+# is taken; M16 and M17 are left to RS.
+proc ::cosine::sizer::choose_output {data sizes spec limits} {
     lassign [dict get $spec output_fingers] low high
     set scores [dict create]
+    set fits [dict create]
     set step 8
     set candidates {}
     for {set ng $low} {$ng <= $high} {incr ng $step} {
@@ -835,12 +927,28 @@ proc ::cosine::sizer::choose_output {data sizes spec} {
                 continue
             }
             dict set scores $ng $least
-            if {$best eq {} || [lindex $least 0] > [lindex [dict get $scores $best] 0]} {
+        }
+
+        # best scores first, until one leaves room for Cc
+        set ranked [lsort -real -decreasing -stride 2 -index 1 \
+                        [concat {*}[lmap {ng least} $scores {list $ng [lindex $least 0]}]]]
+        set best {}
+        foreach {ng margin} $ranked {
+            if {![dict exists $fits $ng]} {
+                set trial [with_output $sizes $spec $ng]
+                dict set fits $ng [lindex [bandwidth_fits $data $trial $spec $limits] 0]
+            }
+            if {[dict get $fits $ng]} {
                 set best $ng
+                break
             }
         }
         if {$best eq {}} {
-            infeasible "no M14 of $low to $high fingers gives an operating point at every corner"
+            if {[dict size $scores] == 0} {
+                infeasible "no M14 of $low to $high fingers gives an operating point at every corner"
+            }
+            infeasible "no M14 of $low to $high fingers leaves bw_gain10 and bw_ratio inside\
+                        their margins with the smallest Cc"
         }
         set candidates {}
         for {set ng [expr {max($low, $best - $step + 1)}]} \
@@ -886,6 +994,38 @@ proc ::cosine::sizer::choose_shift {data sizes spec} {
     return $sizes
 }
 
+# Whether bw_gain10 and bw_ratio stay inside their margins at every corner
+# with a Cc of the given side, the smallest by default. Gives 1, or 0 with
+# the corner and the two figures that failed.
+proc ::cosine::sizer::bandwidth_fits {data sizes spec limits {side {}} {points {}}} {
+    variable cc_sides
+    lassign [row_bounds $limits ac.bw_gain10] bw_min
+    lassign [row_bounds $limits ac.bw_ratio] ratio_min ratio_max
+    set bw_floor [expr {$bw_min * [dict get $spec bw_margin]}]
+    set ratio_ceiling [expr {$ratio_max / [dict get $spec ratio_margin]}]
+    if {$side eq {}} {
+        set side [lindex $cc_sides 0]
+    }
+    dict set sizes cc w $side
+    dict set sizes cc l $side
+    foreach name [dict keys [dict get $data corners]] {
+        set context [context $data $name $sizes]
+        if {[dict exists $points $name]} {
+            set op [dict get $points $name]
+        } else {
+            set op [operating_point $context $sizes $spec]
+        }
+        dict set op ib [dict get $sizes ib]
+        set model [small_signal $op [dict get $context cc_value] $spec]
+        set figures [responses $model $spec]
+        if {[dict get $figures bw_gain10] < $bw_floor
+            || [dict get $figures bw_ratio] > $ratio_ceiling} {
+            return [list 0 $name [dict get $figures bw_gain10] [dict get $figures bw_ratio]]
+        }
+    }
+    return 1
+}
+
 # Cc takes what the bandwidth margin leaves of Cp. Its value at each corner
 # comes from the cap_cmim corner, so the wcs corners bind. The largest side
 # in steps of 0.1 um that keeps bw_gain10 and bw_ratio inside their margins
@@ -906,23 +1046,9 @@ proc ::cosine::sizer::choose_cc {data sizes spec limits} {
     lassign $cc_sides low high
     set low [expr {round($low * 1e7)}]
     set high [expr {round($high * 1e7)}]
-    set fits [list apply {{data sizes spec points bw_floor ratio_ceiling steps} {
-        set side [expr {$steps * 1e-7}]
-        dict set sizes cc w $side
-        dict set sizes cc l $side
-        foreach name [dict keys [dict get $data corners]] {
-            set context [::cosine::sizer::context $data $name $sizes]
-            dict set points $name ib [dict get $sizes ib]
-            set model [::cosine::sizer::small_signal [dict get $points $name] \
-                           [dict get $context cc_value] $spec]
-            set figures [::cosine::sizer::responses $model $spec]
-            if {[dict get $figures bw_gain10] < $bw_floor
-                || [dict get $figures bw_ratio] > $ratio_ceiling} {
-                return [list 0 $name [dict get $figures bw_gain10] [dict get $figures bw_ratio]]
-            }
-        }
-        return 1
-    }} $data $sizes $spec $points $bw_floor $ratio_ceiling]
+    set fits [list apply {{data sizes spec limits points steps} {
+        ::cosine::sizer::bandwidth_fits $data $sizes $spec $limits [expr {$steps * 1e-7}] $points
+    }} $data $sizes $spec $limits $points]
 
     set verdict [{*}$fits $low]
     if {[lindex $verdict 0] == 0} {
@@ -990,9 +1116,10 @@ proc ::cosine::sizer::check {predictions spec limits} {
         set rm_db [expr {20.0 * log10([dict get $f ro])}]
         set checks [list \
             [expr {[dict get $f sat_min] >= $floor}] \
-                [format "headroom: %s keeps %.1f mV above VDSsat at %s, below the floor of %.0f mV" \
+                [format "headroom: %s keeps %.1f mV above VDSsat at %s with OUT %+.0f mV from VREF,\
+                         below the floor of %.0f mV" \
                      [string toupper [dict get $f sat_device]] [expr {[dict get $f sat_min] * 1e3}] \
-                     $corner [expr {$floor * 1e3}]] \
+                     $corner [expr {[dict get $f sat_swing] * 1e3}] [expr {$floor * 1e3}]] \
             [expr {[dict get $f bw_gain10] >= $bw_floor}] \
                 [format "bw_gain10 is %.3g MHz at %s, below %.3g MHz (limit %.3g MHz times bw_margin %s)" \
                      [expr {[dict get $f bw_gain10] * 1e-6}] $corner [expr {$bw_floor * 1e-6}] \
@@ -1060,7 +1187,7 @@ proc ::cosine::sizer::size {spec limits data} {
 
     set sizes [first_sizes $tt $spec]
     check_bias $data $sizes $spec
-    lassign [choose_output $data $sizes $spec] ng
+    lassign [choose_output $data $sizes $spec $limits] ng
     set sizes [with_output $sizes $spec $ng]
     set sizes [choose_shift $data $sizes $spec]
     set sizes [choose_cc $data $sizes $spec $limits]
@@ -1084,7 +1211,8 @@ proc ::cosine::sizer::size {spec limits data} {
 variable ::cosine::sizer::columns {
     ro cp fo bw_gain1 bw_gain10 bw_ratio peaking_gain1 peaking_gain10 rin_inp rin_inn
     rin_dc idd offset_sys offset_sigma offset_worst sat_min sat_device rz a14 ro_hand
-    cp_hand rm_textbook cgd14 c1 cm cc cc_share
+    cp_hand rm_textbook cgd14 c1 cm cc cc_share sat_swing sat_mid sat_low sat_high
+    vos_sys vos_sigma vos_worst topgain_err_db
 }
 
 proc ::cosine::sizer::prediction_text {predictions header} {
@@ -1108,7 +1236,7 @@ proc ::cosine::sizer::prediction_text {predictions header} {
 proc ::cosine::sizer::report {predictions} {
     set rows {}
     lappend rows [list corner rm_db rz a14 "Rm textbook" "Cp" "Cc share" bw_gain10 bw_ratio \
-                      rin_inn idd offset sat_min]
+                      rin_inn idd offset "Vos" "top-code error" sat_min]
     dict for {corner prediction} $predictions {
         set f [dict get $prediction figures]
         lappend rows [list $corner \
@@ -1123,7 +1251,10 @@ proc ::cosine::sizer::report {predictions} {
             [format %.0f [dict get $f rin_inn]] \
             [format %.1fu [expr {[dict get $f idd] * 1e6}]] \
             [format %.2fu [expr {[dict get $f offset_worst] * 1e6}]] \
-            [format "%.0fm %s" [expr {[dict get $f sat_min] * 1e3}] [dict get $f sat_device]]]
+            [format %.2fm [expr {[dict get $f vos_worst] * 1e3}]] \
+            [format %.2fdB [dict get $f topgain_err_db]] \
+            [format "%.0fm %s %+.1f" [expr {[dict get $f sat_min] * 1e3}] [dict get $f sat_device] \
+                 [dict get $f sat_swing]]]
     }
     set widths {}
     foreach row $rows {
@@ -1147,6 +1278,46 @@ proc ::cosine::sizer::report {predictions} {
         append text [string trimright [join $cells "  "]] \n
     }
     return $text
+}
+
+# The design targets that no row of the limits holds, with each corner that
+# misses one and its figure. A miss is reported and does not stop the
+# sizing, because the own rows print the same figures.
+proc ::cosine::sizer::targets {predictions spec} {
+    set vos_target [dict get $spec vos_target]
+    set gain_target [dict get $spec topgain_target]
+    set share_target [dict get $spec cc_share_target]
+    set vos {}
+    set gain {}
+    set share {}
+    dict for {corner prediction} $predictions {
+        set f [dict get $prediction figures]
+        if {[dict get $f vos_worst] > $vos_target} {
+            lappend vos [format "|%.2f| + 3 x %.2f mV at %s" [expr {[dict get $f vos_sys] * 1e3}] \
+                             [expr {[dict get $f vos_sigma] * 1e3}] $corner]
+        }
+        if {abs([dict get $f topgain_err_db]) > $gain_target} {
+            lappend gain [format "%.2f dB at %s" [dict get $f topgain_err_db] $corner]
+        }
+        if {[dict get $f cc_share] < $share_target} {
+            lappend share [format "%.0f %% at %s" [expr {[dict get $f cc_share] * 100.0}] $corner]
+        }
+    }
+
+    set notes {}
+    if {[llength $vos] > 0} {
+        lappend notes [format "input offset voltage above vos_target %.2f mV: %s" \
+                           [expr {$vos_target * 1e3}] [join $vos {; }]]
+    }
+    if {[llength $gain] > 0} {
+        lappend notes [format "top-code gain error beyond topgain_target %.2f dB: %s" \
+                           $gain_target [join $gain {; }]]
+    }
+    if {[llength $share] > 0} {
+        lappend notes [format "Cc sets less of Cp than cc_share_target %.0f %%: %s" \
+                           [expr {$share_target * 100.0}] [join $share {; }]]
+    }
+    return $notes
 }
 
 # ------------------------------------------------------------------------------
@@ -1200,5 +1371,8 @@ proc ::cosine::sizer::command {arguments} {
         [file join $out prediction.tsv] [prediction_text $predictions $sources]] 0
 
     puts -nonewline [report $predictions]
+    foreach note [targets $predictions $spec] {
+        puts $note
+    }
     puts "sizes: [file join $out otra.sizes]"
 }

@@ -24,6 +24,12 @@ namespace eval ::cosine::spec {
         r1_gain10         2e3      2e3
         rload             10e3     10e3
         cload             1e-12    1e-12
+        swing             0.2      0.2
+        rf_top            1e3      1e6
+        r1_top            100      1e5
+        vos_target        0.0      20e-3
+        topgain_target    0.0      6.0
+        cc_share_target   0.0      1.0
         cascode_headroom  0.0      0.4
         rs_width          0.5e-6   10e-6
         cs_side           2e-6     40e-6
@@ -106,6 +112,9 @@ proc ::cosine::spec::load {path} {
     }
     if {[dict get $spec r1_gain10] >= [dict get $spec r1_gain1]} {
         fail "$label: r1_gain10 must be below r1_gain1"
+    }
+    if {[dict get $spec r1_top] >= [dict get $spec rf_top]} {
+        fail "$label: r1_top must be below rf_top, for a gain above 1"
     }
     return $spec
 }

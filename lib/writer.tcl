@@ -76,13 +76,13 @@ namespace eval ::cosine::writer {
     }
 
     # bench conditions taken from the spec
-    variable condition_names {rf r1_gain1 r1_gain10 rload cload}
+    variable condition_names {rf r1_gain1 r1_gain10 rload cload swing rf_top r1_top}
 
     # title line, banner description and body of each testbench
     variable benches {
         op {
             {otra op bench: operating point in the offset connection}
-            {saturation margins and systematic offset}
+            {saturation margins at three levels and offset}
         }
         dc {
             {otra dc bench: open-loop transresistance and supply current}
@@ -93,8 +93,8 @@ namespace eval ::cosine::writer {
             {closed-loop bandwidth and peaking}
         }
         offset {
-            {otra offset bench: input offset current}
-            {offset current through Rf}
+            {otra offset bench: input offset current and voltage}
+            {offset current through Rf and V(INN) - VREF}
         }
         thd {
             {otra thd bench: distortion at 0.4 Vpp output, gain 10}
@@ -103,6 +103,14 @@ namespace eval ::cosine::writer {
         rin {
             {otra rin bench: open-loop input resistance}
             {input impedance of INP and INN}
+        }
+        topgain {
+            {otra topgain bench: the coarse VGA stage's top code}
+            {closed-loop gain error at 1 kHz}
+        }
+        thdc {
+            {otra thdc bench: distortion at 0.4 Vpp output with OUT centred}
+            {harmonic distortion at 1 MHz, OUT at VREF}
         }
     }
 
@@ -124,6 +132,11 @@ proc ::cosine::writer::usage {message} {
 
 set ::cosine::writer::bodies(op) {* Device parameters are read through @ probes, so this bench runs on the
 * schematic only (signoff sim ... op --schematic).
+* Four copies of the amplifier sit in the offset connection. xdut rests with
+* no other current and gives the offset and the inner nodes. xlow, xmid and
+* xhigh each take a DC current into INN, which five passes of op set so that
+* OUT sits at VREF - @SWING_SI@ V, at VREF and at VREF + @SWING_SI@ V, the ends and
+* the centre of the thd bench's swing; their margins make the headroom.
 
 .param rf = @RF@
 
@@ -131,33 +144,79 @@ set ::cosine::writer::bodies(op) {* Device parameters are read through @ probes,
 vdd   vdd   0     {vdd}
 vref  vref  0     {vdd/2}
 ib    0     ibias @IB@
+ibl   0     ibiasl @IB@
+ibm   0     ibiasm @IB@
+ibh   0     ibiash @IB@
 
-* amplifier, INP open
+* amplifier at rest, INP open
 xdut  inp inn out vref ibias vdd 0 otra
 rf    out   inn   {rf}
 rl    out   vref  @RLOAD@
 cl    out   0     @CLOAD@
 
+* OUT held at VREF - swing
+xlow  inpl  innl  outl  vref ibiasl vdd 0 otra
+rfl   outl  innl  {rf}
+rll   outl  vref  @RLOAD@
+cll   outl  0     @CLOAD@
+ijl   0     innl  dc 0
+
+* OUT held at VREF
+xmid  inpm  innm  outm  vref ibiasm vdd 0 otra
+rfm   outm  innm  {rf}
+rlm   outm  vref  @RLOAD@
+clm   outm  0     @CLOAD@
+ijm   0     innm  dc 0
+
+* OUT held at VREF + swing
+xhigh inph  innh  outh  vref ibiash vdd 0 otra
+rfh   outh  innh  {rf}
+rlh   outh  vref  @RLOAD@
+clh   outh  0     @CLOAD@
+ijh   0     innh  dc 0
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-op
 
-* saturation margin VDS - VDSsat of every transistor
+* Each pass moves the current into INN by the error of OUT over Rf.
+set jl = 0
+set jm = 0
+set jh = 0
+repeat 5
+  alter @ijl[dc] = $jl
+  alter @ijm[dc] = $jm
+  alter @ijh[dc] = $jh
+  op
+  let next = $jl + (v(outl) - v(vref) + @SWING_SI@) / @RF_SI@
+  set jl = $&next
+  let next = $jm + (v(outm) - v(vref)) / @RF_SI@
+  set jm = $&next
+  let next = $jh + (v(outh) - v(vref) - @SWING_SI@) / @RF_SI@
+  set jh = $&next
+end
+
+* saturation margin VDS - VDSsat of every transistor at each level
 @SATURATION@
 
-* drain current and transconductance
+* levels reached, against the swing asked for
+let swing    = @SWING_SI@
+let out_low  = v(outl) - v(vref)
+let out_mid  = v(outm) - v(vref)
+let out_high = v(outh) - v(vref)
+
+* drain current and transconductance at rest
 @OPERATION@
 
-* mirror drains and input level
+* mirror drains and input level at rest
 let vsd12 = v(vdd) - v(xdut.d1)
 let vsd13 = v(vdd) - v(xdut.z)
 let vinn  = v(inn)
 let vout  = v(out)
 let vref  = v(vref)
 
-* inner nodes
+* inner nodes at rest
 let v_g   = v(xdut.g)
 let v_d1  = v(xdut.d1)
 let v_z   = v(xdut.z)
@@ -167,7 +226,7 @@ let v_vbc = v(xdut.vbc)
 let v_r   = v(xdut.r)
 let v_pb  = v(xdut.pb)
 
-wrdata op.dat @COLUMNS@ v_g v_d1 v_z v_p v_p2 v_vbc v_r v_pb vsd12 vsd13 vinn vout vref
+wrdata op.dat @COLUMNS@ swing out_low out_mid out_high v_g v_d1 v_z v_p v_p2 v_vbc v_r v_pb vsd12 vsd13 vinn vout vref
 .endc
 
 .end
@@ -273,8 +332,9 @@ set wr_singlescale
 set wr_vecnames
 op
 let vout = v(out)
+let vinn = v(inn)
 let vref = v(vref)
-wrdata offset.dat vout vref
+wrdata offset.dat vout vinn vref
 .endc
 
 .end
@@ -357,6 +417,122 @@ ac dec 40 100k 10meg
 let zinp = mag(v(inpp))
 let zinn = mag(v(innn))
 wrdata rin.dat zinp zinn
+.endc
+
+.end
+}
+
+set ::cosine::writer::bodies(topgain) {* The coarse VGA stage's top code, Rf = @RF_TOP@ and R1 = @R1_TOP@, is not a
+* bench of the limits. xraw runs at its own operating point, so the output
+* offset of V(INN) - VREF times 1 + Rf/R1 is in its gain. xcen takes a DC
+* current into INN, which five passes of op set so that OUT rests on VREF as
+* the VGA's offset cancellation would hold it, and its gain shows the loop
+* gain alone. An integrating servo is not used, because its operating point
+* can settle with OUT at a rail.
+
+.param rf = @RF_TOP@
+.param r1 = @R1_TOP@
+
+* supplies, bias and source
+vdd   vdd   0     {vdd}
+vref  vref  0     {vdd/2}
+ibr   0     ibiasr @IB@
+ibc   0     ibiasc @IB@
+vin   in    0     dc {vdd/2} ac 1
+
+* top code at its own operating point
+xraw  inpr  innr  outr  vref ibiasr vdd 0 otra
+r1r   in    innr  {r1}
+rfr   outr  innr  {rf}
+rlr   outr  vref  @RLOAD@
+clr   outr  0     @CLOAD@
+
+* top code with OUT centred
+xcen  inpc  innc  outc  vref ibiasc vdd 0 otra
+r1c   in    innc  {r1}
+rfc   outc  innc  {rf}
+rlc   outc  vref  @RLOAD@
+clc   outc  0     @CLOAD@
+ijc   0     innc  dc 0
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* Each pass moves the current into INN by the error of OUT over Rf.
+set jc = 0
+repeat 5
+  alter @ijc[dc] = $jc
+  op
+  let next = $jc + (v(outc) - v(vref)) / @RF_TOP_SI@
+  set jc = $&next
+end
+let ideal   = @RF_TOP_SI@ / @R1_TOP_SI@
+let out_raw = v(outr) - v(vref)
+let out_cen = v(outc) - v(vref)
+wrdata topgain_op.dat ideal out_raw out_cen
+
+ac lin 1 1k 1k
+let g_raw = mag(v(outr))
+let g_cen = mag(v(outc))
+wrdata topgain_ac.dat g_raw g_cen
+.endc
+
+.end
+}
+
+set ::cosine::writer::bodies(thdc) {* The thd bench with a DC current into INN, which five passes of op set so
+* that OUT rests on VREF as the VGA's offset cancellation would hold it. An
+* integrating servo is not used, because its operating point can settle
+* with OUT at a rail. The source amplitude is set from the small-signal gain
+* at 1 MHz, so the output fundamental is 0.4 Vpp at every corner.
+
+.param rf = @RF@
+.param r1 = @R1_GAIN10@
+
+* supplies, bias and source
+vdd   vdd   0     {vdd}
+vref  vref  0     {vdd/2}
+ib    0     ibias @IB@
+vin   in    0     dc {vdd/2} ac 1 sin({vdd/2} 20m 1meg)
+
+* gain 10
+xdut  inp inn out vref ibias vdd 0 otra
+r1    in    inn   {r1}
+rf    out   inn   {rf}
+rl    out   vref  @RLOAD@
+cl    out   0     @CLOAD@
+
+* offset cancellation
+ij    0     inn   dc 0
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* Each pass moves the current into INN by the error of OUT over Rf.
+set jc = 0
+repeat 5
+  alter @ij[dc] = $jc
+  op
+  let next = $jc + (v(out) - v(vref)) / @RF_SI@
+  set jc = $&next
+end
+let offset = v(vref)
+set offset = $&offset
+let rest = v(out) - v(vref)
+wrdata thdc_op.dat rest
+ac lin 1 1meg 1meg
+let amplitude = 0.2 / mag(v(out))
+set amplitude = $&amplitude
+alter @vin[sin] = [ $offset $amplitude 1e6 ]
+
+tran 1n 15u 0 1n
+linearize v(out)
+let vout = v(out)
+wrdata thdc.dat vout
 .endc
 
 .end
@@ -537,22 +713,33 @@ proc ::cosine::writer::fields {sizes conditions} {
             fail "bench conditions: $name = $value is not positive"
         }
         dict set fields @[string toupper $name]@ [quantity $value]
+        dict set fields @[string toupper $name]_SI@ [::format %.9g $value]
     }
 
-    # op probes of every transistor
+    # op probes of every transistor: margins at the three levels, currents
+    # and gm at rest
     set saturation {}
     set operation {}
     set columns {}
+    foreach level {low mid high} {
+        foreach name [::cosine::sizes::devices] {
+            set entry [dict get $sizes $name]
+            if {![dict exists $entry ng]} {
+                continue
+            }
+            set probe "@n.x$level.x$name.n[dict get $entry model]"
+            lappend saturation [::format "let %-12s = %s\[vsat\]" sat_${level}_$name $probe]
+            lappend columns sat_${level}_$name
+        }
+    }
     foreach name [::cosine::sizes::devices] {
         set entry [dict get $sizes $name]
         if {![dict exists $entry ng]} {
             continue
         }
         set probe "@n.xdut.x$name.n[dict get $entry model]"
-        lappend saturation [::format "let %-7s = %s\[vsat\]" sat_$name $probe]
         lappend operation [::format "let %-7s = %s\[ids\]" id_$name $probe] \
                           [::format "let %-7s = %s\[gm\]" gm_$name $probe]
-        lappend columns sat_$name
     }
     foreach name [::cosine::sizes::devices] {
         if {[dict exists $sizes $name ng]} {

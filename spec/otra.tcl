@@ -23,6 +23,19 @@ set r1_gain10        2e3
 set rload            10e3
 set cload            1e-12
 
+# OUT swing around VREF at which the headroom is held: half the 0.4 Vpp of
+# the thd bench
+set swing            0.2
+
+# design targets that no row of the limits holds: the coarse VGA stage's top
+# code, Rf 64 kohm and R1 1 kohm, the input offset voltage and the share of
+# Cp that Cc sets. A miss is reported by the sizer and does not stop it.
+set rf_top           64e3
+set r1_top           1e3
+set vos_target       2e-3
+set topgain_target   0.5
+set cc_share_target  0.5
+
 # channel length of each group
 set length {
     input    2e-6
@@ -31,16 +44,16 @@ set length {
     feed     2e-6
     cascode  0.5e-6
     shift    4e-6
-    output   0.2e-6
+    output   0.3e-6
 }
 
 # gm/ID of each group at tt
 set gmid {
     input    24.5
-    mirror   17
-    feed     14
+    mirror   19
+    feed     20
     cascode  27
-    shift    14
+    shift    20
 }
 
 # branch currents in bias units

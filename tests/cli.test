@@ -98,7 +98,7 @@ case cli.any_working_folder {
 case cli.output_format {
     set folder [simulate offset {rf 20k ioff 1u}]
     set result [tool measure offset --dir $folder]
-    expect {[dict get $result stdout] eq "ioffset = 1e-06\n"} \
+    expect {[dict get $result stdout] eq "ioffset = 1e-06\nvos = 0\n"} \
         "stdout is \"[dict get $result stdout]\""
     expect {[dict get $result stderr] eq {}} "stderr is \"[dict get $result stderr]\""
 }

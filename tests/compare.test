@@ -10,7 +10,12 @@ namespace eval ::cosine::test {
         dc  "dc tt: rm_db=127.48, rm_fo=1.5375e+05, cp=4.3738e-13, idd=0.00029621"
         ac  "ac tt: gain_gain1=0.9825, bw_gain1=2.4054e+07, peaking_gain1=0, gain_gain10=9.5492, bw_gain10=1.6222e+07, peaking_gain10=0, bw_ratio=1.4828"
         rin "rin tt: rin_inp=823.85, rin_inn=1265.2, rin_1mhz=1265.2"
+        offset "offset tt: ioffset=4.8676e-07, vos=0.0015837"
+        topgain "topgain tt: ideal_db=36.124, gain_err_db=-1.4927, gain_err_centred_db=-1.6488, out_offset=0.072878"
     }
+
+    # the mismatch run of the offset bench
+    variable compare_mismatch "offset tt mismatch: ioffset=-1.5242e-08..9.8952e-07(sigma 2.5e-07), vos=0.001029..0.0023193(sigma 0.000312)"
 
     # a prediction within sqrt(2) of every canned figure
     variable compare_columns {
@@ -26,9 +31,12 @@ namespace eval ::cosine::test {
         idd           3.1e-4
         offset_sigma  4e-7
         rm_textbook   1.9e6
+        vos_sys       1.56e-3
+        vos_worst     2.76e-3
+        topgain_err_db -1.647
     }
 
-    variable compare_figures {Ro Cp fo bw_gain1 bw_gain10 rin_inp rin_inn}
+    variable compare_figures {Ro Cp fo bw_gain1 bw_gain10 rin_inp rin_inn vos_sys vos_worst top_error}
     variable compare_header "# generator=cosine-gain-size table=prediction kit=ihp-sg13g2"
 }
 
@@ -72,10 +80,12 @@ proc ::cosine::test::compare_error {script pattern} {
 proc ::cosine::test::compare_stand_in {{changes {}} {statuses {}}} {
     variable cases
     variable compare_lines
+    variable compare_mismatch
     set bin [folder]
     file copy [file join $cases fake_signoff.sh] [file join $bin signoff]
     file attributes [file join $bin signoff] -permissions 0755
-    dict for {bench line} [dict merge $compare_lines $changes] {
+    set lines [dict merge $compare_lines [list offset "[dict get $compare_lines offset]\n$compare_mismatch"]]
+    dict for {bench line} [dict merge $lines $changes] {
         write [file join $bin $bench.out] [join [list $line \
             "row $bench, met on the schematic: canned at tt" \
             "Not a sign-off. Schematic of otra; runs in build/signoff/otra.sim.$bench/spec" \
@@ -202,19 +212,80 @@ case compare.parse.missing_figure {
     compare_error {::cosine::compare::measurements $lines} "dc: *cp*"
 }
 
-# Ro is 10^(127.48/20) ohm.
+# Ro is 10^(127.48/20) ohm. vos_worst is |1.5837 mV| + 3 x 0.312 mV.
 case compare.parse.measurements {
     variable compare_lines
+    variable compare_mismatch
     variable compare_figures
     set lines [dict create]
     dict for {bench line} $compare_lines {
         dict set lines $bench [::cosine::compare::parse_line $bench $line]
     }
+    dict set lines mismatch [::cosine::compare::parse_mismatch offset $compare_mismatch]
     set values [::cosine::compare::measurements $lines]
     expect {[dict keys $values] eq $compare_figures} "figures [dict keys $values]"
-    near Ro      [dict get $values Ro] 2.36593e6 1e-5
-    near fo      [dict get $values fo] 1.5375e5 1e-12
-    near rin_inn [dict get $values rin_inn] 1265.2 1e-12
+    near Ro        [dict get $values Ro] 2.36593e6 1e-5
+    near fo        [dict get $values fo] 1.5375e5 1e-12
+    near rin_inn   [dict get $values rin_inn] 1265.2 1e-12
+    near vos_sys   [dict get $values vos_sys] 1.5837e-3 1e-12
+    near vos_worst [dict get $values vos_worst] 2.5197e-3 1e-9
+    near top_error [dict get $values top_error] -1.6488 1e-12
+
+    # a negative offset counts by its size
+    dict set lines offset vos -0.0015837
+    near "vos_worst of a negative offset" \
+        [dict get [::cosine::compare::measurements $lines] vos_worst] 2.5197e-3 1e-9
+}
+
+case compare.parse.mismatch {
+    variable compare_mismatch
+    set sigmas [::cosine::compare::parse_mismatch offset $compare_mismatch]
+    expect {[dict keys $sigmas] eq {ioffset vos}} "figures [dict keys $sigmas]"
+    near vos [dict get $sigmas vos] 0.000312 1e-12
+    foreach line {
+        "offset tt mismatch: vos=0.001..0.002(sigma none)"
+        "offset tt mismatch: vos=0.001..0.002"
+        "offset tt mismatch: vos=0.001(sigma 0.0003)"
+        "offset tt mismatch: "
+        "offset ff mismatch: vos=0.001..0.002(sigma 0.0003)"
+        "offset tt mismatch: vos=0.001..0.002(sigma 0.0003), vos=0.001..0.002(sigma 0.0003)"
+    } {
+        compare_error [list ::cosine::compare::parse_mismatch offset $line] "offset: *"
+    }
+}
+
+# The sense of a figure turns it positive before the ratio. A gain error
+# that reads high, or an offset of the other sign, fails however close.
+case compare.sense {
+    foreach {predicted measured verdict} {
+        -1.647 -1.6488 PASS
+        -1.647 1.6488  FAIL
+        -3.4   -1.6488 FAIL
+    } {
+        set rows [::cosine::compare::table \
+            [dict create ro 2e6 cp 5e-13 fo 1.4e5 bw_gain1 2.2e7 bw_gain10 1.5e7 rin_inp 700 \
+                 rin_inn 1100 vos_sys 1.56e-3 vos_worst 2.76e-3 topgain_err_db $predicted] \
+            [dict create Ro 2.36593e6 Cp 4.3738e-13 fo 1.5375e5 bw_gain1 2.4054e7 \
+                 bw_gain10 1.6222e7 rin_inp 823.85 rin_inn 1265.2 vos_sys 1.5837e-3 \
+                 vos_worst 2.5197e-3 top_error $measured]]
+        set row [lsearch -index 0 -inline $rows top_error]
+        expect {[lindex $row end] eq $verdict} "top_error $predicted against $measured: $row"
+    }
+    foreach {predicted measured verdict} {
+        1.56e-3  1.5837e-3  PASS
+        -1.56e-3 -1.5837e-3 PASS
+        1.56e-3  -1.5837e-3 FAIL
+        -1.56e-3 1.5837e-3  FAIL
+    } {
+        set rows [::cosine::compare::table \
+            [dict create ro 2e6 cp 5e-13 fo 1.4e5 bw_gain1 2.2e7 bw_gain10 1.5e7 rin_inp 700 \
+                 rin_inn 1100 vos_sys $predicted vos_worst 2.76e-3 topgain_err_db -1.647] \
+            [dict create Ro 2.36593e6 Cp 4.3738e-13 fo 1.5375e5 bw_gain1 2.4054e7 \
+                 bw_gain10 1.6222e7 rin_inp 823.85 rin_inn 1265.2 vos_sys $measured \
+                 vos_worst 2.5197e-3 top_error -1.6488]]
+        set row [lsearch -index 0 -inline $rows vos_sys]
+        expect {[lindex $row end] eq $verdict} "vos_sys $predicted against $measured: $row"
+    }
 }
 
 case compare.parse.find_line {
@@ -234,10 +305,16 @@ case compare.parse.find_line {
 
 # Unknown columns and other corners are accepted, and only the tt row is read.
 case compare.prediction.good {
+    variable compare_columns
+    set other [list ss]
+    for {set i 1} {$i < [dict size $compare_columns]} {incr i} {
+        lappend other $i
+    }
     set values [::cosine::compare::read_prediction \
-                    [compare_prediction {} [list [join {ss 1 2 3 4 5 6 7 8 9 10 11} \t]]]]
+                    [compare_prediction {} [list [join $other \t]]]]
     expect {[lsort [dict keys $values]]
-            eq [lsort {ro cp fo bw_gain1 bw_gain10 rin_inp rin_inn}]} "columns [dict keys $values]"
+            eq [lsort {ro cp fo bw_gain1 bw_gain10 rin_inp rin_inn vos_sys vos_worst topgain_err_db}]} \
+        "columns [dict keys $values]"
     near ro [dict get $values ro] 2.0e6 1e-12
     near cp [dict get $values cp] 5.0e-13 1e-12
 }
@@ -275,6 +352,19 @@ case compare.prediction.not_positive {
         set path [compare_prediction [list ro $value]]
         compare_error {::cosine::compare::read_prediction $path} "*ro on line 4*not positive*"
     }
+}
+
+# A gain error must be predicted low, and an offset must have a sign.
+case compare.prediction.wrong_side {
+    foreach value {0 1.647 0.0} {
+        set path [compare_prediction [list topgain_err_db $value]]
+        compare_error {::cosine::compare::read_prediction $path} \
+            "*topgain_err_db on line 4*not negative*"
+    }
+    set path [compare_prediction [list vos_sys 0]]
+    compare_error {::cosine::compare::read_prediction $path} "*vos_sys on line 4*not non-zero*"
+    set values [::cosine::compare::read_prediction [compare_prediction [list vos_sys -1.2e-3]]]
+    near "negative vos_sys" [dict get $values vos_sys] -1.2e-3 1e-12
 }
 
 case compare.prediction.wrong_generator {
@@ -340,8 +430,10 @@ case compare.command.pass {
         expect {[lindex $row end] eq "PASS"} "$figure: $row"
     }
     near Cp.ratio [lindex [dict get $rows Cp] 2] [expr {5.0e-13 / 4.3738e-13}] 0.001
+    near vos_worst.ratio [lindex [dict get $rows vos_worst] 2] [expr {2.76e-3 / 2.5197e-3}] 0.001
+    near top_error.ratio [lindex [dict get $rows top_error] 2] [expr {1.647 / 1.6488}] 0.001
     expect {[lindex [split [string trim $stdout] \n] end]
-            eq "compare: 7 of 7 figures within sqrt(2)"} "last line of $stdout"
+            eq "compare: 10 of 10 figures within sqrt(2)"} "last line of $stdout"
 
     expect {[file isfile $out]} "no compare.tsv"
     set lines [split [string trim [slurp $out]] \n]
@@ -349,13 +441,14 @@ case compare.command.pass {
         "header [lindex $lines 0]"
     expect {[lindex $lines 1] eq "figure\tpredicted\tmeasured\tratio\tverdict"} \
         "columns [lindex $lines 1]"
-    expect {[llength $lines] == 9} "[llength $lines] lines in compare.tsv"
+    expect {[llength $lines] == 12} "[llength $lines] lines in compare.tsv"
 
     set calls [split [string trim [slurp [file join $bin calls]]] \n]
     set config [file join $root signoff otra.toml]
-    set expected [lmap bench {dc ac rin} {
-        string cat "$root|ihp-sg13g2|sim $config $bench --schematic --corner tt"
+    set expected [lmap bench {dc ac rin offset topgain} {
+        string cat "$root|ihp-sg13g2|sim $config $bench --schematic --corner tt --samples 0"
     }]
+    lappend expected "$root|ihp-sg13g2|sim $config offset --schematic --corner tt --samples 30"
     expect {$calls eq $expected} "signoff calls: [join $calls {; }]"
 }
 
@@ -374,13 +467,13 @@ case compare.command.miss {
     expect {[string match "cosine-gain: *Cp*" $stderr]} "reason names no figure: $stderr"
 
     set rows [compare_rows [dict get $result stdout]]
-    expect {[llength [dict keys $rows]] == 7} "table rows [dict keys $rows]"
+    expect {[llength [dict keys $rows]] == 10} "table rows [dict keys $rows]"
     dict for {figure row} $rows {
         set verdict [expr {$figure eq "Cp" ? "FAIL" : "PASS"}]
         expect {[lindex $row end] eq $verdict} "$figure: $row"
     }
     near Cp.ratio [lindex [dict get $rows Cp] 2] [expr {2 * acos(-1.0)}] 0.001
-    expect {[string match "*compare: 6 of 7 figures within sqrt(2)*" [dict get $result stdout]]} \
+    expect {[string match "*compare: 9 of 10 figures within sqrt(2)*" [dict get $result stdout]]} \
         "no summary line"
 
     expect {[file isfile $out]} "no compare.tsv for a miss"
@@ -405,6 +498,12 @@ apply {{} {
         no_line        {ac "ac tt2: bw_gain1=2.4054e+07"}
                        {}
                        "cosine-gain: ac: *no \"ac tt:\" line*"
+        no_mismatch    {offset "offset tt: ioffset=4.8676e-07, vos=0.0015837"}
+                       {}
+                       "cosine-gain: offset: *no \"offset tt mismatch:\" line*"
+        no_vos         {topgain "topgain tt: ideal_db=36.124, gain_err_db=-1.4927"}
+                       {}
+                       "cosine-gain: topgain: *gain_err_centred_db*"
     } {
         case compare.command.$name [list apply {{changes statuses pattern} {
             set bin [compare_stand_in $changes $statuses]

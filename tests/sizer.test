@@ -117,16 +117,43 @@ case sizer.holds_margins {
     above "least bw_gain10" [least_over $predictions bw_gain10] 12e6
 }
 
+# the floor at both ends of the swing on its own
+case sizer.swing_headroom {
+    lassign [baseline] sizes predictions
+    above "least VDS - VDSsat at VREF - 0.2 V" [least_over $predictions sat_low] 0.05
+    above "least VDS - VDSsat at VREF + 0.2 V" [least_over $predictions sat_high] 0.05
+}
+
+# The least margin is the least of the three output levels, and names the
+# level that sets it.
+case sizer.swing_levels {
+    lassign [baseline] sizes predictions
+    dict for {corner prediction} $predictions {
+        set f [dict get $prediction figures]
+        set least [expr {min([dict get $f sat_low], [dict get $f sat_mid], [dict get $f sat_high])}]
+        near "sat_min at $corner" [dict get $f sat_min] $least 1e-9
+        set level [dict get {-0.2 sat_low 0.0 sat_mid 0.2 sat_high} \
+                       [format %.1f [dict get $f sat_swing]]]
+        near "margin at the level named at $corner" [dict get $f $level] $least 1e-9
+    }
+}
+
 # ------------------------------------------------------------------------------
 # Spec changes
 # ------------------------------------------------------------------------------
 
-# A wider bandwidth margin leaves less of Cp to Cc.
+# M14 takes the bandwidth left over with the smallest Cc. A narrower margin
+# lets it grow for headroom. With 1.3 the widths that leave room for Cc
+# hold M2 below the headroom floor at ss_cold_low.
 case sizer.margin_changed {
     lassign [baseline] sizes predictions
-    lassign [sized {bw_margin 1.3}] wider wider_predictions
-    below "Cc side with bw_margin 1.3" [dict get $wider cc w] [dict get $sizes cc w]
-    above "least bw_gain10 with bw_margin 1.3" [least_over $wider_predictions bw_gain10] 13e6
+    lassign [sized {bw_margin 1.1}] looser looser_predictions
+    expect {[dict get $looser m14 ng] >= [dict get $sizes m14 ng]} \
+        "M14 of [dict get $looser m14 ng] fingers with bw_margin 1.1, [dict get $sizes m14 ng] with 1.2"
+    above "least VDS - VDSsat with bw_margin 1.1" [least_over $looser_predictions sat_min] \
+        [expr {[least_over $predictions sat_min] - 1e-4}]
+    above "least bw_gain10 with bw_margin 1.1" [least_over $looser_predictions bw_gain10] 11e6
+    fails_with {COSINE SIZER INFEASIBLE} "infeasible: headroom: M2 *" {sized {bw_margin 1.3}}
 }
 
 # The 1.26 V corners put M1 to M3 at VSB = 0.63 V, inside the grid.
@@ -168,7 +195,7 @@ proc synthetic {} {
 # Rz with the cascode M2 over M11, A14 with the 10 kohm load and Cp from the
 # Miller capacitance and C1, worked out by hand for the synthetic point.
 case sizer.models_hand {
-    set spec {rload 10e3 cload 1e-12 rf 20e3 r1_gain1 20e3 r1_gain10 2e3}
+    set spec {rload 10e3 cload 1e-12 rf 20e3 r1_gain1 20e3 r1_gain10 2e3 rf_top 64e3 r1_top 1e3}
     set model [::cosine::sizer::small_signal [synthetic] 50e-15 $spec]
 
     # ro2 (1 + (gm2 + gmb2) Rs) + Rs = 5e5 x 301 + 2.5e5 = 150.75 Mohm
@@ -191,33 +218,57 @@ case sizer.models_hand {
     near "Ro of the node model" [dict get $figures ro] [expr {133216 * 21.053}] 0.02
     near "Cp = 1/(Ro wo) of the node model" [dict get $figures cp] 430.75e-15 0.05
     near "rin_inp" [dict get $figures rin_inp] 1000 0.01
+
+    # Top code at 1 kHz from its loop gain. Rs = 1k || 64k || 250k = 980.75 ohm,
+    # Rz' = 1 / (7.5e-6 + 1 / (5e5 (1 + 1.2e-3 Rs) + Rs)) = 118794 ohm,
+    # A14' = 2.4e-3 / (1.14e-4 + 1 / 64k) = 18.515, so Rm' = 2.1995 Mohm.
+    # T = Rm' / (64k + 833.3 x 65) = 18.61, and the gain of 64 T / (1 + T)
+    # is 0.4546 dB low.
+    near "top-code gain error" [dict get $figures topgain_err_db] -0.4546 0.02
 }
 
 # The operating point of the committed design against the op bench at tt.
-case sizer.op_against_ngspice {
+# The op bench at tt and at ff_hot_high, where M13 sets the margin at
+# VREF - 0.2 V.
+proc op_measured {corner} {
     variable root
-    set prediction [dict get [lindex [baseline] 1] tt figures]
     set origin [pwd]
     cd $root
     set status [catch {exec env PDK=ihp-sg13g2 signoff sim signoff/otra.toml op \
-                           --schematic --corner tt 2>@1} output]
+                           --schematic --corner $corner 2>@1} output]
     cd $origin
-    if {![regexp -line {^op tt: (.*)$} $output -> line]} {
-        error "signoff sim op printed no op line (status $status)"
+    if {![regexp -line "^op $corner: " $output]} {
+        error "signoff sim op printed no op line at $corner (status $status)"
     }
+
+    # The op line is cut short, so every figure is read from the post log.
+    set log [file join $root build signoff otra.sim.op spec op $corner post.log]
     set measured [dict create]
-    foreach field [split $line ,] {
-        if {[regexp {^\s*(\S+)=(\S+)\s*$} $field -> name value]} {
+    foreach line [split [slurp $log] \n] {
+        if {[regexp {^(\S+) = (\S+)$} $line -> name value]} {
             dict set measured $name $value
         }
     }
-    within "sat_min" [dict get $prediction sat_min] [dict get $measured sat_min] 0.005
-    near "idd" [dict get $prediction idd] [dict get [lindex [baseline] 1] tt op idd] 1e-9
-    within "systematic ioffset" [dict get $prediction offset_sys] \
-        [dict get $measured ioffset_sys] 0.15e-6
-    set vinn [expr {[dict get [lindex [baseline] 1] tt op nodes inn]
-                    - [dict get [lindex [baseline] 1] tt op nodes vref]}]
-    within "V(INN) - VREF" $vinn [dict get $measured vinn_vref] 1e-3
+    return $measured
+}
+
+case sizer.op_against_ngspice {
+    foreach corner {tt ff_hot_high} {
+        set point [dict get [lindex [baseline] 1] $corner]
+        set prediction [dict get $point figures]
+        set measured [op_measured $corner]
+        foreach {figure column} {sat_min sat_min sat_low sat_min_low sat_mid sat_min_mid
+                                 sat_high sat_min_high} {
+            within "$figure at $corner" [dict get $prediction $figure] \
+                [dict get $measured $column] 0.005
+        }
+        within "systematic ioffset at $corner" [dict get $prediction offset_sys] \
+            [dict get $measured ioffset_sys] 0.15e-6
+        within "V(INN) - VREF at $corner" [dict get $prediction vos_sys] \
+            [dict get $measured vinn_vref] 1e-3
+    }
+    set tt [dict get [lindex [baseline] 1] tt]
+    near "idd" [dict get $tt figures idd] [dict get $tt op idd] 1e-9
 }
 
 # ------------------------------------------------------------------------------

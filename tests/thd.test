@@ -64,3 +64,54 @@ case thd.periods_not_whole {
     set folder [simulate thd {f0 1meg a1 0.2 a2 1m a3 0.6m}]
     refused 1 measure thd --dir $folder --f0 3e6
 }
+
+# ------------------------------------------------------------------------------
+# Centred output
+# ------------------------------------------------------------------------------
+
+# the known_harmonics record, kept as thd.dat and copied to thdc.dat
+proc ::cosine::test::centred {rest} {
+    set folder [simulate thd {f0 1meg a1 0.2 a2 1m a3 0.6m}]
+    file copy [file join $folder thd.dat] [file join $folder thdc.dat]
+    write [file join $folder thdc_op.dat] " vdd rest\n 1.20000000e+00 $rest\n"
+    return $folder
+}
+
+case thdc.within_settle {
+    set folder [centred 9.00000000e-04]
+    set figures [measure thdc $folder]
+    set plain [measure thd $folder]
+    foreach name {thd_db vpp_out hd2_db hd3_db} {
+        near $name [dict get $figures $name] [dict get $plain $name] 1e-9
+    }
+    within hd2_db   [dict get $figures hd2_db]   [db 0.005] 0.1
+    near   out_rest [dict get $figures out_rest] 0.9e-3     1e-9
+}
+
+case thdc.below_within_settle {
+    set figures [measure thdc [centred -9.00000000e-04]]
+    near out_rest [dict get $figures out_rest] -0.9e-3 1e-9
+}
+
+case thdc.over_settle {
+    refused 1 measure thdc --dir [centred 1.10000000e-03]
+}
+
+case thdc.under_settle {
+    refused 1 measure thdc --dir [centred -1.10000000e-03]
+}
+
+case thdc.missing_op_file {
+    set folder [centred 0.00000000e+00]
+    file delete [file join $folder thdc_op.dat]
+    set reason [refused 1 measure thdc --dir $folder]
+    expect {[string match *thdc_op.dat* $reason]} "reason names no file: $reason"
+}
+
+# thd.dat stays, so the centred bench must not fall back on it
+case thdc.missing_record {
+    set folder [centred 0.00000000e+00]
+    file delete [file join $folder thdc.dat]
+    set reason [refused 1 measure thdc --dir $folder]
+    expect {[string match *thdc.dat* $reason]} "reason names no file: $reason"
+}

@@ -6,10 +6,15 @@ source [file join $root lib writer.tcl]
 
 variable hand_sizes  [file join $cases hand.sizes]
 variable hand_folder [file join $cases hand]
-variable hand_benches {op dc ac offset thd rin}
+variable hand_benches {op dc ac offset thd rin topgain thdc}
 
-# bench conditions of the hand-written testbenches
-variable hand_conditions {rf 20e3 r1_gain1 20e3 r1_gain10 2e3 rload 10e3 cload 1e-12}
+# Bench conditions of the testbenches in the hand folder. The dc, ac, thd and
+# rin decks there are the hand design's. The op, offset, topgain and thdc
+# decks were written by cosine-gain netlist from hand.sizes, when the op bench
+# took its three output levels, and were then run at every corner in the
+# design study of the sizing datasheet.
+variable hand_conditions {rf 20e3 r1_gain1 20e3 r1_gain10 2e3 rload 10e3 cload 1e-12
+                          swing 0.2 rf_top 64e3 r1_top 1e3}
 
 # ------------------------------------------------------------------------------
 # Helpers
@@ -276,12 +281,17 @@ case writer.op_probes {
             continue
         }
         # The kit names the PSP instance Nsg13_lv_nmos or Nsg13_lv_pmos.
-        set probe "@n.xdut.x$name.n[dict get $sizes $name model]"
-        foreach {prefix value} {sat vsat id ids gm gm} {
-            expect {[regexp -line "^let ${prefix}_$name +=\
-                    [string map {. \\.} $probe]\\\[$value\\\]\$" $op]} \
-                "no ${prefix}_$name probe"
-            expect {"${prefix}_$name" in $columns} "${prefix}_$name is not written"
+        set model n[dict get $sizes $name model]
+        set probes [list id_$name "@n.xdut.x$name.$model\[ids\]" \
+                         gm_$name "@n.xdut.x$name.$model\[gm\]"]
+        foreach level {low mid high} {
+            lappend probes sat_${level}_$name "@n.x$level.x$name.$model\[vsat\]"
+        }
+        foreach {column probe} $probes {
+            expect {[regexp -line "^let $column +=\
+                    [string map {. \\. [ \\[ ] \\]} $probe]\$" $op]} \
+                "no $column probe"
+            expect {$column in $columns} "$column is not written"
         }
     }
 }
@@ -291,7 +301,8 @@ case writer.conditions {
     set sizes [::cosine::sizes::read $hand_sizes]
     dict set sizes ib 30e-6
     set benches [::cosine::writer::benches $sizes \
-                     {rf 15e3 r1_gain1 15e3 r1_gain10 1.5e3 rload 5e3 cload 0.5e-12}]
+                     {rf 15e3 r1_gain1 15e3 r1_gain10 1.5e3 rload 5e3 cload 0.5e-12
+                      swing 0.15 rf_top 32e3 r1_top 2e3}]
     set offset [dict get $benches offset]
     foreach line {
         ".param rf = 15k" "ib    0     ibias 30u" "rl    out   vref  5k" "cl    out   0     500f"
@@ -300,6 +311,14 @@ case writer.conditions {
     }
     set ac [dict get $benches ac]
     expect {[string first ".param r1b = 1.5k" $ac] >= 0} "ac.sp has no R1 at gain 10 of 1.5k"
+    set op [dict get $benches op]
+    foreach line {"let swing    = 0.15" "(v(outh) - v(vref) - 0.15) / 15000"} {
+        expect {[string first $line $op] >= 0} "op.sp has no \"$line\""
+    }
+    set topgain [dict get $benches topgain]
+    foreach line {".param rf = 32k" ".param r1 = 2k" "let ideal   = 32000 / 2000"} {
+        expect {[string first $line $topgain] >= 0} "topgain.sp has no \"$line\""
+    }
     writer_rejects {COSINE WRITER} "*no rload*" {
         ::cosine::writer::benches $sizes {rf 20e3 r1_gain1 20e3 r1_gain10 2e3 cload 1e-12}
     }

@@ -1,6 +1,6 @@
-* otra offset bench: input offset current
+* otra offset bench: input offset current and voltage
 * ==============================================================================
-* offset.sp            offset current through Rf
+* offset.sp            offset current through Rf and V(INN) - VREF
 * ==============================================================================
 * Written by cosine-gain netlist from otra.sizes and otra.tcl.
 * It is not edited by hand.
@@ -24,8 +24,9 @@ set wr_singlescale
 set wr_vecnames
 op
 let vout = v(out)
+let vinn = v(inn)
 let vref = v(vref)
-wrdata offset.dat vout vref
+wrdata offset.dat vout vinn vref
 .endc
 
 .end

@@ -1,7 +1,9 @@
-* otra offset bench: input offset current
+* otra offset bench: input offset current and voltage
 * ==============================================================================
-* offset.sp            offset current through Rf
+* offset.sp            offset current through Rf and V(INN) - VREF
 * ==============================================================================
+* Written by cosine-gain netlist from hand.sizes and otra.tcl.
+* It is not edited by hand.
 
 .param rf = 20k
 
@@ -22,8 +24,9 @@ set wr_singlescale
 set wr_vecnames
 op
 let vout = v(out)
+let vinn = v(inn)
 let vref = v(vref)
-wrdata offset.dat vout vref
+wrdata offset.dat vout vinn vref
 .endc
 
 .end

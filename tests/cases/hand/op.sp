@@ -1,9 +1,16 @@
 * otra op bench: operating point in the offset connection
 * ==============================================================================
-* op.sp                saturation margins and systematic offset
+* op.sp                saturation margins at three levels and offset
 * ==============================================================================
+* Written by cosine-gain netlist from hand.sizes and otra.tcl.
+* It is not edited by hand.
 * Device parameters are read through @ probes, so this bench runs on the
 * schematic only (signoff sim ... op --schematic).
+* Four copies of the amplifier sit in the offset connection. xdut rests with
+* no other current and gives the offset and the inner nodes. xlow, xmid and
+* xhigh each take a DC current into INN, which five passes of op set so that
+* OUT sits at VREF - 0.2 V, at VREF and at VREF + 0.2 V, the ends and
+* the centre of the thd bench's swing; their margins make the headroom.
 
 .param rf = 20k
 
@@ -11,44 +18,134 @@
 vdd   vdd   0     {vdd}
 vref  vref  0     {vdd/2}
 ib    0     ibias 40u
+ibl   0     ibiasl 40u
+ibm   0     ibiasm 40u
+ibh   0     ibiash 40u
 
-* amplifier, INP open
+* amplifier at rest, INP open
 xdut  inp inn out vref ibias vdd 0 otra
 rf    out   inn   {rf}
 rl    out   vref  10k
 cl    out   0     1p
 
+* OUT held at VREF - swing
+xlow  inpl  innl  outl  vref ibiasl vdd 0 otra
+rfl   outl  innl  {rf}
+rll   outl  vref  10k
+cll   outl  0     1p
+ijl   0     innl  dc 0
+
+* OUT held at VREF
+xmid  inpm  innm  outm  vref ibiasm vdd 0 otra
+rfm   outm  innm  {rf}
+rlm   outm  vref  10k
+clm   outm  0     1p
+ijm   0     innm  dc 0
+
+* OUT held at VREF + swing
+xhigh inph  innh  outh  vref ibiash vdd 0 otra
+rfh   outh  innh  {rf}
+rlh   outh  vref  10k
+clh   outh  0     1p
+ijh   0     innh  dc 0
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-op
 
-* saturation margin VDS - VDSsat of every transistor
-let sat_m1  = @n.xdut.xm1.nsg13_lv_nmos[vsat]
-let sat_m2  = @n.xdut.xm2.nsg13_lv_nmos[vsat]
-let sat_m3  = @n.xdut.xm3.nsg13_lv_nmos[vsat]
-let sat_m8  = @n.xdut.xm8.nsg13_lv_nmos[vsat]
-let sat_m9  = @n.xdut.xm9.nsg13_lv_nmos[vsat]
-let sat_m10 = @n.xdut.xm10.nsg13_lv_nmos[vsat]
-let sat_m11 = @n.xdut.xm11.nsg13_lv_nmos[vsat]
-let sat_m12 = @n.xdut.xm12.nsg13_lv_pmos[vsat]
-let sat_m13 = @n.xdut.xm13.nsg13_lv_pmos[vsat]
-let sat_m14 = @n.xdut.xm14.nsg13_lv_pmos[vsat]
-let sat_m15 = @n.xdut.xm15.nsg13_lv_pmos[vsat]
-let sat_m16 = @n.xdut.xm16.nsg13_lv_pmos[vsat]
-let sat_m17 = @n.xdut.xm17.nsg13_lv_nmos[vsat]
-let sat_m18 = @n.xdut.xm18.nsg13_lv_nmos[vsat]
-let sat_m19 = @n.xdut.xm19.nsg13_lv_pmos[vsat]
-let sat_m20 = @n.xdut.xm20.nsg13_lv_pmos[vsat]
-let sat_m21 = @n.xdut.xm21.nsg13_lv_nmos[vsat]
-let sat_m22 = @n.xdut.xm22.nsg13_lv_nmos[vsat]
-let sat_m23 = @n.xdut.xm23.nsg13_lv_nmos[vsat]
-let sat_m24 = @n.xdut.xm24.nsg13_lv_pmos[vsat]
-let sat_m25 = @n.xdut.xm25.nsg13_lv_pmos[vsat]
-let sat_m26 = @n.xdut.xm26.nsg13_lv_pmos[vsat]
+* Each pass moves the current into INN by the error of OUT over Rf.
+set jl = 0
+set jm = 0
+set jh = 0
+repeat 5
+  alter @ijl[dc] = $jl
+  alter @ijm[dc] = $jm
+  alter @ijh[dc] = $jh
+  op
+  let next = $jl + (v(outl) - v(vref) + 0.2) / 20000
+  set jl = $&next
+  let next = $jm + (v(outm) - v(vref)) / 20000
+  set jm = $&next
+  let next = $jh + (v(outh) - v(vref) - 0.2) / 20000
+  set jh = $&next
+end
 
-* drain current and transconductance
+* saturation margin VDS - VDSsat of every transistor at each level
+let sat_low_m1   = @n.xlow.xm1.nsg13_lv_nmos[vsat]
+let sat_low_m2   = @n.xlow.xm2.nsg13_lv_nmos[vsat]
+let sat_low_m3   = @n.xlow.xm3.nsg13_lv_nmos[vsat]
+let sat_low_m8   = @n.xlow.xm8.nsg13_lv_nmos[vsat]
+let sat_low_m9   = @n.xlow.xm9.nsg13_lv_nmos[vsat]
+let sat_low_m10  = @n.xlow.xm10.nsg13_lv_nmos[vsat]
+let sat_low_m11  = @n.xlow.xm11.nsg13_lv_nmos[vsat]
+let sat_low_m12  = @n.xlow.xm12.nsg13_lv_pmos[vsat]
+let sat_low_m13  = @n.xlow.xm13.nsg13_lv_pmos[vsat]
+let sat_low_m14  = @n.xlow.xm14.nsg13_lv_pmos[vsat]
+let sat_low_m15  = @n.xlow.xm15.nsg13_lv_pmos[vsat]
+let sat_low_m16  = @n.xlow.xm16.nsg13_lv_pmos[vsat]
+let sat_low_m17  = @n.xlow.xm17.nsg13_lv_nmos[vsat]
+let sat_low_m18  = @n.xlow.xm18.nsg13_lv_nmos[vsat]
+let sat_low_m19  = @n.xlow.xm19.nsg13_lv_pmos[vsat]
+let sat_low_m20  = @n.xlow.xm20.nsg13_lv_pmos[vsat]
+let sat_low_m21  = @n.xlow.xm21.nsg13_lv_nmos[vsat]
+let sat_low_m22  = @n.xlow.xm22.nsg13_lv_nmos[vsat]
+let sat_low_m23  = @n.xlow.xm23.nsg13_lv_nmos[vsat]
+let sat_low_m24  = @n.xlow.xm24.nsg13_lv_pmos[vsat]
+let sat_low_m25  = @n.xlow.xm25.nsg13_lv_pmos[vsat]
+let sat_low_m26  = @n.xlow.xm26.nsg13_lv_pmos[vsat]
+let sat_mid_m1   = @n.xmid.xm1.nsg13_lv_nmos[vsat]
+let sat_mid_m2   = @n.xmid.xm2.nsg13_lv_nmos[vsat]
+let sat_mid_m3   = @n.xmid.xm3.nsg13_lv_nmos[vsat]
+let sat_mid_m8   = @n.xmid.xm8.nsg13_lv_nmos[vsat]
+let sat_mid_m9   = @n.xmid.xm9.nsg13_lv_nmos[vsat]
+let sat_mid_m10  = @n.xmid.xm10.nsg13_lv_nmos[vsat]
+let sat_mid_m11  = @n.xmid.xm11.nsg13_lv_nmos[vsat]
+let sat_mid_m12  = @n.xmid.xm12.nsg13_lv_pmos[vsat]
+let sat_mid_m13  = @n.xmid.xm13.nsg13_lv_pmos[vsat]
+let sat_mid_m14  = @n.xmid.xm14.nsg13_lv_pmos[vsat]
+let sat_mid_m15  = @n.xmid.xm15.nsg13_lv_pmos[vsat]
+let sat_mid_m16  = @n.xmid.xm16.nsg13_lv_pmos[vsat]
+let sat_mid_m17  = @n.xmid.xm17.nsg13_lv_nmos[vsat]
+let sat_mid_m18  = @n.xmid.xm18.nsg13_lv_nmos[vsat]
+let sat_mid_m19  = @n.xmid.xm19.nsg13_lv_pmos[vsat]
+let sat_mid_m20  = @n.xmid.xm20.nsg13_lv_pmos[vsat]
+let sat_mid_m21  = @n.xmid.xm21.nsg13_lv_nmos[vsat]
+let sat_mid_m22  = @n.xmid.xm22.nsg13_lv_nmos[vsat]
+let sat_mid_m23  = @n.xmid.xm23.nsg13_lv_nmos[vsat]
+let sat_mid_m24  = @n.xmid.xm24.nsg13_lv_pmos[vsat]
+let sat_mid_m25  = @n.xmid.xm25.nsg13_lv_pmos[vsat]
+let sat_mid_m26  = @n.xmid.xm26.nsg13_lv_pmos[vsat]
+let sat_high_m1  = @n.xhigh.xm1.nsg13_lv_nmos[vsat]
+let sat_high_m2  = @n.xhigh.xm2.nsg13_lv_nmos[vsat]
+let sat_high_m3  = @n.xhigh.xm3.nsg13_lv_nmos[vsat]
+let sat_high_m8  = @n.xhigh.xm8.nsg13_lv_nmos[vsat]
+let sat_high_m9  = @n.xhigh.xm9.nsg13_lv_nmos[vsat]
+let sat_high_m10 = @n.xhigh.xm10.nsg13_lv_nmos[vsat]
+let sat_high_m11 = @n.xhigh.xm11.nsg13_lv_nmos[vsat]
+let sat_high_m12 = @n.xhigh.xm12.nsg13_lv_pmos[vsat]
+let sat_high_m13 = @n.xhigh.xm13.nsg13_lv_pmos[vsat]
+let sat_high_m14 = @n.xhigh.xm14.nsg13_lv_pmos[vsat]
+let sat_high_m15 = @n.xhigh.xm15.nsg13_lv_pmos[vsat]
+let sat_high_m16 = @n.xhigh.xm16.nsg13_lv_pmos[vsat]
+let sat_high_m17 = @n.xhigh.xm17.nsg13_lv_nmos[vsat]
+let sat_high_m18 = @n.xhigh.xm18.nsg13_lv_nmos[vsat]
+let sat_high_m19 = @n.xhigh.xm19.nsg13_lv_pmos[vsat]
+let sat_high_m20 = @n.xhigh.xm20.nsg13_lv_pmos[vsat]
+let sat_high_m21 = @n.xhigh.xm21.nsg13_lv_nmos[vsat]
+let sat_high_m22 = @n.xhigh.xm22.nsg13_lv_nmos[vsat]
+let sat_high_m23 = @n.xhigh.xm23.nsg13_lv_nmos[vsat]
+let sat_high_m24 = @n.xhigh.xm24.nsg13_lv_pmos[vsat]
+let sat_high_m25 = @n.xhigh.xm25.nsg13_lv_pmos[vsat]
+let sat_high_m26 = @n.xhigh.xm26.nsg13_lv_pmos[vsat]
+
+* levels reached, against the swing asked for
+let swing    = 0.2
+let out_low  = v(outl) - v(vref)
+let out_mid  = v(outm) - v(vref)
+let out_high = v(outh) - v(vref)
+
+* drain current and transconductance at rest
 let id_m1   = @n.xdut.xm1.nsg13_lv_nmos[ids]
 let gm_m1   = @n.xdut.xm1.nsg13_lv_nmos[gm]
 let id_m2   = @n.xdut.xm2.nsg13_lv_nmos[ids]
@@ -94,14 +191,14 @@ let gm_m25  = @n.xdut.xm25.nsg13_lv_pmos[gm]
 let id_m26  = @n.xdut.xm26.nsg13_lv_pmos[ids]
 let gm_m26  = @n.xdut.xm26.nsg13_lv_pmos[gm]
 
-* mirror drains and input level
+* mirror drains and input level at rest
 let vsd12 = v(vdd) - v(xdut.d1)
 let vsd13 = v(vdd) - v(xdut.z)
 let vinn  = v(inn)
 let vout  = v(out)
 let vref  = v(vref)
 
-* inner nodes
+* inner nodes at rest
 let v_g   = v(xdut.g)
 let v_d1  = v(xdut.d1)
 let v_z   = v(xdut.z)
@@ -111,7 +208,7 @@ let v_vbc = v(xdut.vbc)
 let v_r   = v(xdut.r)
 let v_pb  = v(xdut.pb)
 
-wrdata op.dat sat_m1 sat_m2 sat_m3 sat_m8 sat_m9 sat_m10 sat_m11 sat_m12 sat_m13 sat_m14 sat_m15 sat_m16 sat_m17 sat_m18 sat_m19 sat_m20 sat_m21 sat_m22 sat_m23 sat_m24 sat_m25 sat_m26 id_m1 gm_m1 id_m2 gm_m2 id_m3 gm_m3 id_m8 gm_m8 id_m9 gm_m9 id_m10 gm_m10 id_m11 gm_m11 id_m12 gm_m12 id_m13 gm_m13 id_m14 gm_m14 id_m15 gm_m15 id_m16 gm_m16 id_m17 gm_m17 id_m18 gm_m18 id_m19 gm_m19 id_m20 gm_m20 id_m21 gm_m21 id_m22 gm_m22 id_m23 gm_m23 id_m24 gm_m24 id_m25 gm_m25 id_m26 gm_m26 v_g v_d1 v_z v_p v_p2 v_vbc v_r v_pb vsd12 vsd13 vinn vout vref
+wrdata op.dat sat_low_m1 sat_low_m2 sat_low_m3 sat_low_m8 sat_low_m9 sat_low_m10 sat_low_m11 sat_low_m12 sat_low_m13 sat_low_m14 sat_low_m15 sat_low_m16 sat_low_m17 sat_low_m18 sat_low_m19 sat_low_m20 sat_low_m21 sat_low_m22 sat_low_m23 sat_low_m24 sat_low_m25 sat_low_m26 sat_mid_m1 sat_mid_m2 sat_mid_m3 sat_mid_m8 sat_mid_m9 sat_mid_m10 sat_mid_m11 sat_mid_m12 sat_mid_m13 sat_mid_m14 sat_mid_m15 sat_mid_m16 sat_mid_m17 sat_mid_m18 sat_mid_m19 sat_mid_m20 sat_mid_m21 sat_mid_m22 sat_mid_m23 sat_mid_m24 sat_mid_m25 sat_mid_m26 sat_high_m1 sat_high_m2 sat_high_m3 sat_high_m8 sat_high_m9 sat_high_m10 sat_high_m11 sat_high_m12 sat_high_m13 sat_high_m14 sat_high_m15 sat_high_m16 sat_high_m17 sat_high_m18 sat_high_m19 sat_high_m20 sat_high_m21 sat_high_m22 sat_high_m23 sat_high_m24 sat_high_m25 sat_high_m26 id_m1 gm_m1 id_m2 gm_m2 id_m3 gm_m3 id_m8 gm_m8 id_m9 gm_m9 id_m10 gm_m10 id_m11 gm_m11 id_m12 gm_m12 id_m13 gm_m13 id_m14 gm_m14 id_m15 gm_m15 id_m16 gm_m16 id_m17 gm_m17 id_m18 gm_m18 id_m19 gm_m19 id_m20 gm_m20 id_m21 gm_m21 id_m22 gm_m22 id_m23 gm_m23 id_m24 gm_m24 id_m25 gm_m25 id_m26 gm_m26 swing out_low out_mid out_high v_g v_d1 v_z v_p v_p2 v_vbc v_r v_pb vsd12 vsd13 vinn vout vref
 .endc
 
 .end
