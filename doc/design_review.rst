@@ -14,8 +14,9 @@ severity, the fix or the reason for none, and the test or run that covers
 it. The figures of the sized design are from the schematic runs of the
 datasheet "OTRA for a single 1.2 V supply", Section 6, and from
 ``cosine-gain compare otra`` and the sizer's prediction, all at commit
-5eff0bd. The failing cases of the second part quote the review's own probes
-on the hand-sized design. Where the covering test belongs to a part that is
+5eff0bd. Rows 12, 13 and 17 quote the design study of "Sizing of the OTRA",
+Section 8, at commit e9ff1e2, which re-sized the OTRA. The failing cases of
+the second part quote the review's own probes on the hand-sized design. Where the covering test belongs to a part that is
 not built yet, that part is named, and its item stands in the pending list
 of the sign-off.
 
@@ -184,26 +185,35 @@ from probes on copies of the sign-off testbenches at all seven corners, and
        from 16.2 to 17.0 MHz at tt, and no row failed at any corner, so an
        opened Cc cannot be caught.
      - serious, a required fault uncaught
-     - The sizer now sizes Cc from the Cp budget at cap wcs. It takes the
-       largest side that keeps bw_gain10 at 1.2 times its limit and
-       bw_ratio within its limit over 1.2 at every corner, which is 7 um by
-       7 um, and reports cc_share at every corner in its prediction (15.2 to
-       18.5 % at commit 5eff0bd). Cc still does not set the larger share of
-       Cp, because the gate-drain capacitance of M14 is four times Cc.
-     - Open. The design study that aims at a larger share and the run with
-       Cc removed belong to the design-study issue. The opened-Cc fault
-       belongs to the faults issue (cosine:faults in the pending list).
+     - Out of reach in this topology. Cc sets half of Cp only if the
+       overlap of M14 falls below about 0.17 pF. The study found no sizing
+       that gives both. With M14 at 40 fingers Cc set 51 to 57 % and M2
+       kept 14.6 mV, and the committed design spends the bandwidth on the
+       width of M14 for the headroom of finding 17, so Cc is at its
+       smallest and sets 1.3 to 1.7 % of Cp. The sizer reports the share
+       at every corner against its target of 50 %.
+     - The run with Cc removed at all seven corners (``make study-cc``),
+       in which no row changed its verdict. The opened-Cc fault is to stand
+       as a listed miss of the faults issue (cosine:faults in the pending
+       list).
    * - 13
      - High gain with a small R1. Rf = 100 kohm with R1 = 1 kohm read a gain
        of 77.8 at tt and 14.9 at ff_hot_low against 100 on the hand design,
        because V(INN) - VREF reaches +10 mV and the loop gain is about 9.
        The coarse VGA stage at 36 dB has R1 = 1 kohm.
      - serious, the top code of the VGA fails
-     - Open. The sized design still has V(INN) - VREF of +9.9 mV at
-       ff_hot_high, and the sizer does not yet hold the loop gain at the top
-       code or the input offset voltage.
-     - The design-study issue, with own rows for the gain error at the top
-       code and the input offset voltage.
+     - Out of reach in this topology. With OUT centred the top code reads
+       1.24 to 1.90 dB low (a loop gain of 4.1 to 6.5), and V(INN) - VREF
+       reaches 11.1 mV (\|mean\| + 3 sigma at ff_hot_high), because it
+       follows Z - G. The sizer predicts both against its targets of 0.5 dB
+       and 2 mV. The VGA's offset cancellation must supply about 11.3 uA
+       into INN at the top code.
+     - The own rows topgain, topgain_centred and vos at every corner, each
+       with its attempts as out of reach, and ``cosine-gain compare otra``,
+       which holds the top-code error, V(INN) - VREF and its \|mean\| + 3
+       sigma at tt within sqrt(2) (ratios 1.001, 0.980 and 1.094).
+       sizer.models_hand holds the top-code error against a hand
+       calculation.
    * - 14
      - The own row headroom reads the @m probes of the op testbench, which
        fail on the extraction, where devices are renumbered. Every row must
@@ -243,9 +253,17 @@ from probes on copies of the sign-off testbenches at all seven corners, and
        with OUT at VREF + 0.2 V. The headroom row checks only the rest
        point.
      - serious, the THD margin rests on an offset that the VGA removes
-     - Open.
-     - The design-study issue, with the op testbench at three output levels
-       (VREF and VREF +- 0.2 V) and an own row for THD with OUT centred.
+     - Fixed. The op testbench holds OUT at VREF and at VREF +- 0.2 V with
+       a current into INN, and the headroom row takes the least of the
+       three. The sizer holds the floor at the three levels, and the OTRA
+       was re-sized by the spec. The least margin is 50.9 mV (M2 at
+       ss_cold_low, VREF + 0.2 V) against 28.1 mV for the sizes of commit
+       8eb434f, and the THD with OUT centred is -43.2 dB at worst
+       (ff_hot_low).
+     - The headroom row in every sign-off run, the own row thd_centred,
+       the op testbench tests of the three levels, and sizer.swing_headroom
+       and sizer.op_against_ngspice, which hold the predicted margin of
+       each level at tt and ff_hot_high within 5 mV of the op testbench.
    * - 18
      - The area budget of 5,000 um2 in the first plan is below the gate area
        alone (5,168 um2). On the pitch of the unit leaf cells the transistor

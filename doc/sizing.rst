@@ -12,7 +12,7 @@ the device tables of ``make tables``. It never runs a simulation. Each
 operating point is found in the gm/ID tables at the corner's supply,
 temperature and models, and every choice is checked at all seven corners.
 The sizer writes ``design/otra/otra.sizes`` and ``design/otra/prediction.tsv``.
-``cosine-gain netlist otra`` then writes the schematic and its six
+``cosine-gain netlist otra`` then writes the schematic and its eight
 testbenches from the sizes, and ``cosine-gain compare otra`` holds the
 prediction to ngspice at tt.
 
@@ -40,10 +40,19 @@ rin_budget          1.5 kohm       1/(gm1 + gmb1) at every corner
 rf, r1_gain1        20 kohm        feedback and gain-1 input resistor
 r1_gain10           2 kohm         gain-10 input resistor
 rload, cload        10 kohm, 1 pF  load on OUT
+swing               0.2 V          OUT swing around VREF where headroom is held
 cascode_headroom    80 mV          margin of M16 that sets RS
 rs_width, cs_side   1 um, 10 um    width of RS, side of Cs
 output_fingers      20 to 128      range searched for M14
+rf_top, r1_top      64k, 1 kohm    coarse VGA stage at its top code
+vos_target          2 mV           \|V(INN) - VREF\| + 3 sigma, reported
+topgain_target      0.5 dB         top-code gain error, reported
+cc_share_target     50 %           share of Cp that Cc sets, reported
 ==================  =============  ===============================================
+
+The bench conditions and the swing are held to the values of the limits.
+The last four keys are targets that no row of the limits holds. The sizer
+prints every corner that misses one, and does not stop.
 
 The channel length and the gm/ID at tt of each group are given below,
 together with the branch currents in bias units. The bias units and M14 are
@@ -54,11 +63,11 @@ Group     Devices           L (um)  gm/ID  Current
 ========  ================  ======  =====  ===============================
 input     M1, M2, M3        2       24.5   IB each
 bias      M8 to M11, sinks  5              one finger a bias unit
-mirror    M12, M13          2       17     IB plus the M16 current
-feed      M24, M15          2       14     1 unit, M15 four times M24
+mirror    M12, M13          2       19     IB plus the M16 current
+feed      M24, M15          2       20     1 unit, M15 four times M24
 cascode   M16, M20          0.5     27     sink less shift (0.5 unit)
-shift     M25, M26          4       14     0.5 unit each
-output    M14, M19          0.2            load of 8 units, replica 1 unit
+shift     M25, M26          4       20     0.5 unit each
+output    M14, M19          0.3            load of 8 units, replica 1 unit
 ========  ================  ======  =====  ===============================
 
 3. Sizing rules
@@ -83,7 +92,7 @@ IB must keep 1/(gm1 + gmb1) within rin_budget at every corner, because the
 bandwidth ratio follows the input resistance. M1 is taken at IB with
 VDS = 0.3 V and its source on VREF. A low IB stops the sizer with the corner
 that fails and the IB, in whole bias units, that would meet the budget.
-With the 40 uA of the spec the prediction of commit 5eff0bd gives
+With the 40 uA of the spec the prediction of commit e9ff1e2 gives
 1/(gm1 + gmb1) of 1.08 kohm at most, at sf_hot_low.
 
 3.3 M14 and the Z window
@@ -91,11 +100,18 @@ With the 40 uA of the spec the prediction of commit 5eff0bd gives
 
 M14 sets Z = VDD - VSG14. A wider M14 lifts Z, which M1 and M2 need at the
 cold corners, and takes VSD from M13 and M26, which bind at the hot corners.
-The sizer walks the operating point of the whole circuit at all seven
-corners for M14 widths from 20 to 128 fingers, first in steps of eight and
-then finger by finger around the best, and takes the width with the largest
-least margin. M16 and M17 are left out of this search, because RS sets their
-margins.
+The window must hold with OUT at VREF and at VREF - swing and VREF + swing,
+because M14 then carries 30 uA less or more for the load and Rf, and Z
+moves with its VSG. The sizer walks the operating point of the whole
+circuit at the three output levels and all seven corners for M14 widths
+from 20 to 128 fingers, first in steps of eight and then finger by finger
+around the best. M16 and M17 are left out of this search, because RS sets
+their margins.
+
+The gate-drain overlap of M14 is the larger part of Cp, so a wide M14 also
+takes bandwidth. A width is passed over when, with the smallest Cc, the
+predicted bw_gain10 or bw_ratio falls outside its margin at any corner. Of
+the remaining widths, the one with the largest least margin is taken.
 
 3.4 RS
 ------
@@ -103,7 +119,7 @@ margins.
 M16 keeps VSG12 - VSG14 + V(RS) above its VDSsat. The drop on RS follows the
 rppd corner while the transistor terms follow the MOS corner, so RS is
 sized at every corner for the cascode_headroom of M16, and the longest
-length, in whole microns, is taken. RS is then 1 um by 86 um.
+length, in whole microns, is taken. RS is then 1 um by 93 um.
 
 3.5 Cc
 ------
@@ -112,16 +128,19 @@ Cc takes what the bandwidth margin leaves of Cp. Its value at each corner
 comes from the cap_cmim corner of that corner, so the wcs corners bind. The
 largest side, in steps of 0.1 um from 2 um to 40 um, that keeps the predicted
 bw_gain10 at 12 MHz or more and bw_ratio at 1.67 or less at every corner is
-taken. Cc is then 7 um by 7 um, and sets 15 to 18 % of Cp. The larger share
-of Cp is still set by the overlap capacitance of M14 and the capacitance at
-Z divided by A14.
+taken. Because M14 has already taken the bandwidth for headroom, Cc is
+2.1 um by 2.1 um and sets 1.3 to 1.7 % of Cp. Cp is set by the overlap
+capacitance of M14 and by the capacitance at Z divided by A14. Section 8.4
+gives the sizings that were tried for a larger share.
 
 3.6 Checks
 ----------
 
 The sized circuit is predicted at all seven corners and held to the floor
-and margins of Section 2 and to the rows rm_dc and idd. The first figure that
-fails stops the sizer with its corner and numbers, and no file is written.
+and margins of Section 2 and to the rows rm_dc and idd. The headroom floor
+is held at the three output levels. The first figure that fails stops the
+sizer with its corner and numbers, and no file is written. The targets are
+compared last, and each miss is printed with its corners and figures.
 
 4. Models
 =========
@@ -130,7 +149,10 @@ fails stops the sizer with its corner and numbers, and no file is written.
 -------------------
 
 The operating point follows the bias chain in the offset connection, with
-OUT at VREF and INP open. VGS of each device is found from its current by
+INP open and OUT at VREF or at either end of the swing. Away from VREF, M14
+carries the current of M22 at its drain voltage plus swing/rload and
+swing/rf, as in the op testbench, which holds OUT there with a current into
+INN. VGS of each device is found from its current by
 interpolating log(ID) between the 25 mV points of the table, because the
 current doubles every 25 mV in weak inversion. The chain runs from the
 diode M8 to the sinks, the diode M24 and its sink M23, the node G where M15
@@ -167,14 +189,24 @@ and its bandwidth and peaking are read with the edge and peak rules of the
 ac testbench. rin_inn is the node impedance of INN at 1 MHz in open loop.
 The random offset adds the pairs M10 and M11, M12 and M13, M17 and M18 and
 M25 and M26 (gm sigma VT and ID sigma beta) and M1 against M2 through Rf,
-with the pair coefficients of the characterisation. The textbook Rm is 21 to
-27 kohm against the predicted Rz of 98 to 158 kohm, because M2 is a cascode
+with the pair coefficients of the characterisation.
+
+The input offset voltage V(INN) - VREF is VGS3 - VGS2 at the operating
+point. Its random part adds M2 against M3 directly, and every current error
+between M2 and M3 over gm2 + gmb2. M2 carries the copy of IB in M10, the
+M12 to M13 mirror and the differences of M17 and M18 and of M25 and M26. M3
+carries what M15 copies from M24, which takes the unit of M23, so the error
+of M23 counts times the current ratio of M15 to M23 (five). M8 sets M10 and
+M23 alike and drops out. A single device has 1/sqrt(2) of the pair
+coefficient. The top-code gain is the node solution at 1 kHz with rf_top and
+r1_top, against rf_top/r1_top. The textbook Rm is 21 to
+28 kohm against the predicted Rz of 119 to 159 kohm, because M2 is a cascode
 over M11 and does not load Z.
 
 5. Sizes
 ========
 
-The sizes below are those of ``design/otra/otra.sizes`` at commit 5eff0bd.
+The sizes below are those of ``design/otra/otra.sizes`` at commit e9ff1e2.
 A finger is W divided by the finger count.
 
 ======  ====  ======  ======  =======  ========================
@@ -182,57 +214,65 @@ Device  Type  W (um)  L (um)  Fingers  Set by
 ======  ====  ======  ======  =======  ========================
 M1-M3   n     230     2       23       input gm/ID
 M8-M11  n     40      5       4        IB in bias units
-M12     p     270     2       27       mirror gm/ID
-M13     p     270     2       27       mirror gm/ID
-M14     p     850     0.2     85       Z window
-M15     p     160     2       16       four times M24
+M12     p     390     2       39       mirror gm/ID
+M13     p     390     2       39       mirror gm/ID
+M14     p     1000    0.3     100      Z window and bandwidth
+M15     p     400     2       40       four times M24
 M16     p     60      0.5     6        cascode gm/ID
 M17     n     10      5       1        sink unit
 M18     n     10      5       1        sink unit
-M19     p     110     0.2     11       density of M14
+M19     p     130     0.3     13       density of M14
 M20     p     120     0.5     12       density of M16
 M21     n     10      5       1        replica unit
 M22     n     80      5       8        load units
 M23     n     10      5       1        feed unit
-M24     p     40      2       4        feed gm/ID
-M25     p     40      4       4        shift gm/ID
-M26     p     40      4       4        shift gm/ID
-RS      rppd  1       86               M16 margin
+M24     p     100     2       10       feed gm/ID
+M25     p     100     4       10       shift gm/ID
+M26     p     100     4       10       shift gm/ID
+RS      rppd  1       93               M16 margin
 Cs      cmim  10      10               spec
-Cc      cmim  7       7                Cp budget
+Cc      cmim  2.1     2.1              Cp budget
 ======  ====  ======  ======  =======  ========================
 
 6. Prediction against simulation
 ================================
 
-The prediction of commit 5eff0bd is compared below with
-``signoff sim signoff/otra.toml BENCH --schematic`` of the dc, ac, rin and op
-testbenches at the same commit, at tt and at the two extreme corners.
-``cosine-gain compare otra`` holds the first seven lines at tt within a
-factor of sqrt(2) and passed with the ratios of the tt columns.
+The prediction of commit e9ff1e2 is compared below with
+``signoff sim signoff/otra.toml BENCH --schematic`` of the dc, ac, rin, op
+and topgain testbenches at the same commit, at tt and at the two extreme
+corners. ``cosine-gain compare otra`` holds the first seven lines at tt
+within a factor of sqrt(2), and also V(INN) - VREF, its \|mean\| + 3 sigma
+over 30 mismatch samples and the top-code gain error with OUT centred. It
+passed with the ratios of the tt columns (0.961 to 1.094).
 
-================  =========  =========  =========  =========  =========  =========
-Figure            tt pred.   tt meas.   ss_cl      ss_cl      ff_hh      ff_hh
-                                        pred.      meas.      pred.      meas.
-================  =========  =========  =========  =========  =========  =========
-Ro (Mohm)         2.348      2.347      2.743      2.738      1.356      1.380
-Cp (fF)           481        487        478        486        489        493
-fo (kHz)          140.9      139.2      121.3      119.6      240.2      233.9
-bw_gain1 (MHz)    20.12      20.80      20.03      20.85      20.15      20.68
-bw_gain10 (MHz)   13.40      13.90      13.96      14.46      12.72      13.20
-rin_inp (ohm)     861        848        751        741        1006       994
-rin_inn (ohm)     1224       1221       1069       1065       1418       1415
-idd (uA)          296.2      296.2      289.9      289.9      301.9      301.9
-headroom (mV)     99.1       99.0       51.9       52.1       52.1       53.8
-ioffset sys (uA)  0.459      0.454      0.129      0.121      0.926      0.913
-================  =========  =========  =========  =========  =========  =========
+==================  =========  =========  =========  =========  =========  =========
+Figure              tt pred.   tt meas.   ss_cl      ss_cl      ff_hh      ff_hh
+                                          pred.      meas.      pred.      meas.
+==================  =========  =========  =========  =========  =========  =========
+Ro (Mohm)           2.782      2.778      3.147      3.156      1.878      1.870
+Cp (fF)             491        497        477        485        507        511
+fo (kHz)            116.6      115.4      106.0      103.9      167.2      166.5
+bw_gain1 (MHz)      20.20      20.69      20.80      21.40      19.53      20.02
+bw_gain10 (MHz)     13.34      13.89      14.31      14.84      12.27      12.86
+rin_inp (ohm)       861        853        751        745        1006       998
+rin_inn (ohm)       1145       1137       1009       999        1313       1307
+idd (uA)            297.5      297.5      290.2      290.2      303.2      303.1
+headroom (mV)       95.1       95.1       50.5       50.9       57.9       57.8
+ioffset sys (uA)    0.462      0.459      0.182      0.173      0.860      0.858
+V(INN)-VREF (mV)    1.42       1.45       -5.28      -5.38      9.99       10.11
+top-code (dB)       -1.49      -1.49      -1.30      -1.29      -1.80      -1.80
+==================  =========  =========  =========  =========  =========  =========
 
 The corner names are shortened: ss_cl is ss_cold_low and ff_hh is
-ff_hot_high. The bandwidths are predicted 3 to 4 % low and every other
-figure within 2 %. The Cp fault of the sign-off, which computes Cp with f in
-place of w, predicts 3.02 pF at tt, and the comparison fails on Cp with a
-ratio of 6.2 (a copy of commit 5eff0bd with the fault applied, run with
-``cosine-gain size otra``, ``netlist otra`` and ``compare otra``).
+ff_hot_high. The top-code line is the gain error with OUT centred. The
+bandwidths are predicted 3 to 5 % low and every other figure within 2 %.
+The random part of V(INN) - VREF is predicted at 0.39 to 0.40 mV against a
+sigma of 0.31 mV over the 30 samples, and the random part of ioffset at
+0.19 to 0.26 uA against 0.22 to 0.29 uA. The Cp fault of the sign-off,
+which computes Cp with f in place of w, predicts 3.08 pF at tt, and the
+comparison fails on Cp with a ratio of 6.2 (a copy of commit e9ff1e2 with
+the fault applied, run with ``cosine-gain size otra``, ``netlist otra`` and
+``compare otra``).
 
 7. Errors
 =========
@@ -245,3 +285,209 @@ and when a budget cannot be met. An infeasible budget is reported with the
 constraint, the corner and the numbers, for example
 ``infeasible: headroom: M16 keeps 99.1 mV above VDSsat at tt, below the floor
 of 120 mV``, which a spec with a headroom floor of 120 mV gives.
+
+8. Design study
+===============
+
+8.1 Purpose and runs
+--------------------
+
+The sizes of commit 8eb434f met every binding row with OUT at rest, but
+left three properties that no row of the limits holds ("Design review of
+the OTRA plan", findings 12, 13 and 17). The headroom was held only with OUT
+at VREF, although the thd testbench drives OUT to VREF +- 0.2 V. Cc set a
+sixth of Cp. The coarse VGA stage's top code (Rf = 64 kohm, R1 = 1 kohm) and
+the input offset voltage were not sized for. The study below changes the
+design only through ``spec/otra.tcl`` and reruns the sizer, and adds three
+own rows that print at every corner: the top-code gain error (topgain, and
+topgain_centred with OUT held on VREF), the input offset voltage (vos, 30
+mismatch samples) and the THD with OUT centred (thd_centred).
+
+The figures of the two designs compared below were measured on the
+schematic with ``signoff sim signoff/otra.toml BENCH --schematic`` for each
+of op, dc, ac, offset (30 samples), thd, rin, topgain and thdc, with the
+testbenches of commit e9ff1e2. The column "before" is the sizes of commit
+8eb434f, written into a netlist by ``cosine-gain netlist otra`` of commit
+e9ff1e2, and the column "after" is the committed design of commit e9ff1e2.
+The runs with Cc removed are ``make study-cc`` on each. The attempts of
+Sections 8.3 and 8.4 were sized from trial specs before that commit and
+run with the same op, dc, ac and thd testbenches, except attempt 3 of
+Section 8.3, a hand-edited netlist run with a study deck that holds OUT at
+the same three levels. A figure of an attempt that is only predicted by the
+sizer is called so.
+
+8.2 Changes to the spec
+-----------------------
+
+Each change to ``spec/otra.tcl`` and its effect on the sizes is given below.
+
+=======================  ===========  ==========  ========================================================
+Key                      Before       After       Effect on the sizes
+=======================  ===========  ==========  ========================================================
+swing                    (none)       0.2 V       headroom held at OUT = VREF and VREF +- 0.2 V
+gmid feed, gmid shift    14, 14       20, 20      M24, M25, M26 40 to 100 um, M15 160 to 400 um
+gmid mirror              17           19          M12, M13 270 to 390 um
+length output            0.2 um       0.3 um      M14 850/0.2 to 1000/0.3 um, M19 110/0.2 to 130/0.3 um
+rf_top, r1_top           (none)       64k, 1k     top-code gain predicted and reported
+vos_target               (none)       2 mV        reported
+topgain_target           (none)       0.5 dB      reported
+cc_share_target          (none)       50 %        reported
+=======================  ===========  ==========  ========================================================
+
+The sizer itself changed in two rules. The headroom floor is held at the
+three output levels (Section 3.3), and M14 is chosen among the widths that
+leave the bandwidth margins with the smallest Cc. RS became 93 um long, and
+Cc fell from 7 um to 2.1 um square. idd rose by 1.4 uA at most.
+
+The figures before and after at every corner are given in the following
+table. Corner names are shortened as in Section 6.
+
+==========================  ======  =======  =======  =======  =======  =======  =======  =======
+Figure                      Sizes   tt       ss_cl    ff_hh    ff_hl    ss_ch    sf_hl    fs_cl
+==========================  ======  =======  =======  =======  =======  =======  =======  =======
+headroom, OUT at VREF (mV)  before  99.0     52.3     52.0     53.0     80.5     80.0     74.9
+\                           after   95.1     62.4     62.9     56.5     84.9     89.9     82.4
+headroom, VREF - 0.2 V      before  99.0     56.5     28.1     28.5     80.5     55.6     78.0
+\                           after   95.1     66.6     57.8     56.5     84.9     82.1     85.8
+headroom, VREF + 0.2 V      before  99.0     39.4     62.5     56.0     80.5     97.5     61.9
+\                           after   95.1     50.9     62.9     56.5     84.9     89.9     71.0
+bw_gain10 (MHz)             before  13.90    14.46    13.20    12.48    15.38    12.77    14.72
+\                           after   13.89    14.84    12.86    12.56    15.25    12.61    14.83
+bw_ratio                    before  1.50     1.44     1.57     1.57     1.44     1.58     1.43
+\                           after   1.49     1.44     1.56     1.56     1.43     1.57     1.43
+Cp (fF)                     before  487      486      493      516      463      503      482
+\                           after   497      485      511      522      475      516      489
+Cc share of Cp (%)          before  16.4     18.1     14.9     17.3     15.6     16.3     16.5
+\                           after   1.5      1.7      1.3      1.6      1.4      1.4      1.6
+rm_db (dBohm)               before  127.4    128.8    122.8    122.7    129.1    124.5    128.3
+\                           after   128.9    130.0    125.4    125.2    130.4    126.5    129.6
+idd (uA)                    before  296.2    289.9    301.9    298.0    294.3    293.7    294.1
+\                           after   297.5    290.2    303.1    299.3    295.6    295.1    295.5
+thd_db (dB)                 before  -48.3    -46.1    -48.4    -47.2    -48.1    -46.3    -48.2
+\                           after   -48.1    -45.8    -49.5    -48.1    -47.8    -46.5    -48.0
+thd_db, OUT centred (dB)    before  -47.4    -49.4    -42.8    -42.5    -50.0    -43.6    -49.6
+\                           after   -46.8    -48.7    -43.6    -43.2    -49.4    -43.5    -49.1
+vos, \|mean\| + 3 sigma     before  1.94     7.05     10.92    8.68     4.76     5.29     3.92
+(mV)                        after   2.46     6.22     11.14    8.96     4.01     5.69     3.23
+top-code gain error (dB)    before  -1.57    -2.43    -3.94    -2.25    -1.81    -1.78    -1.72
+\                           after   -1.34    -2.04    -5.43    -2.37    -1.54    -1.53    -1.46
+the same, OUT centred (dB)  before  -1.68    -1.46    -2.11    -2.19    -1.41    -2.15    -1.44
+\                           after   -1.49    -1.29    -1.80    -1.88    -1.24    -1.90    -1.26
+==========================  ======  =======  =======  =======  =======  =======  =======  =======
+
+The Cc share is measured as 1 - Cp(without Cc)/Cp from the dc testbench of
+the two runs of each design. The sizer predicts 1.3 to 1.7 % for the design
+after, and 15.2 to 18.5 % for the design before. After the changes every
+binding row of the limits and the own headroom row are met at every corner,
+with 50.9 mV for M2 at ss_cold_low and OUT at VREF + 0.2 V the least.
+
+8.3 Headroom at the ends of the swing
+-------------------------------------
+
+With OUT at VREF - 0.2 V, M14 carries 30 uA less (20 uA of the 10 kohm load
+and 10 uA of Rf), its VSG falls and Z rises, so M26 and M13 kept only 28 mV
+at the hot corners. With OUT at VREF + 0.2 V, Z falls and M2 kept 39 mV at
+ss_cold_low. The Z window must hold both ends at once, and its two ends bind
+at opposite corners. In the op run of the sizes before, VSG14 is 0.42 V at
+ss_cold_low and 0.22 V at ff_hot_high, so a width of M14 that lifts Z for
+M2 at the cold corner takes the same VSD from M13 and M26 at the hot one,
+and the sizing could not reach 50 mV by the width of M14 alone. The
+attempts are listed below.
+
+1. feed and shift gm/ID 20, mirror 19, M14 at 0.2 um. M25 and M26, with
+   M24, go deeper into weak inversion, and M26 gains 17 mV at ff_hot_high.
+   The least margin is 43.1 mV (M13 at ff_hot_high, VREF - 0.2 V) against
+   43.9 mV for M2 at ss_cold_low, VREF + 0.2 V. Cc falls to 3.3 um, because
+   the sizer widens M14 to 100 fingers to balance the two ends.
+2. The same with IB = 50 uA, the feed at 5 units, feed and shift gm/ID 24
+   and mirror 20. The least margin is 44.3 mV (M13, ff_hot_high), at an
+   idd of 347 uA.
+3. M1 to M3 widened from 230 um to 400 um, in a hand-edited netlist with
+   the feed and mirror widened as in attempt 1. M2 gains 3 mV at
+   ss_cold_low, and M3, whose VDS is its own VGS, falls to 36 mV at
+   ff_hot_low.
+4. M14 at 0.3 um (the committed design). At 100 fingers the longer channel
+   lowers VSG14 by 6 mV at ss_cold_low and raises it by 12 mV at
+   ff_hot_high, so the spread of VSG14 over the corners shrinks and both
+   ends gain: M2 from 43.9 to 50.9 mV and M13 from 43.1 to 57.8 mV. The
+   width with the largest least margin, 110 fingers, leaves no Cc with
+   bw_gain10 at 12 MHz, and the rule of Section 3.3 takes 100 fingers.
+
+With bw_margin set to 1.0 in a trial spec, the sizer predicts 53 to 54 mV
+for M14 of 110 fingers at 0.3 um, with bw_gain10 at 10.0 MHz, so headroom
+and bandwidth margin are traded through the overlap capacitance of M14.
+
+8.4 Cc and Cp
+-------------
+
+Cp is (Cc + Cgd14)(1 + 1/A14) + C1/A14. Cgd14 is 0.36 pF in the committed
+design, mostly overlap, and C1/A14 about 0.09 pF, so Cc would need to be
+about 0.45 pF to set half of Cp, and Cp near 0.95 pF would halve
+bw_gain10. The bandwidth rows with their margin allow Cp of about 0.52 pF at
+ff_hot_low, so Cc can set the larger share only if Cgd14 falls below about
+0.17 pF, which is less than half the width of M14. The attempts are listed
+below. Each was sized by the sizer from a trial spec with the headroom
+floor at 0, so that it writes its figures, and with cascode_headroom at
+50 mV, so that RS stays inside the characterised lengths. Each was run on
+the schematic at every corner.
+
+=========================================  ==========  ==========  =========  ============================
+Sizing                                     Cc (um sq)  Cc share    bw_gain10  Least headroom
+=========================================  ==========  ==========  =========  ============================
+committed (M14 100 fingers of 0.3 um)      2.1         1.3-1.7 %   12.56 MHz  50.9 mV (M2, ss_cl, +0.2 V)
+sizes of commit 8eb434f (85 of 0.2 um)     7.0         15-18 %     12.48 MHz  28.1 mV (M26, ff_hh, -0.2 V)
+attempt 1 with M14 at 40 fingers           12.3        51-57 %     12.39 MHz  14.6 mV (M2, ss_cl, +0.2 V)
+IB 60 uA, feed 6 units, M14 at 60 fingers  11.8        39-45 %     12.16 MHz  28.2 mV (M2, ss_cl, +0.2 V)
+=========================================  ==========  ==========  =========  ============================
+
+The shares of the last two lines are the sizer's prediction, and the other
+figures were measured. The last sizing draws 390 uA at ff_hot_high. Cc sets the larger share of Cp only with M14 at
+40 fingers, where M2 keeps 29 mV at ss_cold_low even with OUT at VREF. The
+best split that holds the headroom row is the committed one, at 1.7 % at
+most. No sizing of this output stage gives both, so the Miller compensation
+on cap_cmim stays nominal, and the opened-Cc fault is expected to be a
+listed miss.
+
+Cc was taken out of each design and every testbench run at all seven
+corners (``make study-cc``). No row changed its verdict at any corner in
+either design. On the committed design Cp fell by 1.3 to 1.7 %, bw_gain1
+and bw_gain10 rose by 2 % (12.56 to 12.81 MHz at ff_hot_low), rin_inn rose
+by 0.5 %, and the DC, distortion and offset figures moved by less than
+0.1 dB or 0.1 mV. On the sizes of
+commit 8eb434f Cp fell by 15 to 18 % and bw_gain10 rose from 12.48 to
+15.90 MHz at ff_hot_low, with no peaking at either gain.
+
+8.5 Top-code gain and input offset voltage
+------------------------------------------
+
+With OUT held on VREF, the top-code gain is 1.24 to 1.90 dB low, which is a
+loop gain T = Rm'/(Rf + Rin (1 + Rf/R1)) of 4.1 to 6.5 against the 17 that
+0.5 dB needs. At R1 = 1 kohm the source of M2 sees R1 || Rf instead of the
+output resistance of M11, so the cascode of M2 no longer lifts Z, and Rin
+(0.97 to 1.38 kohm into INN) times 65 is as large as Rf or larger. At
+ff_hot_low, T of 4.1 gives Rm' of about 0.62 Mohm, so even with Rin at zero
+T would be near 10. A loop gain of 17 at every corner needs about four
+times the transresistance at Z, which a cascode on M13 would give but the
+Z window of Section 8.3 has no room for. The target is out of reach in this
+topology at 1.2 V, and the best figure is -1.90 dB at sf_hot_low.
+
+Without offset cancellation the top code is worse, -5.43 dB at ff_hot_high,
+because V(INN) - VREF times 1 + Rf/R1 = 65 moves OUT by 0.56 V. The
+systematic input offset voltage is VGS3 - VGS2. M3 has VDS equal to its
+VGS, and M2 has Z - INN, so V(INN) - VREF follows Z - G: -5.4 mV at
+ss_cold_low where Z is 0.18 V below G, and +10.1 mV at ff_hot_high where it
+is 0.20 V above. The random part is 0.31 mV (sigma, 30 samples), against
+0.39 to 0.40 mV predicted. The 2 mV target is missed at every corner of
+the committed design (2.46 mV at tt), and was met only at tt before
+(1.94 mV). M1 to M3 at 4 um (the last attempt of the vos row) leave 8.9 mV
+at ff_hot_high, so the VDS difference cannot be lengthened away. Holding
+the drain of M3 at the level of Z would remove it, but needs a gate above
+VDD at ss_cold_low ("OTRA design review", finding 1).
+
+The VGA's offset cancellation must therefore supply the input offset
+voltage of 11.1 mV at most (\|mean\| + 3 sigma at ff_hot_high), which at the
+top code is a DC current of 11.1 mV x (1/1k + 1/64k) = 11.3 uA into INN,
+or 0.72 V at OUT. The ioffset row at its limit of 2.5 uA adds 0.16 V at OUT.
+The own rows topgain, topgain_centred and vos print these figures at every
+corner, and each carries its attempts as out of reach in the sign-off
+configuration.

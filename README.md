@@ -141,20 +141,30 @@ and `make compare` run in order:
     tclsh bin/cosine-gain compare otra   [--prediction FILE] [--config FILE] [--out FILE]
 
 `size` reads the design intent in `spec/otra.tcl` (bias current, margins,
-bench conditions, the length and gm/ID of each device group and the branch
-currents in bias units), the corners and rows of `signoff/otra.limits.toml`
-and the tables, and never simulates. It writes `design/otra/otra.sizes` and
+bench conditions, the output swing, the length and gm/ID of each device
+group, the branch currents in bias units and the design targets), the
+corners and rows of `signoff/otra.limits.toml` and the tables, and never
+simulates. It writes `design/otra/otra.sizes` and
 `design/otra/prediction.tsv`, both or neither, and prints the predicted
 figures of every corner beside the textbook Rm = 1/(2 lambda IB). A budget
 that cannot be met stops it with the constraint, the corner and the numbers.
-The rules are given in `doc/sizing.rst`. `netlist` writes
-`design/otra/otra.spice` and the six testbenches in `bench/otra/` from the
-sizes, and refuses a finger over 10 um and an `m=` on a subcircuit of the
-project. `compare` runs the dc, ac and rin testbenches at tt on the schematic
-through `signoff sim` and holds Ro, Cp, fo, both bandwidths and both input
-resistances of the prediction to the measurement within a factor of sqrt(2)
-either way. It prints one table and exits with status 1 on a miss, a missing
-figure or an unparsed line.
+A target that is missed (the top-code gain error, the input offset voltage
+and the share of Cp that Cc sets) is printed with its corners, and does not
+stop it.
+The rules and the design study are given in `doc/sizing.rst`. `netlist`
+writes `design/otra/otra.spice` and the eight testbenches in `bench/otra/`
+from the sizes (op, dc, ac, offset, thd and rin for the rows of the limits,
+topgain and thdc for the own rows), and refuses a finger over 10 um and an
+`m=` on a subcircuit of the project. `compare` runs the dc, ac, rin, offset
+and topgain testbenches at tt on the schematic, and the offset testbench
+with 30 mismatch samples, through `signoff sim`. It holds Ro, Cp, fo, both
+bandwidths, both input resistances, V(INN) - VREF, its |mean| + 3 sigma and
+the top-code gain error of the prediction to the measurement within a
+factor of sqrt(2) either way. It prints one table and exits with status 1 on
+a miss, a missing figure or an unparsed line.
+
+`make study-cc` runs every testbench at every corner on a copy of the
+schematic without Cc, for the Cc study of `doc/sizing.rst`.
 
 All three files are generated and committed with their generator. `make
 signoff` sizes and writes them again under `build/otra`, and the sign-off
@@ -168,8 +178,8 @@ count, so a finger is `w/ng`.
 
     ib    40e-6
     m1    {model sg13_lv_nmos  w 230e-6  l 2e-6    ng 23}
-    rs    {model rppd          w 1e-6    l 86e-6}
-    cc    {model cap_cmim      w 7e-6    l 7e-6}
+    rs    {model rppd          w 1e-6    l 93e-6}
+    cc    {model cap_cmim      w 2.1e-6  l 2.1e-6}
 
 The devices are m1 to m3, m8 to m26, rs, cs and cc. `lib/sizes.tcl` reads
 (`::cosine::sizes::read PATH`) and writes (`::cosine::sizes::format SIZES`)
@@ -180,4 +190,8 @@ fo, bw_gain1, bw_gain10, bw_ratio, peaking_gain1, peaking_gain10, rin_inp,
 rin_inn, idd), the offset current (offset_sys, offset_sigma, offset_worst),
 the least headroom and its device (sat_min, sat_device) and the hand
 relations of the model (rin_dc, rz, a14, ro_hand, cp_hand, rm_textbook, cgd14,
-c1, cm, cc, cc_share), all in SI units.
+c1, cm, cc, cc_share), then the headroom at each output level (sat_swing,
+the OUT - VREF of the least, and sat_mid, sat_low, sat_high), the input
+offset voltage (vos_sys, vos_sigma, vos_worst) and the top-code gain error
+(topgain_err_db), all in SI units. New columns are added at the end, so a
+reader that looks columns up by name keeps working.
