@@ -208,17 +208,24 @@ proc ::cosine::compare::find_line {bench output {where {}}} {
     return [lindex $found 0]
 }
 
-# Figures of a line such as "dc tt: rm_db=127.48, rm_fo=1.5375e+05".
-proc ::cosine::compare::parse_line {bench line} {
-    variable corner
-    set prefix "$bench $corner: "
+# Fields of a line that starts with "BENCH WHERE: ", split at its commas.
+proc ::cosine::compare::fields {bench line where} {
+    set prefix "$bench $where: "
     if {![string equal -length [string length $prefix] $prefix $line]} {
         fail "$bench: line \"$line\" does not start with \"$prefix\""
     }
+    set rest [string trim [string range $line [string length $prefix] end]]
+    if {$rest eq {}} {
+        fail "$bench: the $bench $where line holds no figure"
+    }
+    return [lmap field [split $rest ,] {string trim $field}]
+}
 
+# Figures of a line such as "dc tt: rm_db=127.48, rm_fo=1.5375e+05".
+proc ::cosine::compare::parse_line {bench line} {
+    variable corner
     set figures [dict create]
-    foreach field [split [string range $line [string length $prefix] end] ,] {
-        set field [string trim $field]
+    foreach field [fields $bench $line $corner] {
         if {![regexp {^([A-Za-z_][A-Za-z0-9_]*)=(\S+)$} $field -> name value]
             || ![number $value]} {
             fail "$bench: field \"$field\" of the $bench $corner line is not name=number"
@@ -235,15 +242,8 @@ proc ::cosine::compare::parse_line {bench line} {
 # "offset tt mismatch: ioffset=-1.5e-08..9.9e-07(sigma 2.5e-07), vos=...".
 proc ::cosine::compare::parse_mismatch {bench line} {
     variable corner
-    set prefix "$bench $corner mismatch: "
-    if {![string equal -length [string length $prefix] $prefix $line]} {
-        fail "$bench: line \"$line\" does not start with \"$prefix\""
-    }
-
     set sigmas [dict create]
-    set rest [string range $line [string length $prefix] end]
-    foreach field [regexp -all -inline {[^,]+\([^)]*\)} $rest] {
-        set field [string trim $field]
+    foreach field [fields $bench $line "$corner mismatch"] {
         if {![regexp {^([A-Za-z_][A-Za-z0-9_]*)=(\S+)\.\.(\S+)\(sigma (\S+)\)$} $field \
                   -> name low high sigma]
             || ![number $low] || ![number $high] || ![number $sigma]} {
@@ -254,9 +254,6 @@ proc ::cosine::compare::parse_mismatch {bench line} {
             fail "$bench: figure $name appears twice on the $bench $corner mismatch line"
         }
         dict set sigmas $name $sigma
-    }
-    if {[dict size $sigmas] == 0} {
-        fail "$bench: the $bench $corner mismatch line holds no figure"
     }
     return $sigmas
 }

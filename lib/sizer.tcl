@@ -320,8 +320,8 @@ proc ::cosine::sizer::bisect {function low high what} {
 # Node voltages and branch currents in the offset connection (INP open),
 # found from the tables by walking the bias chain. OUT sits at VREF + swing,
 # as the op bench holds it with a current into INN: M14 then carries the
-# current of M22 and the currents of the load and of Rf. With swing 0 the
-# Rf current of the offset (V(INN) - VREF over Rf) is left out.
+# current of M22 and the currents of the load and of Rf. The part of the Rf
+# current that the offset adds, (V(INN) - VREF) over Rf, is left out.
 proc ::cosine::sizer::operating_point {context sizes spec {swing 0.0}} {
     set vdd  [dict get $context vdd]
     set vref [expr {$vdd / 2.0}]

@@ -249,6 +249,7 @@ case compare.parse.mismatch {
         "offset tt mismatch: "
         "offset ff mismatch: vos=0.001..0.002(sigma 0.0003)"
         "offset tt mismatch: vos=0.001..0.002(sigma 0.0003), vos=0.001..0.002(sigma 0.0003)"
+        "offset tt mismatch: ioffset=garbled, vos=0.001..0.002(sigma 0.0003)"
     } {
         compare_error [list ::cosine::compare::parse_mismatch offset $line] "offset: *"
     }
