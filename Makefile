@@ -94,6 +94,7 @@ sim-%: pdk
 # the study expects, so each exit status is logged and the loop goes on.
 study-cc: pdk
 	mkdir -p build/study
+	grep -q '^xcc ' design/otra/otra.spice || { echo "study-cc: the schematic has no xcc" >&2; exit 1; }
 	grep -v '^xcc ' design/otra/otra.spice > build/study/otra_nocc.spice
 	for bench in $(BENCHES); do \
 	    signoff sim $(CONFIG) $$bench --schematic -D schematic=build/study/otra_nocc.spice; \

@@ -11,11 +11,11 @@ namespace eval ::cosine::measure {
 
     # options each bench accepts, with defaults
     variable defaults {
-        dc     {}
+        dc     {settle 1e-3}
         ac     {}
         offset {rf 20e3}
         thd    {f0 1e6 periods 10}
-        rin    {}
+        rin    {settle 1e-3}
         op     {rf 20e3 settle 1e-3}
         topgain {settle 1e-3}
         thdc   {f0 1e6 periods 10 settle 1e-3}
@@ -107,6 +107,19 @@ proc ::cosine::measure::sweep {table scale name} {
     return [list $x $y]
 }
 
+# OUT - VREF at an operating point that a servo or a current into INN was to
+# centre. An integrating servo can settle with OUT at a rail, and every
+# figure of that run would then describe another circuit.
+proc ::cosine::measure::centred {table column settle} {
+    set rest [single $table $column]
+    if {abs($rest) > $settle} {
+        fail [format "%s: OUT rests %.4g mV from VREF in %s, more than %.4g mV;\
+                      the operating point is not centred" [dict get $table label] \
+                  [expr {$rest * 1e3}] $column [expr {$settle * 1e3}]]
+    }
+    return $rest
+}
+
 # ------------------------------------------------------------------------------
 # Interpolation
 # ------------------------------------------------------------------------------
@@ -192,7 +205,8 @@ proc ::cosine::measure::bench_dc {folder settings} {
     set op [load $folder dc_op.dat]
     set ac [load $folder dc_ac.dat]
 
-    # supply
+    # supply, with OUT held at VREF by the servo
+    centred $op rest [dict get $settings settle]
     set ivdd  [single $op ivdd]
     set ibias [single $op ibias]
     set iref  [single $op iref]
@@ -287,12 +301,7 @@ proc ::cosine::measure::bench_thd {folder settings} {
 # The thd bench with OUT centred: the servo must have put OUT on VREF.
 proc ::cosine::measure::bench_thdc {folder settings} {
     set table [load $folder thdc_op.dat]
-    set rest [single $table rest]
-    set settle [dict get $settings settle]
-    if {abs($rest) > $settle} {
-        fail "[dict get $table label]: OUT rests [format %.4g [expr {$rest * 1e3}]] mV from\
-              VREF, more than [format %.4g [expr {$settle * 1e3}]] mV; the servo did not centre it"
-    }
+    set rest [centred $table rest [dict get $settings settle]]
     set figures [distortion $folder thdc.dat $settings]
     dict set figures out_rest $rest
     return $figures
@@ -373,12 +382,7 @@ proc ::cosine::measure::bench_topgain {folder settings} {
     if {$ideal <= 1.0} {
         fail "$label: ideal gain $ideal is not above 1"
     }
-    set centred [single $op out_cen]
-    set settle [dict get $settings settle]
-    if {abs($centred) > $settle} {
-        fail "$label: the centred amplifier rests [format %.4g [expr {$centred * 1e3}]] mV\
-              from VREF, more than [format %.4g [expr {$settle * 1e3}]] mV"
-    }
+    centred $op out_cen [dict get $settings settle]
 
     set figures [dict create ideal_db [decibel $ideal "$label: ideal"]]
     foreach {figure column} {gain_err_db g_raw gain_err_centred_db g_cen} {
@@ -395,6 +399,10 @@ proc ::cosine::measure::bench_topgain {folder settings} {
 # ------------------------------------------------------------------------------
 
 proc ::cosine::measure::bench_rin {folder settings} {
+    set op [load $folder rin_op.dat]
+    foreach column {restp restn} {
+        centred $op $column [dict get $settings settle]
+    }
     set table [load $folder rin.dat]
     set figures [dict create]
 

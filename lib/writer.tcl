@@ -233,7 +233,8 @@ wrdata op.dat @COLUMNS@ swing out_low out_mid out_high v_g v_d1 v_z v_p v_p2 v_v
 }
 
 set ::cosine::writer::bodies(dc) {* An integrating servo feeds INN from V(OUT) - VREF, so OUT sits at VREF.
-* Its pole is near 1e-10 Hz, so the loop is open above 1 Hz.
+* Its pole is near 1e-10 Hz, so the loop is open above 1 Hz. It can also
+* settle with OUT at a rail, so OUT - VREF is written with the supply.
 
 * supplies and bias
 vdd   vdd   0     {vdd}
@@ -263,7 +264,8 @@ op
 let ivdd  = -i(vdd)
 let ibias = @ib[dc]
 let iref  = -i(vref)
-wrdata dc_op.dat ivdd ibias iref
+let rest  = v(out) - v(vref)
+wrdata dc_op.dat ivdd ibias iref rest
 
 ac dec 20 10 1g
 let zt = mag(v(out))
@@ -381,7 +383,8 @@ wrdata thd.dat vout
 }
 
 set ::cosine::writer::bodies(rin) {* Each input is driven on its own amplifier, with the servo of the dc bench
-* holding OUT at VREF. The figure is |Z|, which is not below Re(Z).
+* holding OUT at VREF, and OUT - VREF of both is written to show that it
+* does. The figure is |Z|, which is not below Re(Z).
 
 * supplies and bias
 vdd   vdd   0     {vdd}
@@ -413,6 +416,11 @@ iinn  0     innn  dc 0 ac 1
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+op
+let restp = v(outp) - v(vref)
+let restn = v(outn) - v(vref)
+wrdata rin_op.dat restp restn
+
 ac dec 40 100k 10meg
 let zinp = mag(v(inpp))
 let zinn = mag(v(innn))

@@ -76,8 +76,40 @@ case dc.missing_file {
 case dc.zero_response {
     set folder [folder]
     write [file join $folder dc_op.dat] \
-        " ivdd ibias iref\n 1e-4 5e-5 1e-5\n"
+        " ivdd ibias iref rest\n 1e-4 5e-5 1e-5 0\n"
     write [file join $folder dc_ac.dat] \
         " frequency zt\n 1e1 0\n 1e2 0\n 1e3 0\n"
     refused 1 measure dc --dir $folder
+}
+
+# ------------------------------------------------------------------------------
+# Operating point
+# ------------------------------------------------------------------------------
+
+# The servo must hold OUT within 1 mV of VREF, above and below.
+case dc.centred_within {
+    variable dc_nominal
+    set figures [measure dc [simulate dc [dict merge $dc_nominal {rest -0.99e-3}]]]
+    within rm_db [dict get $figures rm_db] 120.0 0.01
+}
+
+case dc.rest_over {
+    variable dc_nominal
+    set folder [simulate dc [dict merge $dc_nominal {rest 1.01e-3}]]
+    set reason [refused 1 measure dc --dir $folder]
+    expect {[string match "*rest*not centred*" $reason]} "unexpected reason: $reason"
+}
+
+case dc.rest_under {
+    variable dc_nominal
+    set folder [simulate dc [dict merge $dc_nominal {rest -1.01e-3}]]
+    refused 1 measure dc --dir $folder
+}
+
+case dc.no_rest_column {
+    set folder [folder]
+    write [file join $folder dc_op.dat] " ivdd ibias iref\n 1e-4 5e-5 1e-5\n"
+    write [file join $folder dc_ac.dat] " frequency zt\n 1e1 1e6\n 1e9 1e3\n"
+    set reason [refused 1 measure dc --dir $folder]
+    expect {[string match *rest* $reason]} "reason names no column: $reason"
 }

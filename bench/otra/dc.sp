@@ -5,7 +5,8 @@
 * Written by cosine-gain netlist from otra.sizes and otra.tcl.
 * It is not edited by hand.
 * An integrating servo feeds INN from V(OUT) - VREF, so OUT sits at VREF.
-* Its pole is near 1e-10 Hz, so the loop is open above 1 Hz.
+* Its pole is near 1e-10 Hz, so the loop is open above 1 Hz. It can also
+* settle with OUT at a rail, so OUT - VREF is written with the supply.
 
 * supplies and bias
 vdd   vdd   0     {vdd}
@@ -35,7 +36,8 @@ op
 let ivdd  = -i(vdd)
 let ibias = @ib[dc]
 let iref  = -i(vref)
-wrdata dc_op.dat ivdd ibias iref
+let rest  = v(out) - v(vref)
+wrdata dc_op.dat ivdd ibias iref rest
 
 ac dec 20 10 1g
 let zt = mag(v(out))

@@ -5,7 +5,8 @@
 * Written by cosine-gain netlist from otra.sizes and otra.tcl.
 * It is not edited by hand.
 * Each input is driven on its own amplifier, with the servo of the dc bench
-* holding OUT at VREF. The figure is |Z|, which is not below Re(Z).
+* holding OUT at VREF, and OUT - VREF of both is written to show that it
+* does. The figure is |Z|, which is not below Re(Z).
 
 * supplies and bias
 vdd   vdd   0     {vdd}
@@ -37,6 +38,11 @@ iinn  0     innn  dc 0 ac 1
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+op
+let restp = v(outp) - v(vref)
+let restn = v(outn) - v(vref)
+wrdata rin_op.dat restp restn
+
 ac dec 40 100k 10meg
 let zinp = mag(v(inpp))
 let zinn = mag(v(innn))

@@ -3,7 +3,12 @@ cosine-gain test: open-loop transresistance and supply current
 * dc.sp                single-pole transresistance and supply network
 * ==============================================================================
 
+* OUT rests on VREF unless a case sets rest. The later value in params.inc
+* wins.
+.param rest = 0
 .include params.inc
+
+VREST rest 0    {rest}
 
 * supply, bias and reference
 VDD   vdd  0    1.2
@@ -27,7 +32,8 @@ op
 let ivdd  = -i(vdd)
 let ibias = @ibias[dc]
 let iref  = -i(vref)
-wrdata dc_op.dat ivdd ibias iref
+let rest  = v(rest)
+wrdata dc_op.dat ivdd ibias iref rest
 ac dec 50 10 10g
 let zt = mag(v(out))
 wrdata dc_ac.dat zt

@@ -33,7 +33,8 @@ op
 let ivdd  = -i(vdd)
 let ibias = @ib[dc]
 let iref  = -i(vref)
-wrdata dc_op.dat ivdd ibias iref
+let rest  = v(out) - v(vref)
+wrdata dc_op.dat ivdd ibias iref rest
 
 ac dec 20 10 1g
 let zt = mag(v(out))

@@ -35,6 +35,11 @@ iinn  0     innn  dc 0 ac 1
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+op
+let restp = v(outp) - v(vref)
+let restn = v(outn) - v(vref)
+wrdata rin_op.dat restp restn
+
 ac dec 40 100k 10meg
 let zinp = mag(v(inpp))
 let zinn = mag(v(innn))
