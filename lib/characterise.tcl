@@ -40,7 +40,7 @@ namespace eval ::cosine::characterise {
 
     # passive geometries, W and L in um
     variable passive_sizes {
-        rppd     {{1 5} {1 100} {2 50}}
+        rppd     {{1 5} {1 100} {1 200} {2 50}}
         cap_cmim {{2 2} {40 40} {5 20}}
     }
     variable passive_columns {corner device W L value}

@@ -28,6 +28,7 @@ namespace eval ::cosine::compare {
         rin_inn     rin_inn         rin       rin_inn               +
         vos_sys     vos_sys         offset    vos                   sign
         vos_worst   vos_worst       mismatch  vos                   +
+        ioff_sigma  offset_sigma    sigma     ioffset               +
         top_error   topgain_err_db  topgain   gain_err_centred_db   -
     }
 
@@ -261,17 +262,18 @@ proc ::cosine::compare::parse_mismatch {bench line} {
 # Measured value of every figure, from the parsed lines of each bench.
 # Ro comes back from the dB value of the dc bench. A mismatch figure is the
 # statistic of its row, |nominal| + 3 sigma, from the nominal run of its
-# bench and the sigma of the mismatch run.
+# bench and the sigma of the mismatch run; a sigma figure is that sigma.
 proc ::cosine::compare::measurements {lines} {
     variable figures
     variable corner
     set values [dict create]
     foreach {figure column bench field sense} $figures {
-        set source [expr {$bench eq "mismatch" ? "offset" : $bench}]
-        if {![dict exists $lines $bench]} {
-            fail "$source: no $source $corner $bench line, so $figure is missing"
+        set source [expr {$bench in {mismatch sigma} ? "offset" : $bench}]
+        set kind [expr {$bench eq "sigma" ? "mismatch" : $bench}]
+        if {![dict exists $lines $kind]} {
+            fail "$source: no $source $corner $kind line, so $figure is missing"
         }
-        set parsed [dict get $lines $bench]
+        set parsed [dict get $lines $kind]
         if {![dict exists $parsed $field]} {
             fail "$source: figure $field is missing from the $source $corner line, so $figure cannot be compared"
         }

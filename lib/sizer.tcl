@@ -9,6 +9,12 @@ source [file join $library spec.tcl]
 source [file join $library writer.tcl]
 source [file join $library measure.tcl]
 
+source [file join $library otra_b.tcl]
+
+# The method of sizing: table search by gm/ID and current density, the
+# corner loop, margins, the small-signal solve and the checks. What is
+# particular to the circuit (groups, nets, node walk, network, offset
+# terms, helper rules) is in the topology file sourced above.
 namespace eval ::cosine::sizer {
     namespace export command size operating_point small_signal predict
 
@@ -17,31 +23,8 @@ namespace eval ::cosine::sizer {
     # kit device of each polarity
     variable models {nmos sg13_lv_nmos pmos sg13_lv_pmos}
 
-    # group, polarity and role of every transistor
-    variable groups {
-        m1  {input   nmos}
-        m2  {input   nmos}
-        m3  {input   nmos}
-        m8  {bias    nmos}
-        m9  {bias    nmos}
-        m10 {bias    nmos}
-        m11 {bias    nmos}
-        m17 {bias    nmos}
-        m18 {bias    nmos}
-        m21 {bias    nmos}
-        m22 {bias    nmos}
-        m23 {bias    nmos}
-        m12 {mirror  pmos}
-        m13 {mirror  pmos}
-        m14 {output  pmos}
-        m15 {feed    pmos}
-        m24 {feed    pmos}
-        m16 {cascode pmos}
-        m20 {cascode pmos}
-        m19 {output  pmos}
-        m25 {shift   pmos}
-        m26 {shift   pmos}
-    }
+    # M14 candidates tried, best headroom first
+    variable output_tries 3
 
     # Cc side, in steps of 0.1 um
     variable cc_sides {2e-6 40e-6}
@@ -79,7 +62,8 @@ proc ::cosine::sizer::tables {folder limits spec} {
     variable models
     variable cache
 
-    set lengths [lsort -unique -real [dict values [dict get $spec length]]]
+    set lengths [lsort -unique -real [concat [dict values [dict get $spec length]] \
+                                         [dict get $spec output_lengths]]]
     set key [list [file normalize $folder] $lengths]
     if {[dict exists $cache $key]} {
         set loaded [dict get $cache $key]
@@ -163,8 +147,7 @@ proc ::cosine::sizer::match {table corner} {
 # ------------------------------------------------------------------------------
 
 proc ::cosine::sizer::polarity {name} {
-    variable groups
-    return [lindex [dict get $groups $name] 1]
+    return [::cosine::topology::polarity $name]
 }
 
 # Drain current per width on the VGS grid, interpolated in VDS and VSB only.
@@ -295,19 +278,47 @@ proc ::cosine::sizer::device {context sizes name vgs vds vsb} {
     return $values
 }
 
-# Root of a rising function between two bounds, by bisection to 1 uV.
+# Root of a rising function between two bounds, to 1 uV: false position
+# with the Illinois step, which halves the value kept at an end that two
+# steps in a row leave in place, so that the bracket closes from both sides.
 proc ::cosine::sizer::bisect {function low high what} {
     set flow [{*}$function $low]
     set fhigh [{*}$function $high]
     if {$flow > 0 || $fhigh < 0} {
         infeasible [format "%s has no solution between %.3f and %.3f V" $what $low $high]
     }
-    while {$high - $low > 1e-6} {
-        set middle [expr {0.5 * ($low + $high)}]
-        if {[{*}$function $middle] > 0} {
-            set high $middle
+    set side 0
+    set previous {}
+    for {set step 0} {$step < 200 && $high - $low > 1e-6} {incr step} {
+        if {$fhigh > $flow} {
+            set x [expr {$low - $flow * ($high - $low) / ($fhigh - $flow)}]
         } else {
-            set low $middle
+            set x [expr {0.5 * ($low + $high)}]
+        }
+        if {!($x > $low && $x < $high)} {
+            set x [expr {0.5 * ($low + $high)}]
+        }
+        if {$previous ne {} && abs($x - $previous) < 1e-7} {
+            return $x
+        }
+        set previous $x
+        set value [{*}$function $x]
+        if {$value > 0} {
+            set high $x
+            set fhigh $value
+            if {$side > 0} {
+                set flow [expr {$flow / 2.0}]
+            }
+            set side 1
+        } elseif {$value < 0} {
+            set low $x
+            set flow $value
+            if {$side < 0} {
+                set fhigh [expr {$fhigh / 2.0}]
+            }
+            set side -1
+        } else {
+            return $x
         }
     }
     return [expr {0.5 * ($low + $high)}]
@@ -317,195 +328,30 @@ proc ::cosine::sizer::bisect {function low high what} {
 # Operating point
 # ------------------------------------------------------------------------------
 
-# Node voltages and branch currents in the offset connection (INP open),
-# found from the tables by walking the bias chain. OUT sits at VREF + swing,
-# as the op bench holds it with a current into INN: M14 then carries the
-# current of M22 and the currents of the load and of Rf. The part of the Rf
-# current that the offset adds, (V(INN) - VREF) over Rf, is left out.
+# The topology's operating point, with the least saturation margin of the
+# devices that are meant to be saturated.
 proc ::cosine::sizer::operating_point {context sizes spec {swing 0.0}} {
-    set vdd  [dict get $context vdd]
-    set vref [expr {$vdd / 2.0}]
-    set out  [expr {$vref + $swing}]
-    set ib   [dict get $sizes ib]
-    set rs   [dict get $context rs_value]
-
-    # bias diode
-    set vgs8 [gate $context $sizes m8 $ib diode 0]
-    set sink [list ::cosine::sizer::current $context $sizes]
-
-    # feed of M3: M23 takes the current of the diode M24 from PB
-    set vsg24 [bisect [list apply {{context sizes vgs8 vdd v} {
-        expr {[::cosine::sizer::current $context $sizes m24 $v $v 0]
-              - [::cosine::sizer::current $context $sizes m23 $vgs8 [expr {$vdd - $v}] 0]}
-    }} $context $sizes $vgs8 $vdd] 0.1 [expr {$vdd - 0.1}] "PB at [dict get $context name]"]
-    set pb [expr {$vdd - $vsg24}]
-
-    # G, where M15 and the diode M3 carry one current
-    set g [bisect [list apply {{context sizes vsg24 vdd vref v} {
-        expr {[::cosine::sizer::current $context $sizes m3 [expr {$v - $vref}] \
-                   [expr {$v - $vref}] $vref]
-              - [::cosine::sizer::current $context $sizes m15 $vsg24 [expr {$vdd - $v}] 0]}
-    }} $context $sizes $vsg24 $vdd $vref] [expr {$vref + 0.05}] [expr {$vdd - 0.03}] \
-        "G at [dict get $context name]"]
-
-    # replica of the output stage
-    set vbc [expr {$vdd / 4.0}]
-    for {set pass 0} {$pass < 8} {incr pass} {
-        set i21 [{*}$sink m21 $vgs8 $vbc 0]
-        set vsg19 [gate $context $sizes m19 $i21 diode 0]
-        set vsg20 [gate $context $sizes m20 $i21 diode $vsg19]
-        set vbc [expr {$vdd - $vsg19 - $vsg20}]
-    }
-    set r [expr {$vdd - $vsg19}]
-
-    # output stage at OUT = VREF + swing
-    set i22 [{*}$sink m22 $vgs8 $out 0]
-    set i14 [expr {$i22 + $swing / [dict get $spec rload] + $swing / [dict get $spec rf]}]
-    if {$i14 <= 0} {
-        infeasible [format "M14 gets no current at %s with OUT %+.0f mV from VREF" \
-                        [dict get $context name] [expr {$swing * 1e3}]]
-    }
-    set vsg14 [gate $context $sizes m14 $i14 [expr {$vdd - $out}] 0]
-    set z [expr {$vdd - $vsg14}]
-
-    # level-shifted mirror and M1
-    set inp $vref
-    set d1 $z
-    set p [expr {$vdd - 0.4}]
-    set p2 [expr {$p - 0.1}]
-    for {set pass 0} {$pass < 12} {incr pass} {
-        set i10 [{*}$sink m10 $vgs8 $inp 0]
-        set i17 [{*}$sink m17 $vgs8 $p2 0]
-        set i25 [{*}$sink m25 $vsg24 [expr {$vdd - $p}] 0]
-        set i16 [expr {$i17 - $i25}]
-        if {$i16 <= 0} {
-            infeasible [format "M16 gets no current at %s: M17 sinks %.4g A and M25\
-                                sends %.4g A" [dict get $context name] $i17 $i25]
-        }
-        set vsg16 [gate $context $sizes m16 $i16 [expr {$d1 - $p2}] [expr {$vdd - $d1}]]
-        set d1 [expr {$vbc + $vsg16}]
-        set i12 [expr {$i10 + $i16}]
-        set vsg12 [gate $context $sizes m12 $i12 [expr {$vdd - $d1}] 0]
-        set p [expr {$vdd - $vsg12}]
-        set p2 [expr {$p - $i25 * $rs}]
-        set vgs1 [gate $context $sizes m1 $i10 [expr {$d1 - $inp}] $inp]
-        set inp [expr {$g - $vgs1}]
-    }
-
-    # Z: M2 carries what M13 and M26 leave after M18
-    set i13 [{*}$sink m13 $vsg12 [expr {$vdd - $z}] 0]
-    set i26 [{*}$sink m26 $vsg24 [expr {$vdd - $z}] 0]
-    set i18 [{*}$sink m18 $vgs8 $z 0]
-    set i2 [expr {$i13 + $i26 - $i18}]
-    set inn $vref
-    for {set pass 0} {$pass < 6} {incr pass} {
-        set vgs2 [gate $context $sizes m2 $i2 [expr {$z - $inn}] $inn]
-        set inn [expr {$g - $vgs2}]
-    }
-    set i11 [{*}$sink m11 $vgs8 $inn 0]
-
-    # every device at its terminal voltages
-    set bias {}
-    foreach {name vds} [list m8 $vgs8 m9 $vref m10 $inp m11 $inn m17 $p2 m18 $z \
-                            m21 $vbc m22 $out m23 $pb] {
-        lappend bias $name [list $vgs8 $vds 0]
-    }
-    set points [dict create {*}$bias \
-        m1  [list [expr {$g - $inp}] [expr {$d1 - $inp}] $inp] \
-        m2  [list [expr {$g - $inn}] [expr {$z - $inn}] $inn] \
-        m3  [list [expr {$g - $vref}] [expr {$g - $vref}] $vref] \
-        m12 [list $vsg12 [expr {$vdd - $d1}] 0] \
-        m13 [list $vsg12 [expr {$vdd - $z}] 0] \
-        m14 [list $vsg14 [expr {$vdd - $out}] 0] \
-        m15 [list $vsg24 [expr {$vdd - $g}] 0] \
-        m16 [list $vsg16 [expr {$d1 - $p2}] [expr {$vdd - $d1}]] \
-        m19 [list $vsg19 $vsg19 0] \
-        m20 [list $vsg20 $vsg20 $vsg19] \
-        m24 [list $vsg24 $vsg24 0] \
-        m25 [list $vsg24 [expr {$vdd - $p}] 0] \
-        m26 [list $vsg24 [expr {$vdd - $z}] 0]]
-    set devices [dict create]
-    dict for {name point} $points {
-        dict set devices $name [device $context $sizes $name {*}$point]
-    }
-
-    # supply and offset
-    set i9 [dict get $devices m9 id]
-    set i3 [dict get $devices m3 id]
-    set ivdd 0.0
-    foreach name {m12 m13 m14 m15 m19 m24 m25 m26} {
-        set ivdd [expr {$ivdd + [dict get $devices $name id]}]
-    }
-    set idd [expr {$ivdd + $ib + abs($i9 - $i3)}]
-    set rf [dict get $spec rf]
-    set offset [expr {($inn - $vref) / $rf + $i11 - $i2}]
-
+    set op [::cosine::topology::operating_point $context $sizes $spec $swing]
     set least {}
-    dict for {name values} $devices {
-        if {$least eq {} || [dict get $values margin] < [dict get $devices $least margin]} {
+    dict for {name values} [dict get $op devices] {
+        if {$name in $::cosine::topology::linear} {
+            continue
+        }
+        if {$least eq {} || [dict get $values margin] < [dict get $op devices $least margin]} {
             set least $name
         }
     }
-
-    return [dict create devices $devices \
-        nodes [dict create vref $vref g $g d1 $d1 z $z p $p p2 $p2 vbc $vbc r $r pb $pb \
-                   inp $inp inn $inn out $out] \
-        swing $swing idd $idd offset_sys $offset vos_sys [expr {$inn - $vref}] \
-        vsd12_13 [expr {$z - $d1}] \
-        sat_min [dict get $devices $least margin] sat_device $least]
+    dict set op sat_min [dict get $op devices $least margin]
+    dict set op sat_device $least
+    return $op
 }
 
 # ------------------------------------------------------------------------------
 # Small-signal model
 # ------------------------------------------------------------------------------
 
-# Conductances and capacitances of the three signal nodes INN, Z and OUT.
-# Cm is the Miller capacitance from Z to OUT: Cc plus the gate-drain
-# capacitance of M14, overlap included.
-proc ::cosine::sizer::small_signal {op cc spec} {
-    set d [dict get $op devices]
-    foreach name {m2 m11 m13 m14 m18 m22 m26 m1 m10} {
-        set $name [dict get $d $name]
-    }
-    set model [dict create]
-    dict set model gm2  [expr {[dict get $m2 gm] + [dict get $m2 gmb]}]
-    dict set model gds2 [dict get $m2 gds]
-    dict set model gn   [dict get $m11 gds]
-    dict set model gz   [expr {[dict get $m13 gds] + [dict get $m18 gds] + [dict get $m26 gds]}]
-    dict set model gm14 [dict get $m14 gm]
-    dict set model go   [expr {[dict get $m14 gds] + [dict get $m22 gds]
-                               + 1.0 / [dict get $spec rload]}]
-    dict set model cn   [expr {[dict get $m2 cgs] + [dict get $m2 cdb] + [dict get $m11 cdb]
-                               + [dict get $m11 cgd]}]
-    dict set model c1   [expr {[dict get $m14 cgg] - [dict get $m14 cgd] + [dict get $m2 cdb]
-                               + [dict get $m2 cgd] + [dict get $m13 cdb] + [dict get $m13 cgd]
-                               + [dict get $m18 cdb] + [dict get $m18 cgd]
-                               + [dict get $m26 cdb] + [dict get $m26 cgd]}]
-    dict set model cgd14 [dict get $m14 cgd]
-    dict set model cm   [expr {$cc + [dict get $m14 cgd]}]
-    dict set model c2   [expr {[dict get $spec cload] + [dict get $m14 cdb]
-                               + [dict get $m22 cdb] + [dict get $m22 cgd]}]
-
-    # INP side, for its input resistance
-    dict set model gm1  [expr {[dict get $m1 gm] + [dict get $m1 gmb] + [dict get $m1 gds]}]
-    dict set model gp   [dict get $m10 gds]
-    dict set model cp_in [expr {[dict get $m1 cgs] + [dict get $m1 cdb] + [dict get $m10 cdb]
-                                + [dict get $m10 cgd]}]
-
-    # hand relations
-    set rs [expr {1.0 / [dict get $model gn]}]
-    set ro2 [expr {1.0 / [dict get $model gds2]}]
-    set cascode [expr {$ro2 * (1.0 + [dict get $model gm2] * $rs) + $rs}]
-    set rz [expr {1.0 / ([dict get $model gz] + 1.0 / $cascode)}]
-    set a14 [expr {[dict get $model gm14] / [dict get $model go]}]
-    dict set model rz $rz
-    dict set model a14 $a14
-    dict set model ro_hand [expr {$rz * $a14}]
-    dict set model cp_hand [expr {[dict get $model cm] * (1.0 + 1.0 / $a14)
-                                  + [dict get $model c1] / $a14}]
-    set lambda [expr {0.5 * ([dict get $m2 gds/ID] + [dict get $m13 gds/ID])}]
-    dict set model rm_textbook [expr {1.0 / (2.0 * $lambda * [dict get $op ib])}]
-    return $model
+proc ::cosine::sizer::small_signal {op cc spec {cload {}}} {
+    return [::cosine::topology::small_signal $op $cc $spec $cload]
 }
 
 # Complex helpers on {re im}
@@ -550,31 +396,25 @@ proc ::cosine::sizer::solve {matrix vector} {
     return $result
 }
 
-# Node voltages of INN, Z and OUT at one frequency, for a current drawn into
-# INN (open loop) or a 1 V source behind R1 (closed loop with Rf).
+# Node voltages of the topology's signal nodes at one frequency, for a
+# current drawn into INN (drive current, open loop), a 1 V source behind R1
+# (drive voltage, closed loop with Rf) or a current into OUT (drive output).
 proc ::cosine::sizer::nodes {model frequency rf r1 drive} {
     variable pi
     set w [expr {2.0 * $pi * $frequency}]
-    dict with model {}
-    set gf [expr {$rf eq {} ? 0.0 : 1.0 / $rf}]
-    set g1 [expr {$r1 eq {} ? 0.0 : 1.0 / $r1}]
-
-    set matrix [list \
-        [list [list [expr {$gm2 + $gds2 + $gn + $gf + $g1}] [expr {$w * $cn}]] \
-              [list [expr {-$gds2}] 0.0] \
-              [list [expr {-$gf}] 0.0]] \
-        [list [list [expr {-$gm2 - $gds2}] 0.0] \
-              [list [expr {$gds2 + $gz}] [expr {$w * ($c1 + $cm)}]] \
-              [list 0.0 [expr {-$w * $cm}]]] \
-        [list [list [expr {-$gf}] 0.0] \
-              [list $gm14 [expr {-$w * $cm}]] \
-              [list [expr {$go + $gf}] [expr {$w * ($c2 + $cm)}]]]]
-    if {$drive eq "current"} {
-        set vector [list {1.0 0.0} {0.0 0.0} {0.0 0.0}]
-    } else {
-        set vector [list [list $g1 0.0] {0.0 0.0} {0.0 0.0}]
+    set matrix [::cosine::topology::network $model $w $rf $r1]
+    set order $::cosine::topology::nodes
+    set vector [lrepeat [llength $order] {0.0 0.0}]
+    switch -exact -- $drive {
+        current {lset vector [lsearch -exact $order inn] {1.0 0.0}}
+        voltage {lset vector [lsearch -exact $order inn] [list [expr {1.0 / $r1}] 0.0]}
+        output  {lset vector [lsearch -exact $order out] {1.0 0.0}}
+        default {fail "unknown drive $drive"}
     }
-    return [solve $matrix $vector]
+    set result [solve $matrix $vector]
+    return [dict create inn [lindex $result [lsearch -exact $order inn]] \
+                z [lindex $result [lsearch -exact $order z]] \
+                out [lindex $result [lsearch -exact $order out]]]
 }
 
 proc ::cosine::sizer::magnitude {value} {
@@ -604,7 +444,7 @@ proc ::cosine::sizer::responses {model spec} {
 
     # open-loop transresistance
     set axis [frequencies open]
-    set zt [lmap f $axis {magnitude [lindex [nodes $model $f {} {} current] 2]}]
+    set zt [lmap f $axis {magnitude [dict get [nodes $model $f {} {} current] out]}]
     set ro [lindex $zt 0]
     set fo [::cosine::measure::crossing $axis $zt [expr {$ro / sqrt(2.0)}] \
                 [lindex $axis 0] $ro "model transresistance"]
@@ -612,26 +452,20 @@ proc ::cosine::sizer::responses {model spec} {
     set cp [expr {1.0 / ($ro * $wo)}]
 
     # closed loop at gain 1 and gain 10
-    set axis [frequencies closed]
     set result [dict create ro $ro fo $fo cp $cp]
-    foreach {gain r1} [list 1 [dict get $spec r1_gain1] 10 [dict get $spec r1_gain10]] {
-        set response [lmap f $axis {magnitude [lindex [nodes $model $f $rf $r1 voltage] 2]}]
-        set loop [::cosine::measure::closed_loop $axis $response "model gain $gain"]
-        dict set result bw_gain$gain [dict get $loop bandwidth]
-        # rounding noise of a flat response is not peaking
-        dict set result peaking_gain$gain [expr {round([dict get $loop peaking] * 1e6) / 1e6}]
-        dict set result gain_gain$gain [dict get $loop gain]
+    dict for {key value} [closed_loop $model $spec] {
+        dict set result $key $value
     }
     dict set result bw_ratio [expr {[dict get $result bw_gain1] / [dict get $result bw_gain10]}]
 
     # gain at 1 kHz of the coarse VGA stage's top code, against Rf / R1
     set rf_top [dict get $spec rf_top]
     set r1_top [dict get $spec r1_top]
-    set gain [magnitude [lindex [nodes $model 1e3 $rf_top $r1_top voltage] 2]]
+    set gain [magnitude [dict get [nodes $model 1e3 $rf_top $r1_top voltage] out]]
     dict set result topgain_err_db [expr {20.0 * log10($gain * $r1_top / $rf_top)}]
 
     # input resistance at 1 MHz, open loop
-    dict set result rin_inn [magnitude [lindex [nodes $model 1e6 {} {} current] 0]]
+    dict set result rin_inn [magnitude [dict get [nodes $model 1e6 {} {} current] inn]]
     set w [expr {2.0 * $pi * 1e6}]
     dict set result rin_inp [magnitude [cdiv {1.0 0.0} \
         [list [expr {[dict get $model gm1] + [dict get $model gp]}] \
@@ -639,59 +473,102 @@ proc ::cosine::sizer::responses {model spec} {
     return $result
 }
 
-# Random part of the offset current: each matched pair turns its threshold
-# and current-factor mismatch into current at Z, and M1 against M2 moves INN,
-# which Rf turns into current.
+# Bandwidth, peaking and gain of the closed loop at gain 1 and gain 10.
+proc ::cosine::sizer::closed_loop {model spec} {
+    set rf [dict get $spec rf]
+    set axis [frequencies closed]
+    set result [dict create]
+    foreach {gain r1} [list 1 [dict get $spec r1_gain1] 10 [dict get $spec r1_gain10]] {
+        set response [lmap f $axis {magnitude [dict get [nodes $model $f $rf $r1 voltage] out]}]
+        set loop [::cosine::measure::closed_loop $axis $response "model gain $gain"]
+        dict set result bw_gain$gain [dict get $loop bandwidth]
+        # rounding noise of a flat response is not peaking
+        dict set result peaking_gain$gain [expr {round([dict get $loop peaking] * 1e6) / 1e6}]
+        dict set result gain_gain$gain [dict get $loop gain]
+    }
+    return $result
+}
+
+# Harmonic distortion of the thd bench (gain 10, 0.4 Vpp at 1 MHz, OUT at
+# VREF + swing): M14's drain current is expanded in VSG around its point
+# as g1 v + g2 v^2 + g3 v^3, from the table by central differences. The
+# swing at Z that the closed loop needs for the output amplitude gives the
+# harmonic currents g2 vz^2 / 2 and g3 vz^3 / 4, which enter OUT and which
+# the closed loop at 2 f0 and 3 f0 turns into output voltage. The harmonic
+# in the current of the load and the other devices is left out.
+proc ::cosine::sizer::distortion {context sizes model spec op} {
+    set rf [dict get $spec rf]
+    set r1 [dict get $spec r1_gain10]
+    set f0 1e6
+    set amplitude [dict get $spec swing]
+    set point [dict get $op devices m14]
+    set vsg [dict get $point vgs]
+    set vsd [dict get $point vds]
+    set h 0.02
+    set currents {}
+    foreach step {-2 -1 0 1 2} {
+        lappend currents [current $context $sizes m14 [expr {$vsg + $step * $h}] $vsd 0]
+    }
+    lassign $currents im2 im1 i0 ip1 ip2
+    set g2 [expr {($ip1 - 2.0 * $i0 + $im1) / (2.0 * $h * $h)}]
+    set g3 [expr {($ip2 - 2.0 * $ip1 + 2.0 * $im1 - $im2) / (12.0 * $h ** 3)}]
+
+    set fundamental [nodes $model $f0 $rf $r1 voltage]
+    set vz [expr {$amplitude * [magnitude [dict get $fundamental z]]
+                  / [magnitude [dict get $fundamental out]]}]
+    set i2 [expr {abs($g2) * $vz ** 2 / 2.0}]
+    set i3 [expr {abs($g3) * $vz ** 3 / 4.0}]
+    set v2 [expr {$i2 * [magnitude [dict get [nodes $model [expr {2 * $f0}] $rf $r1 output] out]]}]
+    set v3 [expr {$i3 * [magnitude [dict get [nodes $model [expr {3 * $f0}] $rf $r1 output] out]]}]
+    set thd [expr {hypot($v2, $v3) / $amplitude}]
+    return [dict create thd_db [expr {20.0 * log10(max($thd, 1e-12))}] vz $vz g2 $g2 g3 $g3]
+}
+
+# Sigma of the threshold and of the current factor of one device against
+# its partner, or of one device alone ({} partner). The characterised
+# coefficients are those of a pair, so a single device has 1/sqrt(2) of
+# them.
+proc ::cosine::sizer::spread {sizes pairs a b} {
+    set coefficients [dict get $pairs [polarity $a]]
+    set inverse [expr {1.0 / ([dict get $sizes $a w] * [dict get $sizes $a l])}]
+    if {$b ne {}} {
+        set inverse [expr {$inverse + 1.0 / ([dict get $sizes $b w] * [dict get $sizes $b l])}]
+    }
+    return [list [expr {[dict get $coefficients avt] * sqrt($inverse / 2.0)}] \
+                 [expr {[dict get $coefficients abeta] * sqrt($inverse / 2.0)}]]
+}
+
+# Random part of the offset current: the sum in power of every current term
+# that meets at INN's balance, each with gm at the corner, and M2 against
+# M3, which moves INN by its threshold and so the current in Rf.
 proc ::cosine::sizer::offset_sigma {op sizes pairs spec} {
     set devices [dict get $op devices]
     set sum 0.0
-    foreach {a b} {m10 m11 m12 m13 m17 m18 m25 m26} {
-        set coefficients [dict get $pairs [polarity $a]]
-        set area [expr {[dict get $sizes $a w] * [dict get $sizes $a l]}]
-        set vt [expr {[dict get $coefficients avt] / sqrt($area)}]
-        set beta [expr {[dict get $coefficients abeta] / sqrt($area)}]
-        set gm [dict get $devices $b gm]
-        set id [dict get $devices $b id]
+    foreach {a b} $::cosine::topology::offset_terms {
+        lassign [spread $sizes $pairs $a $b] vt beta
+        set device [expr {$b eq {} ? $a : $b}]
+        set gm [dict get $devices $device gm]
+        set id [dict get $devices $device id]
         set sum [expr {$sum + ($gm * $vt) ** 2 + ($id * $beta) ** 2}]
     }
-    set coefficients [dict get $pairs nmos]
-    set area [expr {[dict get $sizes m2 w] * [dict get $sizes m2 l]}]
-    set vt [expr {[dict get $coefficients avt] / sqrt($area)}]
+    lassign [spread $sizes $pairs m2 m3] vt
     set sum [expr {$sum + ($vt / [dict get $spec rf]) ** 2}]
     return [expr {sqrt($sum)}]
 }
 
-# Random part of the input offset voltage V(INN) - VREF. M2 against M3 moves
-# it directly, and every current error between M2 and M3 moves it by that
-# error over gm2. M2 carries the copy of IB in M1 (M10), the M12 to M13
-# mirror and the differences of M17 and M18 and of M25 and M26. M3 carries
-# what M15 copies from M24, which takes the unit of M23. M8 sets M10 and M23
-# alike, so only their own errors count, and M15 repeats M23's error times
-# its current ratio. The characterised coefficients are those of a pair, so
-# a single device has 1/sqrt(2) of them.
+# Random part of the input offset voltage V(INN) - VREF, from the terms of
+# the topology: each current error over gm2, and M2 against M3 directly.
 proc ::cosine::sizer::vos_sigma {op sizes pairs} {
     set devices [dict get $op devices]
     set gm2 [expr {[dict get $devices m2 gm] + [dict get $devices m2 gmb]}]
-    set ratio [expr {[dict get $devices m15 id] / [dict get $devices m23 id]}]
-
-    # device, partner (none for a single device), current scale
-    set terms [list m2 m3 0 m10 {} 1.0 m23 {} $ratio m12 m13 1.0 m17 m18 1.0 \
-                   m25 m26 1.0 m24 m15 1.0]
     set sum 0.0
-    foreach {a b scale} $terms {
-        set coefficients [dict get $pairs [polarity $a]]
-        set inverse [expr {1.0 / ([dict get $sizes $a w] * [dict get $sizes $a l])}]
-        set device $a
-        if {$b ne {}} {
-            set inverse [expr {$inverse + 1.0 / ([dict get $sizes $b w] * [dict get $sizes $b l])}]
-            set device $b
-        }
-        set vt [expr {[dict get $coefficients avt] * sqrt($inverse / 2.0)}]
-        set beta [expr {[dict get $coefficients abeta] * sqrt($inverse / 2.0)}]
+    foreach {a b scale} [::cosine::topology::vos_terms $op] {
+        lassign [spread $sizes $pairs $a $b] vt beta
         if {$scale == 0} {
             set sum [expr {$sum + $vt ** 2}]
             continue
         }
+        set device [expr {$b eq {} ? $a : $b}]
         set gm [dict get $devices $device gm]
         set id [dict get $devices $device id]
         set sum [expr {$sum + $scale ** 2 * (($gm * $vt) ** 2 + ($id * $beta) ** 2) / $gm2 ** 2}]
@@ -701,9 +578,11 @@ proc ::cosine::sizer::vos_sigma {op sizes pairs} {
 
 # Least headroom of the operating points at OUT = VREF and at both ends of
 # the swing: the margin, the device and the swing of the point that sets it,
-# and the least margin at each of the three points.
+# and the least margin at each of the three points. The topology's linear
+# devices and those in skip are left out.
 proc ::cosine::sizer::swing_margins {context sizes spec {op {}} {skip {}}} {
     set swing [dict get $spec swing]
+    set skip [concat $skip $::cosine::topology::linear]
     set least {}
     set levels [dict create]
     foreach {level offset} [list mid 0.0 low [expr {-$swing}] high $swing] {
@@ -760,6 +639,17 @@ proc ::cosine::sizer::predict {context sizes spec pairs {op {}}} {
     dict set figures cc [dict get $context cc_value]
     dict set figures cc_share [expr {[dict get $context cc_value] * (1.0 + 1.0 / [dict get $model a14])
                                      / [dict get $model cp_hand]}]
+
+    # peaking at the largest load of the datasheet
+    set heavy [small_signal $op [dict get $context cc_value] $spec [dict get $spec cload_most]]
+    set loop [closed_loop $heavy $spec]
+    dict set figures peaking_heavy_gain1 [dict get $loop peaking_gain1]
+    dict set figures peaking_heavy_gain10 [dict get $loop peaking_gain10]
+
+    # distortion at the thd bench's own point, OUT centred
+    dict set figures thd_db [dict get [distortion $context $sizes $model $spec $op] thd_db]
+    dict set figures rz_up [dict get $model rz_up]
+    dict set figures rz_down [dict get $model rz_down]
     return [dict create figures $figures op $op model $model]
 }
 
@@ -775,15 +665,26 @@ proc ::cosine::sizer::capacitance {passives corner side} {
     return [::cosine::table::capacitor $passives -corner $corner -w $side -l $side]
 }
 
-# Corner context: tables, supply and the values of RS and Cc there.
+# Corner context: tables, supply and the values of RS, RL and Cc there.
 proc ::cosine::sizer::context {data name sizes} {
     set context [dict get $data corners $name]
     dict set context name $name
     set passives [dict get $data passives]
-    dict set context rs_value [resistance $passives $name [dict get $sizes rs w] \
-                                   [dict get $sizes rs l]]
+    foreach resistor {rs rl} {
+        dict set context ${resistor}_value [resistance $passives $name \
+            [dict get $sizes $resistor w] [dict get $sizes $resistor l]]
+    }
     dict set context cc_value [capacitance $passives $name [dict get $sizes cc w]]
     return $context
+}
+
+# Length of an rppd of the given width with the resistance needed at a
+# corner, as R is linear in L at one width.
+proc ::cosine::sizer::rppd_length {passives corner width needed} {
+    set r1 [resistance $passives $corner $width 10e-6]
+    set r2 [resistance $passives $corner $width 100e-6]
+    set slope [expr {($r2 - $r1) / 90e-6}]
+    return [expr {10e-6 + ($needed - $r1) / $slope}]
 }
 
 # ------------------------------------------------------------------------------
@@ -813,77 +714,6 @@ proc ::cosine::sizer::whole {label value} {
     return [expr {round($value)}]
 }
 
-# Groups at their gm/ID, the bias mirror in whole units, the helpers from
-# the devices they copy. M14, M19, RS and Cc are set later.
-proc ::cosine::sizer::first_sizes {context spec} {
-    set finger [dict get $spec finger]
-    set ib [dict get $spec ib]
-    set unit [dict get $spec bias_unit]
-    set vref [expr {[dict get $context vdd] / 2.0}]
-    set sizes [dict create ib $ib]
-
-    # bias mirror, one finger a unit
-    set lb [dict get $spec length bias]
-    set n8 [whole "ib over bias_unit" [expr {$ib / $unit}]]
-    foreach name {m8 m9 m10 m11} {
-        dict set sizes $name [transistor $name $n8 $lb $finger]
-    }
-    foreach {name key} {m17 sink m18 sink m21 replica m22 load} {
-        set count [whole "units of $key" [dict get $spec units $key]]
-        dict set sizes $name [transistor $name $count $lb $finger]
-    }
-    dict set sizes m23 [transistor m23 1 $lb $finger]
-
-    # input devices
-    set ng [fingers_for $context input nmos $ib $vref $spec]
-    foreach name {m1 m2 m3} {
-        dict set sizes $name [transistor $name $ng [dict get $spec length input] $finger]
-    }
-
-    # mirror at the current of M1 and M16
-    set i16 [expr {([dict get $spec units sink] - [dict get $spec units shift]) * $unit}]
-    set ng [fingers_for $context mirror pmos [expr {$ib + $i16}] 0 $spec]
-    foreach name {m12 m13} {
-        dict set sizes $name [transistor $name $ng [dict get $spec length mirror] $finger]
-    }
-
-    # feed of M3, a repeated copy of its diode
-    set ng [fingers_for $context feed pmos $unit 0 $spec]
-    dict set sizes m24 [transistor m24 $ng [dict get $spec length feed] $finger]
-    set count [whole "units of feed" [dict get $spec units feed]]
-    dict set sizes m15 [transistor m15 [expr {$count * $ng}] [dict get $spec length feed] $finger]
-
-    # cascode and its replica at the same current density
-    set lc [dict get $spec length cascode]
-    set ng [fingers_for $context cascode pmos $i16 0.3 $spec]
-    dict set sizes m16 [transistor m16 $ng $lc $finger]
-    set i21 [expr {[dict get $spec units replica] * $unit}]
-    dict set sizes m20 [transistor m20 [expr {max(1, round($ng * $i21 / $i16))}] $lc $finger]
-
-    # shift pair
-    set ng [fingers_for $context shift pmos [expr {[dict get $spec units shift] * $unit}] 0 $spec]
-    foreach name {m25 m26} {
-        dict set sizes $name [transistor $name $ng [dict get $spec length shift] $finger]
-    }
-
-    # passives
-    set side [dict get $spec cs_side]
-    dict set sizes rs [dict create model rppd w [dict get $spec rs_width] l 50e-6]
-    dict set sizes cs [dict create model cap_cmim w $side l $side]
-    dict set sizes cc [dict create model cap_cmim w 2e-6 l 2e-6]
-    return $sizes
-}
-
-# M14 and its replica M19 at the current density of M14.
-proc ::cosine::sizer::with_output {sizes spec ng} {
-    set finger [dict get $spec finger]
-    set lo [dict get $spec length output]
-    dict set sizes m14 [transistor m14 $ng $lo $finger]
-    set share [expr {double([dict get $spec units replica]) / [dict get $spec units load]}]
-    dict set sizes m19 [transistor m19 [expr {max(1, round($ng * $share))}] $lo $finger]
-    return $sizes
-}
-
 # Least headroom over the corners and the three output levels, with the
 # corner and device that set it.
 proc ::cosine::sizer::least_margin {data sizes spec {skip {}}} {
@@ -898,100 +728,74 @@ proc ::cosine::sizer::least_margin {data sizes spec {skip {}}} {
     return $least
 }
 
-# M14 sets Z = VDD - VSG14. A wider M14 lifts Z, which M2 and M1 need at the
-# cold corners, and takes VSD from M13 and M26, which bind at the hot ones.
-# Its gate-drain overlap is also the larger part of Cp, so a width whose Cp
-# leaves bw_gain10 or bw_ratio outside their margins with the smallest Cc is
-# passed over. Of the rest, the finger count with the largest least margin
-# is taken; M16 and M17 are left to RS.
-proc ::cosine::sizer::choose_output {data sizes spec limits} {
-    lassign [dict get $spec output_fingers] low high
+# Score of a trial: its least margin, or {} where it has no operating point.
+proc ::cosine::sizer::score {trial argument} {
+    if {[catch {{*}$trial $argument} least options]} {
+        if {[lrange [dict get $options -errorcode] 0 2] ne {COSINE SIZER INFEASIBLE}} {
+            return -options $options $least
+        }
+        return {}
+    }
+    return [lindex $least 0]
+}
+
+# The whole step from low to high whose trial has the largest least margin:
+# a pass in coarse steps, then every step around the best. Ties go to the
+# lower step.
+proc ::cosine::sizer::best_step {trial low high coarse what} {
     set scores [dict create]
-    set fits [dict create]
-    set step 8
     set candidates {}
-    for {set ng $low} {$ng <= $high} {incr ng $step} {
-        lappend candidates $ng
+    for {set step $low} {$step <= $high} {incr step $coarse} {
+        lappend candidates $step
+    }
+    if {[lindex $candidates end] != $high} {
+        lappend candidates $high
     }
     set best {}
     foreach round {coarse fine} {
-        foreach ng $candidates {
-            if {[dict exists $scores $ng]} {
-                continue
+        foreach step $candidates {
+            if {![dict exists $scores $step]} {
+                dict set scores $step [score $trial $step]
             }
-            set trial [with_output $sizes $spec $ng]
-            if {[catch {least_margin $data $trial $spec {m16 m17}} least options]} {
-                if {[lrange [dict get $options -errorcode] 0 2] ne {COSINE SIZER INFEASIBLE}} {
-                    return -options $options $least
-                }
-                continue
-            }
-            dict set scores $ng $least
-        }
-
-        # best scores first, until one leaves room for Cc
-        set ranked [lsort -real -decreasing -stride 2 -index 1 \
-                        [concat {*}[lmap {ng least} $scores {list $ng [lindex $least 0]}]]]
-        set best {}
-        foreach {ng margin} $ranked {
-            if {![dict exists $fits $ng]} {
-                set trial [with_output $sizes $spec $ng]
-                dict set fits $ng [lindex [bandwidth_fits $data $trial $spec $limits] 0]
-            }
-            if {[dict get $fits $ng]} {
-                set best $ng
-                break
+            set margin [dict get $scores $step]
+            if {$margin ne {} && ($best eq {} || $margin > [dict get $scores $best])} {
+                set best $step
             }
         }
         if {$best eq {}} {
-            if {[dict size $scores] == 0} {
-                infeasible "no M14 of $low to $high fingers gives an operating point at every corner"
-            }
-            infeasible "no M14 of $low to $high fingers leaves bw_gain10 and bw_ratio inside\
-                        their margins with the smallest Cc"
+            infeasible "no $what gives an operating point at every corner"
         }
         set candidates {}
-        for {set ng [expr {max($low, $best - $step + 1)}]} \
-            {$ng <= min($high, $best + $step - 1)} {incr ng} {
-            lappend candidates $ng
+        for {set step [expr {max($low, $best - $coarse + 1)}]} \
+            {$step <= min($high, $best + $coarse - 1)} {incr step} {
+            lappend candidates $step
         }
     }
-    return [list $best [dict get $scores $best]]
+    return $best
 }
 
-# RS holds P2 below P, so that M16 keeps cascode_headroom at every corner.
-# The drop follows the rppd corner, so the length is found for each corner
-# and the longest is taken, in whole microns.
-proc ::cosine::sizer::choose_shift {data sizes spec} {
-    set target [dict get $spec cascode_headroom]
-    set width [dict get $sizes rs w]
-    set passives [dict get $data passives]
-    set microns {}
-    for {set pass 0} {$pass < 4} {incr pass} {
-        set longest 0.0
-        foreach name [dict keys [dict get $data corners]] {
-            set context [context $data $name $sizes]
-            set op [operating_point $context $sizes $spec]
-            set m16 [dict get $op devices m16]
-            set i25 [dict get $op devices m25 id]
-            set needed [expr {[dict get $context rs_value] + ($target - [dict get $m16 margin]) / $i25}]
-
-            # R is linear in L at one width
-            set r1 [resistance $passives $name $width 10e-6]
-            set r2 [resistance $passives $name $width 100e-6]
-            set slope [expr {($r2 - $r1) / 90e-6}]
-            set length [expr {10e-6 + ($needed - $r1) / $slope}]
-            set longest [expr {max($longest, $length)}]
-        }
-        set previous $microns
-        set microns [expr {max(2, int(ceil($longest * 1e6 - 1e-6)))}]
-        dict set sizes rs l [expr {$microns * 1e-6}]
-        # a length that a pass leaves unchanged is settled
-        if {$microns eq $previous} {
-            break
+# M14 sets Z = VDD - VSG14 and so shares the room between M27 above Z and
+# M30 below it; its gm and C2 set the second pole, and its curvature the
+# distortion. Every finger count and length of the spec is scored by the
+# least margin of the settled design, best first.
+proc ::cosine::sizer::rank_output {data sizes spec} {
+    lassign [dict get $spec output_fingers] low high
+    set ranked {}
+    foreach length [dict get $spec output_lengths] {
+        for {set ng $low} {$ng <= $high} {incr ng} {
+            set trial [::cosine::topology::with_output $sizes $spec $ng $length]
+            set margin [score [list apply {{data spec sizes} {
+                ::cosine::sizer::least_margin $data $sizes $spec
+            }} $data $spec] $trial]
+            if {$margin ne {}} {
+                lappend ranked [list $ng $length $margin]
+            }
         }
     }
-    return $sizes
+    if {[llength $ranked] == 0} {
+        infeasible "no M14 of $low to $high fingers gives an operating point at every corner"
+    }
+    return [lsort -real -decreasing -index 2 $ranked]
 }
 
 # Whether bw_gain10 and bw_ratio stay inside their margins at every corner
@@ -1137,6 +941,18 @@ proc ::cosine::sizer::check {predictions spec limits} {
                 [format "offset: |%.3f uA| + 3 x %.3f uA at %s exceeds the budget of %.2f uA" \
                      [expr {[dict get $f offset_sys] * 1e6}] [expr {[dict get $f offset_sigma] * 1e6}] \
                      $corner [expr {$budget * 1e6}]] \
+            [expr {max([dict get $f peaking_gain1], [dict get $f peaking_gain10],
+                       [dict get $f peaking_heavy_gain1], [dict get $f peaking_heavy_gain10])
+                   <= [dict get $spec peaking_budget]}] \
+                [format "peaking at %s is %.2f and %.2f dB at gain 1 and 10 with %s pF and %.2f\
+                         and %.2f dB with %s pF, above peaking_budget %s dB" $corner \
+                     [dict get $f peaking_gain1] [dict get $f peaking_gain10] \
+                     [expr {[dict get $spec cload] * 1e12}] [dict get $f peaking_heavy_gain1] \
+                     [dict get $f peaking_heavy_gain10] [expr {[dict get $spec cload_most] * 1e12}] \
+                     [dict get $spec peaking_budget]] \
+            [expr {[dict get $f thd_db] <= [dict get $spec thd_budget]}] \
+                [format "THD is %.1f dB at %s, above thd_budget %s dB" [dict get $f thd_db] \
+                     $corner [dict get $spec thd_budget]] \
             [expr {[dict get $f rin_dc] <= [dict get $spec rin_budget]}] \
                 [format "Rin = 1/(gm1 + gmb1) is %.0f ohm at %s, above rin_budget %s ohm;\
                          IB = %.1f uA is too low" [dict get $f rin_dc] $corner \
@@ -1185,23 +1001,59 @@ proc ::cosine::sizer::size {spec limits data} {
     set tt [dict get $data corners tt]
     dict set tt name tt
 
-    set sizes [first_sizes $tt $spec]
+    set sizes [::cosine::topology::first_sizes $tt $spec]
     check_bias $data $sizes $spec
-    lassign [choose_output $data $sizes $spec $limits] ng
-    set sizes [with_output $sizes $spec $ng]
-    set sizes [choose_shift $data $sizes $spec]
-    set sizes [choose_cc $data $sizes $spec $limits]
+    lassign [dict get $spec output_fingers] low high
+    set sizes [::cosine::topology::with_output $sizes $spec [expr {($low + $high) / 2}] \
+                   [lindex [dict get $spec output_lengths] 0]]
+    set sizes [::cosine::topology::settle $data $sizes $spec]
 
+    # M14 candidates, best headroom first, until one meets every check with
+    # its own level, shift, replica and Cc. Only headroom, peaking and THD
+    # depend on M14 enough to try the next; any other miss stops the sizing.
+    variable output_tries
+    set first {}
+    set tried 0
+    foreach candidate [rank_output $data $sizes $spec] {
+        if {[incr tried] > $output_tries} {
+            break
+        }
+        lassign $candidate ng length
+        set trial [::cosine::topology::with_output $sizes $spec $ng $length]
+        if {[catch {
+            set trial [::cosine::topology::settle $data $trial $spec]
+            set trial [choose_cc $data $trial $spec $limits]
+            set predictions [predictions $data $trial $spec]
+            check $predictions $spec $limits
+        } message options]} {
+            if {[lrange [dict get $options -errorcode] 0 2] ne {COSINE SIZER INFEASIBLE}} {
+                return -options $options $message
+            }
+            set message [format "%s (M14 of %d fingers of %s um)" $message $ng [micron $length]]
+            if {$first eq {}} {
+                set first $message
+            }
+            if {![regexp {^infeasible: (headroom|peaking|THD)} $message]} {
+                throw {COSINE SIZER INFEASIBLE} $message
+            }
+            continue
+        }
+        return [list $trial $predictions]
+    }
+    throw {COSINE SIZER INFEASIBLE} $first
+}
+
+# Figures of every corner.
+proc ::cosine::sizer::predictions {data sizes spec} {
     set predictions [dict create]
-    foreach name $corners {
+    foreach name [dict keys [dict get $data corners]] {
         set context [context $data $name $sizes]
         set prediction [predict $context $sizes $spec [dict get $data pairs]]
         set m1 [dict get $prediction op devices m1]
         dict set prediction figures rin_dc [expr {1.0 / ([dict get $m1 gm] + [dict get $m1 gmb])}]
         dict set predictions $name $prediction
     }
-    check $predictions $spec $limits
-    return [list $sizes $predictions]
+    return $predictions
 }
 
 # ------------------------------------------------------------------------------
@@ -1212,7 +1064,8 @@ variable ::cosine::sizer::columns {
     ro cp fo bw_gain1 bw_gain10 bw_ratio peaking_gain1 peaking_gain10 rin_inp rin_inn
     rin_dc idd offset_sys offset_sigma offset_worst sat_min sat_device rz a14 ro_hand
     cp_hand rm_textbook cgd14 c1 cm cc cc_share sat_swing sat_mid sat_low sat_high
-    vos_sys vos_sigma vos_worst topgain_err_db
+    vos_sys vos_sigma vos_worst topgain_err_db peaking_heavy_gain1 peaking_heavy_gain10
+    thd_db rz_up rz_down
 }
 
 proc ::cosine::sizer::prediction_text {predictions header} {

@@ -7,15 +7,16 @@ namespace eval ::cosine::sizes {
 
     # device order of the file, the netlist and the op bench
     variable devices {
-        m1 m2 m3 m8 m9 m10 m11 m12 m13 m14 m15 m16 m17 m18 m19 m20 m21 m22
-        m23 m24 m25 m26 rs cs cc
+        m1 m2 m3 m8 m9 m10 m11 m12 m13 m14 m15 m16 m17 m18 m20 m21 m22 m23
+        m24 m25 m26 m27 m28 m29 m30 m31 m32 m33 rs rl cs cc
     }
 
     variable kinds {
         m1  nmos  m2  nmos  m3  nmos  m8  nmos  m9  nmos  m10 nmos  m11 nmos
         m12 pmos  m13 pmos  m14 pmos  m15 pmos  m16 pmos  m17 nmos  m18 nmos
-        m19 pmos  m20 pmos  m21 nmos  m22 nmos  m23 nmos  m24 pmos  m25 pmos
-        m26 pmos  rs  rppd  cs  cmim  cc  cmim
+        m20 pmos  m21 nmos  m22 nmos  m23 nmos  m24 pmos  m25 pmos  m26 pmos
+        m27 pmos  m28 pmos  m29 nmos  m30 nmos  m31 pmos  m32 nmos  m33 nmos
+        rs  rppd  rl  rppd  cs  cmim  cc  cmim
     }
 
     # model and keys of each kind
@@ -45,11 +46,12 @@ namespace eval ::cosine::sizes {
 # a fault can be reported by line. The keys are:
 #
 #   ib         bias current into IBIAS, in A
-#   m1 to m26  {model MODEL w W l L ng NG}, MODEL sg13_lv_nmos or sg13_lv_pmos
-#   rs         {model rppd w W l L}
+#   m1 to m33  {model MODEL w W l L ng NG}, MODEL sg13_lv_nmos or sg13_lv_pmos
+#   rs, rl     {model rppd w W l L}
 #   cs, cc     {model cap_cmim w W l L}
 #
-# There is no m4 to m7, and w is the total width of a transistor.
+# The devices are those of revision B: there is no m4 to m7 and no m19,
+# and w is the total width of a transistor.
 # Lengths and widths are in metres and lie on the nanometre grid, and so does
 # every finger (w/ng). They are written as micrometre mantissas (260e-6,
 # 0.2e-6), and ib as a micro-ampere mantissa (40e-6). No multiplier key

@@ -24,6 +24,12 @@ namespace eval ::cosine::spec {
         r1_gain10         2e3      2e3
         rload             10e3     10e3
         cload             1e-12    1e-12
+        cload_most        1e-12    10e-12
+        peaking_budget    0.0      3.0
+        thd_budget        -80      -40
+        input_range       1e-6     200e-6
+        mirror_headroom   0.0      0.4
+        rl_width          0.5e-6   10e-6
         swing             0.2      0.2
         rf_top            1e3      1e6
         r1_top            100      1e5
@@ -37,9 +43,9 @@ namespace eval ::cosine::spec {
 
     # groups of each table key, with the range of their values
     variable groups {
-        length {{input bias mirror feed cascode shift output}  0.13e-6  5e-6}
-        gmid   {{input mirror feed cascode shift}              3.0      32.0}
-        units  {{feed replica sink load shift}                 0.1      20.0}
+        length {{input bias mirror feed cascode shift ncascode}  0.13e-6  5e-6}
+        gmid   {{input mirror feed cascode shift ncascode}       3.0      32.0}
+        units  {{feed replica sink load shift vnc}               0.1      20.0}
     }
 }
 
@@ -56,7 +62,7 @@ proc ::cosine::spec::load {path} {
     variable groups
 
     set keys [concat [lmap {key least most} $numbers {set key}] [dict keys $groups] \
-                  output_fingers]
+                  output_fingers output_lengths replica_widths]
     set spec [::cosine::grid::evaluate $path $keys [list ::cosine::spec::fail]]
     set label [dict get $spec label]
 
@@ -100,6 +106,25 @@ proc ::cosine::spec::load {path} {
         fail "$label: output_fingers runs from $least down to $most"
     }
 
+    # M14 lengths and M33 widths
+    set lengths [dict get $spec output_lengths]
+    if {[catch {llength $lengths} count] || $count < 1} {
+        fail "$label: output_lengths wants at least one channel length"
+    }
+    foreach value $lengths {
+        number $label "output_lengths" $value 0.13e-6 5e-6
+    }
+    set widths [dict get $spec replica_widths]
+    if {[catch {llength $widths} count] || $count != 2} {
+        fail "$label: replica_widths wants the least and the greatest width"
+    }
+    foreach value $widths {
+        number $label "replica_widths" $value 0.15e-6 100e-6
+    }
+    if {[lindex $widths 1] < [lindex $widths 0]} {
+        fail "$label: replica_widths runs from [lindex $widths 0] down to [lindex $widths 1]"
+    }
+
     # cross checks
     set ratio [expr {[dict get $spec ib] / [dict get $spec bias_unit]}]
     if {abs($ratio - round($ratio)) > 1e-6} {
@@ -109,6 +134,15 @@ proc ::cosine::spec::load {path} {
     if {[dict get $spec units shift] >= [dict get $spec units sink]} {
         fail "$label: the shift current ([dict get $spec units shift] units) leaves M16 no\
               current from the sink ([dict get $spec units sink] units)"
+    }
+    set fold [expr {2 * int(ceil([dict get $spec input_range] / [dict get $spec bias_unit] / 2.0
+                                 - 1e-9))}]
+    if {$fold <= [dict get $spec units sink]} {
+        fail "$label: input_range [dict get $spec input_range] A makes a fold of $fold units,\
+              not above the sink's [dict get $spec units sink], so M28 would feed F with nothing"
+    }
+    if {[dict get $spec cload_most] < [dict get $spec cload]} {
+        fail "$label: cload_most is below the bench's cload"
     }
     if {[dict get $spec r1_gain10] >= [dict get $spec r1_gain1]} {
         fail "$label: r1_gain10 must be below r1_gain1"

@@ -5,6 +5,7 @@
 source [file join [file dirname [file normalize [info script]]] netlist.tcl]
 source [file join [file dirname [file normalize [info script]]] sizes.tcl]
 source [file join [file dirname [file normalize [info script]]] spec.tcl]
+source [file join [file dirname [file normalize [info script]]] otra_b.tcl]
 
 namespace eval ::cosine::writer {
     namespace export command netlist benches write
@@ -15,65 +16,6 @@ namespace eval ::cosine::writer {
     variable rule_light "* [string repeat - 78]"
 
     variable ports {INP INN OUT VREF IBIAS VDD VSS}
-
-    # Sections of the schematic: title, comment, and each device with its
-    # nets in kit pin order (drain gate source bulk for a transistor).
-    variable sections {
-        {Bias mirror} {
-            M8 takes the bias current from IBIAS and sets the gate of every
-            NMOS sink. The output conductance of the sinks matters, because
-            M17 and M18 sit at different drain voltages and their difference
-            is offset.
-        } {
-            m8  {IBIAS IBIAS VSS VSS}
-            m9  {VREF IBIAS VSS VSS}
-            m10 {INP IBIAS VSS VSS}
-            m11 {INN IBIAS VSS VSS}
-            m17 {P2 IBIAS VSS VSS}
-            m18 {Z IBIAS VSS VSS}
-            m21 {VBC IBIAS VSS VSS}
-            m23 {PB IBIAS VSS VSS}
-            m22 {OUT IBIAS VSS VSS}
-        }
-        {Input devices} {} {
-            m3  {G G VREF VSS}
-            m1  {D1 G INP VSS}
-            m2  {Z G INN VSS}
-        }
-        {Feed of M3} {
-            M15 is fed from its own bias diode and not from P. A copy of the M12
-            current would cancel the resistance into INP (1/gm1 - 1/gm3), and a
-            mismatch would make it negative.
-        } {
-            m24 {PB PB VDD VDD}
-            m15 {G PB VDD VDD}
-        }
-        {Differencing mirror} {
-            M16 holds D1 at VBC + VSG16. Its drain P2 sits one RS drop below P,
-            so M16 keeps its VDSsat. M25 sends its current through RS, and M17
-            takes it with the current of M16. M26 and M18 load Z with the same
-            pair, so the two sides of the mirror carry equal extra currents.
-        } {
-            m12 {D1 P VDD VDD}
-            m13 {Z P VDD VDD}
-            m16 {P2 VBC D1 VDD}
-            m25 {P PB VDD VDD}
-            m26 {Z PB VDD VDD}
-            rs  {P2 P VSS}
-            cs  {P P2}
-        }
-        {Replica of the output stage} {
-            M19 runs at the current density of M14, so R sits at the level of
-            Z, and M20 matches M16, so D1 lands on R and VSD12 equals VSD13.
-        } {
-            m19 {R R VDD VDD}
-            m20 {VBC VBC R VDD}
-        }
-        {Output stage} {} {
-            m14 {OUT Z VDD VDD}
-            cc  {Z OUT}
-        }
-    }
 
     # bench conditions taken from the spec
     variable condition_names {rf r1_gain1 r1_gain10 rload cload swing rf_top r1_top}
@@ -137,6 +79,7 @@ set ::cosine::writer::bodies(op) {* Device parameters are read through @ probes,
 * xhigh each take a DC current into INN, which five passes of op set so that
 * OUT sits at VREF - @SWING_SI@ V, at VREF and at VREF + @SWING_SI@ V, the ends and
 * the centre of the thd bench's swing; their margins make the headroom.
+* @LINEAR_NOTE@
 
 .param rf = @RF@
 
@@ -211,22 +154,14 @@ let out_high = v(outh) - v(vref)
 
 * mirror drains and input level at rest
 let vsd12 = v(vdd) - v(xdut.d1)
-let vsd13 = v(vdd) - v(xdut.z)
+let vsd13 = v(vdd) - v(xdut.f)
 let vinn  = v(inn)
 let vout  = v(out)
 let vref  = v(vref)
 
 * inner nodes at rest
-let v_g   = v(xdut.g)
-let v_d1  = v(xdut.d1)
-let v_z   = v(xdut.z)
-let v_p   = v(xdut.p)
-let v_p2  = v(xdut.p2)
-let v_vbc = v(xdut.vbc)
-let v_r   = v(xdut.r)
-let v_pb  = v(xdut.pb)
-
-wrdata op.dat @COLUMNS@ swing out_low out_mid out_high v_g v_d1 v_z v_p v_p2 v_vbc v_r v_pb vsd12 vsd13 vinn vout vref
+@NODES@
+wrdata op.dat @COLUMNS@ swing out_low out_mid out_high @NODE_COLUMNS@ vsd12 vsd13 vinn vout vref
 .endc
 
 .end
@@ -279,6 +214,8 @@ set ::cosine::writer::bodies(ac) {
 .param rf  = @RF@
 .param r1a = @R1_GAIN1@
 .param r1b = @R1_GAIN10@
+* load capacitance; a row may set it with at = {cload = [...]}
+.param cload = @CLOAD@
 
 * supplies, bias and source
 vdd   vdd   0     {vdd}
@@ -292,14 +229,14 @@ x1    inp1  inn1  out1  vref ibias1  vdd 0 otra
 r1a   in    inn1  {r1a}
 rf1   out1  inn1  {rf}
 rl1   out1  vref  @RLOAD@
-cl1   out1  0     @CLOAD@
+cl1   out1  0     {cload}
 
 * gain 10
 x10   inp10 inn10 out10 vref ibias10 vdd 0 otra
 r1b   in    inn10 {r1b}
 rf10  out10 inn10 {rf}
 rl10  out10 vref  @RLOAD@
-cl10  out10 0     @CLOAD@
+cl10  out10 0     {cload}
 
 .control
 set num_threads=1
@@ -592,7 +529,7 @@ proc ::cosine::writer::comment {text} {
 # ------------------------------------------------------------------------------
 
 proc ::cosine::writer::netlist {sizes {origin otra.sizes}} {
-    variable sections
+    set sections $::cosine::topology::sections
     variable ports
     variable rule_light
 
@@ -732,7 +669,7 @@ proc ::cosine::writer::fields {sizes conditions} {
     foreach level {low mid high} {
         foreach name [::cosine::sizes::devices] {
             set entry [dict get $sizes $name]
-            if {![dict exists $entry ng]} {
+            if {![dict exists $entry ng] || $name in $::cosine::topology::linear} {
                 continue
             }
             set probe "@n.x$level.x$name.n[dict get $entry model]"
@@ -754,6 +691,22 @@ proc ::cosine::writer::fields {sizes conditions} {
             lappend columns id_$name gm_$name
         }
     }
+    # inner nodes at rest
+    set nodes {}
+    set node_columns {}
+    foreach net $::cosine::topology::probes {
+        lappend nodes [::format "let %-6s = v(xdut.%s)" v_$net $net]
+        lappend node_columns v_$net
+    }
+    set linear $::cosine::topology::linear
+    if {[llength $linear] == 0} {
+        set note "Every transistor is meant to be saturated and has a margin."
+    } else {
+        set note "[string toupper [join $linear {, }]] runs below saturation by design and has no margin."
+    }
+    dict set fields @NODES@ [join $nodes \n]
+    dict set fields @NODE_COLUMNS@ [join $node_columns { }]
+    dict set fields @LINEAR_NOTE@ $note
     dict set fields @SATURATION@ [join $saturation \n]
     dict set fields @OPERATION@ [join $operation \n]
     dict set fields @COLUMNS@ [join $columns { }]

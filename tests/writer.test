@@ -9,10 +9,9 @@ variable hand_folder [file join $cases hand]
 variable hand_benches {op dc ac offset thd rin topgain thdc}
 
 # Bench conditions of the testbenches in the hand folder. The dc, ac, thd and
-# rin decks there are the hand design's. The op, offset, topgain and thdc
-# decks were written by cosine-gain netlist from hand.sizes, when the op bench
-# took its three output levels, and were then run at every corner in the
-# design study of the sizing datasheet.
+# rin decks there were typed by hand, and ac.sp was edited by hand when the
+# load became the parameter cload. The op, offset, topgain and thdc decks were
+# written by cosine-gain netlist from the revision B hand.sizes.
 variable hand_conditions {rf 20e3 r1_gain1 20e3 r1_gain10 2e3 rload 10e3 cload 1e-12
                           swing 0.2 rf_top 64e3 r1_top 1e3}
 
@@ -119,20 +118,25 @@ proc netlist_refused {sizes pattern args} {
 
 case sizes.devices {
     set devices [::cosine::sizes::devices]
-    expect {[llength $devices] == 25} "[llength $devices] devices, expected 25"
+    expect {[llength $devices] == 32} "[llength $devices] devices, expected 32"
     expect {"m4" ni $devices && "m7" ni $devices} "m4 to m7 do not exist"
+    expect {"m19" ni $devices} "m19 does not exist in revision B"
     set count 0
     foreach name $devices {
         if {[::cosine::sizes::kind $name] in {nmos pmos}} {
             incr count
         }
     }
-    expect {$count == 22} "$count transistors, expected 22"
-    foreach {name kind} {m1 nmos m22 nmos m12 pmos m26 pmos rs rppd cs cmim cc cmim} {
+    expect {$count == 28} "$count transistors, expected 28"
+    foreach {name kind} {
+        m1 nmos m22 nmos m12 pmos m26 pmos m27 pmos m28 pmos m29 nmos m30 nmos
+        m31 pmos m32 nmos m33 nmos rs rppd rl rppd cs cmim cc cmim
+    } {
         set found [::cosine::sizes::kind $name]
         expect {$found eq $kind} "$name is $found, expected $kind"
     }
     writer_rejects {COSINE SIZES} "*m4*" {::cosine::sizes::kind m4}
+    writer_rejects {COSINE SIZES} "*m19*" {::cosine::sizes::kind m19}
 }
 
 case sizes.round_trip {
@@ -152,6 +156,7 @@ case sizes.text {
     variable hand_sizes
     set sizes [::cosine::sizes::read $hand_sizes]
     dict set sizes m1 w [expr {26 * 10e-6}]
+    dict set sizes m1 ng 26
     dict set sizes m16 l 1.5e-6
     dict set sizes ib 0.00004
     set lines [split [::cosine::sizes::format $sizes {{First line.} {Second line.}}] \n]
@@ -168,10 +173,12 @@ case sizes.text {
     expect {[lrange $lines 0 7] eq $expected} "head of the file: [join [lrange $lines 0 7] |]"
     foreach line {
         "m16   {model sg13_lv_pmos  w 60e-6   l 1.5e-6  ng 6}"
-        "m19   {model sg13_lv_pmos  w 110e-6  l 0.2e-6  ng 11}"
-        "rs    {model rppd          w 1e-6    l 90e-6}"
+        "m27   {model sg13_lv_pmos  w 240e-6  l 0.5e-6  ng 24}"
+        "m33   {model sg13_lv_nmos  w 2.5e-6  l 5e-6    ng 1}"
+        "rs    {model rppd          w 1e-6    l 93e-6}"
+        "rl    {model rppd          w 1e-6    l 78e-6}"
         "cs    {model cap_cmim      w 10e-6   l 10e-6}"
-        "cc    {model cap_cmim      w 3e-6    l 3e-6}"
+        "cc    {model cap_cmim      w 15e-6   l 15e-6}"
     } {
         expect {$line in $lines} "no line \"$line\""
     }
@@ -198,11 +205,11 @@ case sizes.finger_grid {
 case sizes.multiplier_key {
     writer_rejects {COSINE SIZES} "*m1*unknown key \"m\"*" {
         ::cosine::sizes::read [sizes_copy {^m1 .*$} \
-            "m1    {model sg13_lv_nmos  w 260e-6  l 2e-6    ng 26 m 2}"]
+            "m1    {model sg13_lv_nmos  w 230e-6  l 2e-6    ng 23 m 2}"]
     }
     writer_rejects {COSINE SIZES} "*m2*unknown key \"mult\"*" {
         ::cosine::sizes::read [sizes_copy {^m2 .*$} \
-            "m2    {model sg13_lv_nmos  w 260e-6  l 2e-6    ng 26 mult 2}"]
+            "m2    {model sg13_lv_nmos  w 230e-6  l 2e-6    ng 23 mult 2}"]
     }
 }
 
@@ -252,6 +259,49 @@ case writer.hand_benches {
     }
 }
 
+# Nets of the fold and the NMOS cascode, and the devices that revision B moved
+# from Z to F and X.
+case writer.netlist_fold {
+    variable hand_sizes
+    set text [::cosine::writer::netlist [::cosine::sizes::read $hand_sizes]]
+    set expected {
+        m2  {F G INN VSS sg13_lv_nmos}
+        m13 {F P VDD VDD sg13_lv_pmos}
+        m18 {X IBIAS VSS VSS sg13_lv_nmos}
+        m27 {Z VBC F VDD sg13_lv_pmos}
+        m28 {F PB VDD VDD sg13_lv_pmos}
+        m29 {X IBIAS VSS VSS sg13_lv_nmos}
+        m30 {Z VNC X VSS sg13_lv_nmos}
+        m31 {VNC PB VDD VDD sg13_lv_pmos}
+        m32 {VNC VNC XR VSS sg13_lv_nmos}
+        m33 {XR VNC VSS VSS sg13_lv_nmos}
+        rl  {VDD R VSS rppd}
+    }
+
+    # the table is the schematic of the topology
+    set schematic [dict create]
+    foreach {title comment devices} $::cosine::topology::sections {
+        dict for {name nets} $devices {
+            dict set schematic $name $nets
+        }
+    }
+    dict for {name row} $expected {
+        set nets [lrange $row 0 end-1]
+        expect {[dict exists $schematic $name]} "the topology places no $name"
+        expect {[dict get $schematic $name] eq $nets} \
+            "$name on [dict get $schematic $name] in the topology, expected $nets"
+    }
+
+    dict for {name row} $expected {
+        set lines [regexp -all -inline -line "^x$name\\s.*\$" $text]
+        expect {[llength $lines] == 1} "x$name placed [llength $lines] times"
+        set tokens [regexp -all -inline {\S+} [lindex $lines 0]]
+        expect {[lrange $tokens 1 [llength $row]] eq $row} \
+            "x$name on [lrange $tokens 1 [llength $row]], expected $row"
+    }
+    expect {![regexp -line {^xm19\s} $text]} "xm19 is placed"
+}
+
 case writer.headers {
     variable hand_sizes
     variable hand_conditions
@@ -284,8 +334,10 @@ case writer.op_probes {
         set model n[dict get $sizes $name model]
         set probes [list id_$name "@n.xdut.x$name.$model\[ids\]" \
                          gm_$name "@n.xdut.x$name.$model\[gm\]"]
-        foreach level {low mid high} {
-            lappend probes sat_${level}_$name "@n.x$level.x$name.$model\[vsat\]"
+        if {$name ne "m33"} {
+            foreach level {low mid high} {
+                lappend probes sat_${level}_$name "@n.x$level.x$name.$model\[vsat\]"
+            }
         }
         foreach {column probe} $probes {
             expect {[regexp -line "^let $column +=\
@@ -294,6 +346,38 @@ case writer.op_probes {
             expect {$column in $columns} "$column is not written"
         }
     }
+}
+
+case writer.op_linear {
+    variable hand_sizes
+    variable hand_conditions
+    set sizes [::cosine::sizes::read $hand_sizes]
+    set op [dict get [::cosine::writer::benches $sizes $hand_conditions] op]
+    regexp -line {^wrdata op.dat (.*)$} $op -> columns
+    expect {[string first "xm33.nsg13_lv_nmos\[vsat\]" $op] < 0} "m33 has a vsat probe"
+    foreach level {low mid high} {
+        expect {"sat_${level}_m33" ni $columns} "sat_${level}_m33 is written"
+        expect {"sat_${level}_m32" in $columns} "sat_${level}_m32 is not written"
+    }
+    foreach column {id_m33 gm_m33} {
+        expect {[regexp -line "^let $column +=" $op]} "no $column probe"
+        expect {$column in $columns} "$column is not written"
+    }
+    expect {[regexp -line {^\* M33 runs below saturation} $op]} "no line naming M33 as linear"
+}
+
+case writer.op_nodes {
+    variable hand_sizes
+    variable hand_conditions
+    set sizes [::cosine::sizes::read $hand_sizes]
+    set op [dict get [::cosine::writer::benches $sizes $hand_conditions] op]
+    regexp -line {^wrdata op.dat (.*)$} $op -> columns
+    foreach {column net} {v_f f v_x x v_vnc vnc} {
+        expect {[regexp -line "^let $column += v\\(xdut\\.$net\\)\$" $op]} "no $column probe"
+    }
+    expect {[regexp -line {^let vsd13 += v\(vdd\) - v\(xdut\.f\)$} $op]} "vsd13 is not taken from F"
+    set nodes "v_g v_d1 v_f v_z v_x v_vnc v_xr v_p v_p2 v_vbc v_r v_pb vsd12 vsd13"
+    expect {[string first " $nodes " " $columns "] >= 0} "inner nodes written as: $columns"
 }
 
 case writer.conditions {
@@ -324,6 +408,23 @@ case writer.conditions {
     }
     writer_rejects {COSINE WRITER} "*rf*not positive*" {
         ::cosine::writer::benches $sizes {rf 0 r1_gain1 20e3 r1_gain10 2e3 rload 1e4 cload 1e-12}
+    }
+}
+
+# A load of zero is a valid condition, and the parameter carries it too.
+case writer.ac_cload {
+    variable hand_sizes
+    variable hand_conditions
+    set sizes [::cosine::sizes::read $hand_sizes]
+    set conditions $hand_conditions
+    foreach {cload text} {1e-12 1p 0.5e-12 500f 0 0} {
+        dict set conditions cload $cload
+        set ac [dict get [::cosine::writer::benches $sizes $conditions] ac]
+        expect {[regexp -line "^\\.param cload = $text\$" $ac]} "ac.sp has no .param cload = $text"
+        foreach name {cl1 cl10} {
+            expect {[regexp -line "^$name +(\\S+) +0 +(\\S+)\$" $ac -> node value]} "no $name"
+            expect {$value eq "{cload}"} "$name carries $value, not {cload}"
+        }
     }
 }
 
@@ -431,7 +532,7 @@ case writer.old_files_kept {
     set benches [folder]
     write [file join $out otra.spice] "old\n"
     write [file join $benches op.sp] "old\n"
-    set path [sizes_copy {^m3 .*$} "m3    \{model sg13_lv_nmos  w 260e-6  l 2e-6"]
+    set path [sizes_copy {^m3 .*$} "m3    \{model sg13_lv_nmos  w 230e-6  l 2e-6"]
     refused 1 netlist otra --sizes $path --out $out --benches $benches
     expect {[slurp [file join $out otra.spice]] eq "old\n"} "otra.spice was replaced"
     expect {[slurp [file join $benches op.sp]] eq "old\n"} "op.sp was replaced"
@@ -439,7 +540,7 @@ case writer.old_files_kept {
 }
 
 case writer.garbled_sizes {
-    netlist_refused [sizes_copy {^m3 .*$} "m3    \{model sg13_lv_nmos  w 260e-6  l 2e-6"] \
+    netlist_refused [sizes_copy {^m3 .*$} "m3    \{model sg13_lv_nmos  w 230e-6  l 2e-6"] \
         "cosine-gain: edited.sizes: line 11 is not one entry*"
 }
 
@@ -457,6 +558,13 @@ case writer.missing_device {
     netlist_refused [sizes_copy {^m22 .*$} {}] "cosine-gain: edited.sizes: no entry for m22"
 }
 
+case writer.revision_a_sizes {
+    netlist_refused [sizes_copy {^rl .*$} {}] "cosine-gain: edited.sizes: no entry for rl"
+    netlist_refused [sizes_copy {^m18 .*$} \
+        "&\nm19   {model sg13_lv_pmos  w 110e-6  l 0.2e-6  ng 11}"] \
+        "cosine-gain: edited.sizes: line 23: m19 is not a device of the OTRA"
+}
+
 case writer.unknown_device {
     netlist_refused [sizes_copy {^m23 .*$} "m5    {model sg13_lv_nmos  w 10e-6   l 5e-6    ng 1}"] \
         "cosine-gain: edited.sizes: line *: m5 is not a device of the OTRA"
@@ -464,18 +572,18 @@ case writer.unknown_device {
 
 case writer.unknown_key {
     netlist_refused [sizes_copy {^m1 .*$} \
-        "m1    {model sg13_lv_nmos  w 260e-6  l 2e-6    ng 26 m 2}"] \
+        "m1    {model sg13_lv_nmos  w 230e-6  l 2e-6    ng 23 m 2}"] \
         "cosine-gain: edited.sizes: line 9: m1: unknown key \"m\"*"
 }
 
 case writer.missing_key {
-    netlist_refused [sizes_copy {^m1 .*$} "m1    {model sg13_lv_nmos  w 260e-6  l 2e-6}"] \
+    netlist_refused [sizes_copy {^m1 .*$} "m1    {model sg13_lv_nmos  w 230e-6  l 2e-6}"] \
         "cosine-gain: edited.sizes: line 9: m1: no ng"
 }
 
 case writer.wrong_model {
     netlist_refused [sizes_copy {^m12 .*$} \
-        "m12   {model sg13_lv_nmos  w 300e-6  l 2e-6    ng 30}"] \
+        "m12   {model sg13_lv_nmos  w 390e-6  l 2e-6    ng 39}"] \
         "cosine-gain: edited.sizes: line *: m12: model sg13_lv_nmos, expected sg13_lv_pmos"
     netlist_refused [sizes_copy {^cs .*$} "cs    {model rppd  w 10e-6   l 10e-6}"] \
         "cosine-gain: edited.sizes: line *: cs: model rppd, expected cap_cmim"
@@ -484,7 +592,7 @@ case writer.wrong_model {
 case writer.negative_width {
     netlist_refused [sizes_copy {^m8 .*$} "m8    {model sg13_lv_nmos  w -40e-6  l 5e-6    ng 4}"] \
         "cosine-gain: edited.sizes: line *: m8: w \"-40e-6\" is not a positive number"
-    netlist_refused [sizes_copy {^cc .*$} "cc    {model cap_cmim      w 0       l 3e-6}"] \
+    netlist_refused [sizes_copy {^cc .*$} "cc    {model cap_cmim      w 0       l 15e-6}"] \
         "cosine-gain: edited.sizes: line *: cc: w \"0\" is not a positive number"
 }
 

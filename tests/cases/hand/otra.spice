@@ -1,79 +1,92 @@
 * otra: modified CMOS OTRA for one 1.2 V supply
 * ==============================================================================
-* otra.spice           OTRA schematic, hand-sized
+* otra.spice           OTRA revision B schematic, hand-sized
 * ==============================================================================
-* Hand-written and hand-sized from ngspice device points; the sizer will
-* replace this netlist. Every finger is 10 um wide or less, because the PSP
-* model is wrong for a single wide finger.
+* Typed by hand from the revision B schematic at a hand-chosen working
+* point, without the writer, so that the writer can be checked against it.
+* Every finger is 10 um wide or less, because the PSP model is wrong for a
+* single wide finger.
 
 .subckt otra INP INN OUT VREF IBIAS VDD VSS
 
 * ------------------------------------------------------------------------------
 * Bias mirror
 * ------------------------------------------------------------------------------
-* Unit finger w=10u l=5u carries 10 uA. M8 takes IB = 40 uA from IBIAS. The
-* long unit keeps the output conductance of the sinks low, because M17 and
-* M18 sit at different drain voltages and their difference is offset.
+* Unit finger w=10u l=5u carries 10 uA, and M8 takes IB = 40 uA from IBIAS.
+* M18 and M29 take one unit each at X, the two halves of the fold.
 
 xm8   IBIAS IBIAS VSS  VSS  sg13_lv_nmos w=40u  l=5u   ng=4
 xm9   VREF  IBIAS VSS  VSS  sg13_lv_nmos w=40u  l=5u   ng=4
 xm10  INP   IBIAS VSS  VSS  sg13_lv_nmos w=40u  l=5u   ng=4
 xm11  INN   IBIAS VSS  VSS  sg13_lv_nmos w=40u  l=5u   ng=4
 xm17  P2    IBIAS VSS  VSS  sg13_lv_nmos w=10u  l=5u   ng=1
-xm18  Z     IBIAS VSS  VSS  sg13_lv_nmos w=10u  l=5u   ng=1
+xm18  X     IBIAS VSS  VSS  sg13_lv_nmos w=10u  l=5u   ng=1
+xm29  X     IBIAS VSS  VSS  sg13_lv_nmos w=10u  l=5u   ng=1
 xm21  VBC   IBIAS VSS  VSS  sg13_lv_nmos w=10u  l=5u   ng=1
 xm23  PB    IBIAS VSS  VSS  sg13_lv_nmos w=10u  l=5u   ng=1
 xm22  OUT   IBIAS VSS  VSS  sg13_lv_nmos w=80u  l=5u   ng=8
 
 * ------------------------------------------------------------------------------
+* Cascode of the sinks at Z
+* ------------------------------------------------------------------------------
+* M30 carries the two units of the fold, and its replica M32, half as wide,
+* the one unit that M31 copies from M24, so both run at one current density.
+* M33 has the bias length and runs below saturation by design.
+
+xm31  VNC   PB    VDD  VDD  sg13_lv_pmos w=100u l=2u   ng=10
+xm32  VNC   VNC   XR   VSS  sg13_lv_nmos w=20u  l=1u   ng=2
+xm33  XR    VNC   VSS  VSS  sg13_lv_nmos w=2.5u l=5u   ng=1
+xm30  Z     VNC   X    VSS  sg13_lv_nmos w=40u  l=1u   ng=4
+
+* ------------------------------------------------------------------------------
 * Input devices
 * ------------------------------------------------------------------------------
 
-xm3   G     G     VREF VSS  sg13_lv_nmos w=260u l=2u   ng=26
-xm1   D1    G     INP  VSS  sg13_lv_nmos w=260u l=2u   ng=26
-xm2   Z     G     INN  VSS  sg13_lv_nmos w=260u l=2u   ng=26
+xm3   G     G     VREF VSS  sg13_lv_nmos w=230u l=2u   ng=23
+xm1   D1    G     INP  VSS  sg13_lv_nmos w=230u l=2u   ng=23
+xm2   F     G     INN  VSS  sg13_lv_nmos w=230u l=2u   ng=23
 
 * ------------------------------------------------------------------------------
 * Feed of M3
 * ------------------------------------------------------------------------------
-* M15 is fed from its own bias diode and not from P. A copy of the M12
-* current would cancel the resistance into INP (1/gm1 - 1/gm3), and a
-* mismatch would make it negative.
+* M24 is the diode of the unit that M23 takes from PB. M15 copies it four
+* times and is not fed from P, because a copy of the M12 current would cancel
+* the resistance into INP.
 
-xm24  PB    PB    VDD  VDD  sg13_lv_pmos w=40u  l=2u   ng=4
-xm15  G     PB    VDD  VDD  sg13_lv_pmos w=160u l=2u   ng=16
+xm24  PB    PB    VDD  VDD  sg13_lv_pmos w=100u l=2u   ng=10
+xm15  G     PB    VDD  VDD  sg13_lv_pmos w=400u l=2u   ng=40
 
 * ------------------------------------------------------------------------------
-* Differencing mirror
+* Differencing mirror and fold
 * ------------------------------------------------------------------------------
-* M16 holds D1 at VBC + VSG16. Its drain P2 sits one RS drop below P, so M16
-* keeps its VDSsat at the cold corners while M12 and M13 stay in weak
-* inversion. M25 sends 5 uA through RS, and M17 takes it with the 5 uA of
-* M16. M26 and M18 load Z with the same pair, so the two sides of the
-* mirror carry equal extra currents.
+* M2 and M13 drain into F. M27 shares the gate VBC of M16 at four times its
+* width and passes the surplus of F into Z. M28 copies the unit of M24 into
+* F, and M25 sends its current through RS into M17.
 
-xm12  D1    P     VDD  VDD  sg13_lv_pmos w=300u l=2u   ng=30
-xm13  Z     P     VDD  VDD  sg13_lv_pmos w=300u l=2u   ng=30
+xm12  D1    P     VDD  VDD  sg13_lv_pmos w=390u l=2u   ng=39
+xm13  F     P     VDD  VDD  sg13_lv_pmos w=390u l=2u   ng=39
 xm16  P2    VBC   D1   VDD  sg13_lv_pmos w=60u  l=0.5u ng=6
-xm25  P     PB    VDD  VDD  sg13_lv_pmos w=40u  l=4u   ng=4
-xm26  Z     PB    VDD  VDD  sg13_lv_pmos w=40u  l=4u   ng=4
-xrs   P2    P     VSS  rppd      w=1u  l=90u
+xm25  P     PB    VDD  VDD  sg13_lv_pmos w=100u l=4u   ng=10
+xm26  F     PB    VDD  VDD  sg13_lv_pmos w=100u l=4u   ng=10
+xm28  F     PB    VDD  VDD  sg13_lv_pmos w=100u l=2u   ng=10
+xm27  Z     VBC   F    VDD  sg13_lv_pmos w=240u l=0.5u ng=24
+xrs   P2    P     VSS  rppd      w=1u  l=93u
 xcs   P     P2    cap_cmim  w=10u l=10u
 
 * ------------------------------------------------------------------------------
-* Replica of the output stage
+* Level of D1 and F
 * ------------------------------------------------------------------------------
-* M19 runs at the current density of M14, so R sits at the level of Z, and
-* M20 matches M16, so D1 lands on R and VSD12 equals VSD13.
+* RL carries the unit of M21, and M20, twice as wide as M16, sets VBC one VSG
+* below R.
 
-xm19  R     R     VDD  VDD  sg13_lv_pmos w=110u l=0.2u ng=11
+xrl   VDD   R     VSS  rppd      w=1u  l=78u
 xm20  VBC   VBC   R    VDD  sg13_lv_pmos w=120u l=0.5u ng=12
 
 * ------------------------------------------------------------------------------
 * Output stage
 * ------------------------------------------------------------------------------
 
-xm14  OUT   Z     VDD  VDD  sg13_lv_pmos w=880u l=0.2u ng=88
-xcc   Z     OUT   cap_cmim  w=3u  l=3u
+xm14  OUT   Z     VDD  VDD  sg13_lv_pmos w=20u  l=0.5u ng=2
+xcc   Z     OUT   cap_cmim  w=15u l=15u
 
 .ends otra
