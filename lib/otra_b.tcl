@@ -668,14 +668,17 @@ proc ::cosine::topology::choose_shift {data sizes spec} {
 
 # M33 sets XR, and so X: a narrower M33 lifts X, which the sinks M18 and
 # M29 need, and takes the room of M30 from Z - X. Its width, in steps of
-# 0.1 um over replica_widths (searched first in steps of 0.5 um), is the one with the largest least margin of
-# every device over the corners and the swing.
+# 0.1 um over replica_widths (searched first in steps of 0.5 um), is the one
+# with the largest least margin of the three devices that share X, over the
+# corners and the swing. Devices that X does not move are left out, so that
+# one of them at its least cannot hide where X sits.
 proc ::cosine::topology::choose_replica {data sizes spec} {
     lassign [dict get $spec replica_widths] low high
     set length [dict get $sizes m33 l]
     set trial [list apply {{data sizes spec length steps} {
         dict set sizes m33 [::cosine::topology::replica_sink [expr {$steps * 1e-7}] $length]
-        ::cosine::sizer::least_margin $data $sizes $spec {m16 m17}
+        ::cosine::sizer::least_margin $data $sizes $spec \
+            [::cosine::topology::others {m18 m29 m30}]
     }} $data $sizes $spec $length]
     set steps [::cosine::sizer::best_step $trial [expr {round($low * 1e7)}] \
                    [expr {round($high * 1e7)}] 5 "M33 of [::cosine::sizer::micron $low] to\
@@ -684,11 +687,76 @@ proc ::cosine::topology::choose_replica {data sizes spec} {
     return $sizes
 }
 
+# Every transistor but the ones named.
+proc ::cosine::topology::others {names} {
+    variable groups
+    return [lmap name [dict keys $groups] {
+        if {$name in $names} continue
+        set name
+    }]
+}
+
+# Devices whose room M14 shares through Z: M27 above it and M30 below.
+variable ::cosine::topology::output_stack {m27 m30}
+
+# M26 and M28 feed F with the fold less M16. As whole copies of the diode
+# M24 they carry the PB error of M23 (whose VDS is PB, not VGS8) and their
+# own VSD, and that surplus flows into M2 as systematic offset. One finger
+# of M28 moves the offset by about 1.1 uA and one of the longer M26 by about
+# half that, so their finger counts are set together, each within three of
+# the copy, to the pair with the least worst |offset| over the corners. The
+# offset is linear in either current, so each pass predicts every pair from
+# one finger's current at each corner and the next pass checks the choice.
+proc ::cosine::topology::trim_feed {data sizes spec} {
+    set finger [dict get $spec finger]
+    set names [dict keys [dict get $data corners]]
+    for {set pass 0} {$pass < 3} {incr pass} {
+        set points {}
+        foreach name $names {
+            set context [::cosine::sizer::context $data $name $sizes]
+            set op [::cosine::sizer::operating_point $context $sizes $spec]
+            set devices [dict get $op devices]
+            lappend points [list [dict get $op offset_sys] \
+                                [expr {[dict get $devices m26 id] / [dict get $sizes m26 ng]}] \
+                                [expr {[dict get $devices m28 id] / [dict get $sizes m28 ng]}]]
+        }
+        set best {}
+        for {set d26 -3} {$d26 <= 3} {incr d26} {
+            for {set d28 -3} {$d28 <= 3} {incr d28} {
+                if {[dict get $sizes m26 ng] + $d26 < 1 || [dict get $sizes m28 ng] + $d28 < 1} {
+                    continue
+                }
+                set worst [tcl::mathfunc::max {*}[lmap point $points {
+                    lassign $point offset u26 u28
+                    expr {abs($offset - $d26 * $u26 - $d28 * $u28)}
+                }]]
+                set key [list $worst [expr {abs($d26) + abs($d28)}] $d26 $d28]
+                if {$best eq {} || [lindex $key 0] < [lindex $best 0] - 1e-9
+                    || (abs([lindex $key 0] - [lindex $best 0]) <= 1e-9
+                        && [lindex $key 1] < [lindex $best 1])} {
+                    set best $key
+                }
+            }
+        }
+        lassign $best - moved d26 d28
+        if {$moved == 0} {
+            break
+        }
+        foreach {name step} [list m26 $d26 m28 $d28] {
+            dict set sizes $name [::cosine::sizer::transistor $name \
+                                      [expr {[dict get $sizes $name ng] + $step}] \
+                                      [dict get $sizes $name l] $finger]
+        }
+    }
+    return $sizes
+}
+
 # Steps of the sizing after the first sizes, for a given M14: the level,
-# the shift and the replica, in that order, since RL moves D1 and F, which
-# RS and M33 see.
+# the shift, the replica and the feed trim, in that order, since RL moves D1
+# and F, which RS and M33 see, and all of them move the offset.
 proc ::cosine::topology::settle {data sizes spec} {
     set sizes [choose_level $data $sizes $spec]
     set sizes [choose_shift $data $sizes $spec]
-    return [choose_replica $data $sizes $spec]
+    set sizes [choose_replica $data $sizes $spec]
+    return [trim_feed $data $sizes $spec]
 }

@@ -777,16 +777,19 @@ proc ::cosine::sizer::best_step {trial low high coarse what} {
 # M14 sets Z = VDD - VSG14 and so shares the room between M27 above Z and
 # M30 below it; its gm and C2 set the second pole, and its curvature the
 # distortion. Every finger count and length of the spec is scored by the
-# least margin of the settled design, best first.
+# least margin of the devices that share Z (the topology's output_stack)
+# over the corners and the swing, best first; the rest of the design is
+# that of the middle M14, settled again for each candidate that is tried.
 proc ::cosine::sizer::rank_output {data sizes spec} {
     lassign [dict get $spec output_fingers] low high
+    set skip [::cosine::topology::others $::cosine::topology::output_stack]
     set ranked {}
     foreach length [dict get $spec output_lengths] {
         for {set ng $low} {$ng <= $high} {incr ng} {
             set trial [::cosine::topology::with_output $sizes $spec $ng $length]
-            set margin [score [list apply {{data spec sizes} {
-                ::cosine::sizer::least_margin $data $sizes $spec
-            }} $data $spec] $trial]
+            set margin [score [list apply {{data spec skip sizes} {
+                ::cosine::sizer::least_margin $data $sizes $spec $skip
+            }} $data $spec $skip] $trial]
             if {$margin ne {}} {
                 lappend ranked [list $ng $length $margin]
             }

@@ -29,14 +29,15 @@ namespace eval ::cosine::test {
         rin_inn       1100
         bw_ratio      1.47
         idd           3.1e-4
-        offset_sigma  4e-7
+        offset_sigma  2.8e-7
         rm_textbook   1.9e6
         vos_sys       1.56e-3
         vos_worst     2.76e-3
         topgain_err_db -1.647
     }
 
-    variable compare_figures {Ro Cp fo bw_gain1 bw_gain10 rin_inp rin_inn vos_sys vos_worst top_error}
+    variable compare_figures [list Ro Cp fo bw_gain1 bw_gain10 rin_inp rin_inn vos_sys vos_worst \
+                                  ioff_sigma top_error]
     variable compare_header "# generator=cosine-gain-size table=prediction kit=ihp-sg13g2"
 }
 
@@ -212,7 +213,8 @@ case compare.parse.missing_figure {
     compare_error {::cosine::compare::measurements $lines} "dc: *cp*"
 }
 
-# Ro is 10^(127.48/20) ohm. vos_worst is |1.5837 mV| + 3 x 0.312 mV.
+# Ro is 10^(127.48/20) ohm. vos_worst is |1.5837 mV| + 3 x 0.312 mV, and
+# ioff_sigma the sigma of ioffset in the mismatch line.
 case compare.parse.measurements {
     variable compare_lines
     variable compare_mismatch
@@ -230,6 +232,7 @@ case compare.parse.measurements {
     near vos_sys   [dict get $values vos_sys] 1.5837e-3 1e-12
     near vos_worst [dict get $values vos_worst] 2.5197e-3 1e-9
     near top_error [dict get $values top_error] -1.6488 1e-12
+    near ioff_sigma [dict get $values ioff_sigma] 2.5e-7 1e-12
 
     # a negative offset counts by its size
     dict set lines offset vos -0.0015837
@@ -265,10 +268,11 @@ case compare.sense {
     } {
         set rows [::cosine::compare::table \
             [dict create ro 2e6 cp 5e-13 fo 1.4e5 bw_gain1 2.2e7 bw_gain10 1.5e7 rin_inp 700 \
-                 rin_inn 1100 vos_sys 1.56e-3 vos_worst 2.76e-3 topgain_err_db $predicted] \
+                 rin_inn 1100 vos_sys 1.56e-3 vos_worst 2.76e-3 offset_sigma 2.8e-7 \
+                 topgain_err_db $predicted] \
             [dict create Ro 2.36593e6 Cp 4.3738e-13 fo 1.5375e5 bw_gain1 2.4054e7 \
                  bw_gain10 1.6222e7 rin_inp 823.85 rin_inn 1265.2 vos_sys 1.5837e-3 \
-                 vos_worst 2.5197e-3 top_error $measured]]
+                 vos_worst 2.5197e-3 ioff_sigma 2.5e-7 top_error $measured]]
         set row [lsearch -index 0 -inline $rows top_error]
         expect {[lindex $row end] eq $verdict} "top_error $predicted against $measured: $row"
     }
@@ -280,10 +284,11 @@ case compare.sense {
     } {
         set rows [::cosine::compare::table \
             [dict create ro 2e6 cp 5e-13 fo 1.4e5 bw_gain1 2.2e7 bw_gain10 1.5e7 rin_inp 700 \
-                 rin_inn 1100 vos_sys $predicted vos_worst 2.76e-3 topgain_err_db -1.647] \
+                 rin_inn 1100 vos_sys $predicted vos_worst 2.76e-3 offset_sigma 2.8e-7 \
+                 topgain_err_db -1.647] \
             [dict create Ro 2.36593e6 Cp 4.3738e-13 fo 1.5375e5 bw_gain1 2.4054e7 \
                  bw_gain10 1.6222e7 rin_inp 823.85 rin_inn 1265.2 vos_sys $measured \
-                 vos_worst 2.5197e-3 top_error -1.6488]]
+                 vos_worst 2.5197e-3 ioff_sigma 2.5e-7 top_error -1.6488]]
         set row [lsearch -index 0 -inline $rows vos_sys]
         expect {[lindex $row end] eq $verdict} "vos_sys $predicted against $measured: $row"
     }
@@ -314,7 +319,8 @@ case compare.prediction.good {
     set values [::cosine::compare::read_prediction \
                     [compare_prediction {} [list [join $other \t]]]]
     expect {[lsort [dict keys $values]]
-            eq [lsort {ro cp fo bw_gain1 bw_gain10 rin_inp rin_inn vos_sys vos_worst topgain_err_db}]} \
+            eq [lsort {ro cp fo bw_gain1 bw_gain10 rin_inp rin_inn vos_sys vos_worst offset_sigma
+                       topgain_err_db}]} \
         "columns [dict keys $values]"
     near ro [dict get $values ro] 2.0e6 1e-12
     near cp [dict get $values cp] 5.0e-13 1e-12
@@ -434,7 +440,7 @@ case compare.command.pass {
     near vos_worst.ratio [lindex [dict get $rows vos_worst] 2] [expr {2.76e-3 / 2.5197e-3}] 0.001
     near top_error.ratio [lindex [dict get $rows top_error] 2] [expr {1.647 / 1.6488}] 0.001
     expect {[lindex [split [string trim $stdout] \n] end]
-            eq "compare: 10 of 10 figures within sqrt(2)"} "last line of $stdout"
+            eq "compare: 11 of 11 figures within sqrt(2)"} "last line of $stdout"
 
     expect {[file isfile $out]} "no compare.tsv"
     set lines [split [string trim [slurp $out]] \n]
@@ -442,7 +448,7 @@ case compare.command.pass {
         "header [lindex $lines 0]"
     expect {[lindex $lines 1] eq "figure\tpredicted\tmeasured\tratio\tverdict"} \
         "columns [lindex $lines 1]"
-    expect {[llength $lines] == 12} "[llength $lines] lines in compare.tsv"
+    expect {[llength $lines] == 13} "[llength $lines] lines in compare.tsv"
 
     set calls [split [string trim [slurp [file join $bin calls]]] \n]
     set config [file join $root signoff otra.toml]
@@ -468,13 +474,13 @@ case compare.command.miss {
     expect {[string match "cosine-gain: *Cp*" $stderr]} "reason names no figure: $stderr"
 
     set rows [compare_rows [dict get $result stdout]]
-    expect {[llength [dict keys $rows]] == 10} "table rows [dict keys $rows]"
+    expect {[llength [dict keys $rows]] == 11} "table rows [dict keys $rows]"
     dict for {figure row} $rows {
         set verdict [expr {$figure eq "Cp" ? "FAIL" : "PASS"}]
         expect {[lindex $row end] eq $verdict} "$figure: $row"
     }
     near Cp.ratio [lindex [dict get $rows Cp] 2] [expr {2 * acos(-1.0)}] 0.001
-    expect {[string match "*compare: 9 of 10 figures within sqrt(2)*" [dict get $result stdout]]} \
+    expect {[string match "*compare: 10 of 11 figures within sqrt(2)*" [dict get $result stdout]]} \
         "no summary line"
 
     expect {[file isfile $out]} "no compare.tsv for a miss"

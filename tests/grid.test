@@ -215,7 +215,7 @@ case limits.real {
     variable real_limits
     set limits [::cosine::limits::load $real_limits]
     set corners [::cosine::limits::corners $limits]
-    expect {[llength $corners] == 7} "[llength $corners] corners, expected 7"
+    expect {[llength $corners] == 8} "[llength $corners] corners, expected 8"
     expect {[dict get [lindex $corners 0] name] eq "tt"} "first corner is not tt"
     set corner [::cosine::limits::corner $limits ss_cold_low]
     expect {[dict get $corner process] eq "ss"} "ss_cold_low process [dict get $corner process]"
@@ -226,7 +226,7 @@ case limits.real {
 case limits.unknown_corner {
     variable real_limits
     set limits [::cosine::limits::load $real_limits]
-    rejects {COSINE LIMITS} "unknown corner nocorner (corners: tt, ss_cold_low, *, fs_cold_low)" {
+    rejects {COSINE LIMITS} "unknown corner nocorner (corners: tt, ss_cold_low, *, fs_cold_low, ss_hot_low)" {
         ::cosine::limits::corner $limits nocorner
     }
 }

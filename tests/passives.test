@@ -81,7 +81,7 @@ case passives.characterise {
     expect {[regexp {models=[0-9a-f]{12}} [lindex $text 0]]} "no model checksum"
     expect {[lindex $text 1] eq [join {corner device W L value} \t]} \
         "columns \"[lindex $text 1]\""
-    expect {[llength $text] == 14} "[expr {[llength $text] - 2}] rows, expected 12"
+    expect {[llength $text] == 16} "[expr {[llength $text] - 2}] rows, expected 14"
 
     # the fits pass through every characterised point
     set table [::cosine::table::load_passives $path]
@@ -153,12 +153,12 @@ case passives.kit {
 # Ranges
 # ------------------------------------------------------------------------------
 
-# rppd is accepted at widths 1u and 2u and lengths 5u to 100u, cap_cmim at
+# rppd is accepted at widths 1u and 2u and lengths 5u to 200u, cap_cmim at
 # sides 2u to 40u.
 case passives.edges {
     set table [::cosine::table::load_passives [passive_table]]
     set corner {-corner ff_hot_high}
-    foreach {width length} {1e-6 5e-6 1e-6 100e-6 2e-6 5e-6 2e-6 100e-6} {
+    foreach {width length} {1e-6 5e-6 1e-6 200e-6 2e-6 5e-6 2e-6 200e-6} {
         above "rppd $width x $length" \
             [::cosine::table::resistance $table {*}$corner -w $width -l $length] 0
     }
@@ -168,7 +168,7 @@ case passives.edges {
     }
 
     set refused {
-        resistance {-w 1e-6 -l 4.99e-6} resistance {-w 1e-6 -l 100.1e-6}
+        resistance {-w 1e-6 -l 4.99e-6} resistance {-w 1e-6 -l 200.1e-6}
         resistance {-w 0.99e-6 -l 50e-6} resistance {-w 1.5e-6 -l 50e-6}
         resistance {-w 2.01e-6 -l 50e-6}
         capacitor {-w 1.99e-6 -l 10e-6} capacitor {-w 40.1e-6 -l 10e-6}

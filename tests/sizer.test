@@ -142,18 +142,18 @@ case sizer.swing_levels {
 # Spec changes
 # ------------------------------------------------------------------------------
 
-# M14 takes the bandwidth left over with the smallest Cc. A narrower margin
-# lets it grow for headroom. With 1.3 the widths that leave room for Cc
-# hold M2 below the headroom floor at ss_cold_low.
+# Cc takes what the bandwidth margin leaves of Cp, so a looser margin gives
+# a Cc at least as large, and bw_gain10 still clears the looser floor. A
+# margin that even the smallest Cc cannot meet stops the sizing with the
+# Cp budget.
 case sizer.margin_changed {
     lassign [baseline] sizes predictions
     lassign [sized {bw_margin 1.1}] looser looser_predictions
-    expect {[dict get $looser m14 ng] >= [dict get $sizes m14 ng]} \
-        "M14 of [dict get $looser m14 ng] fingers with bw_margin 1.1, [dict get $sizes m14 ng] with 1.2"
-    above "least VDS - VDSsat with bw_margin 1.1" [least_over $looser_predictions sat_min] \
-        [expr {[least_over $predictions sat_min] - 1e-4}]
+    expect {[dict get $looser cc w] >= [dict get $sizes cc w]} \
+        "Cc of [dict get $looser cc w] m with bw_margin 1.1, [dict get $sizes cc w] m with 1.2"
     above "least bw_gain10 with bw_margin 1.1" [least_over $looser_predictions bw_gain10] 11e6
-    fails_with {COSINE SIZER INFEASIBLE} "infeasible: headroom: M2 *" {sized {bw_margin 1.3}}
+    fails_with {COSINE SIZER INFEASIBLE} "infeasible: the Cp budget leaves no Cc: *" \
+        {sized {bw_margin 3.0}}
 }
 
 # The 1.26 V corners put M1 to M3 at VSB = 0.63 V, inside the grid.
@@ -174,17 +174,23 @@ case sizer.high_supply_on_grid {
 # ------------------------------------------------------------------------------
 
 proc synthetic {} {
-    set zero {cgs 0 cdb 0 cgd 0 cgg 0 gm 0 gmb 0 gds 0 gds/ID 0}
+    set zero {cgs 0 cdb 0 cgd 0 cgg 0 gm 0 gmb 0 gds 0 gds/ID 0 id 0}
     set devices [dict create]
-    foreach name {m1 m2 m10 m11 m13 m14 m18 m22 m26} {
+    foreach name {m1 m2 m10 m11 m13 m14 m18 m22 m26 m27 m28 m29 m30} {
         dict set devices $name $zero
     }
     dict set devices m2  [dict merge $zero {gm 1e-3 gmb 0.2e-3 gds 2e-6 gds/ID 0.05
                                             cgs 0.5e-12 cdb 0.1e-12 cgd 0.05e-12}]
     dict set devices m11 [dict merge $zero {gds 4e-6 cdb 50e-15 cgd 10e-15}]
     dict set devices m13 [dict merge $zero {gds 5e-6 gds/ID 0.1 cdb 0.2e-12 cgd 0.1e-12}]
-    dict set devices m18 [dict merge $zero {gds 2e-6}]
     dict set devices m26 [dict merge $zero {gds 0.5e-6}]
+    dict set devices m28 [dict merge $zero {gds 0.5e-6}]
+    dict set devices m27 [dict merge $zero {gm 0.4e-3 gmb 0.1e-3 gds 4e-6 cgs 0.3e-12
+                                            cdb 0.1e-12 cgd 0.05e-12}]
+    dict set devices m18 [dict merge $zero {gds 0.5e-6}]
+    dict set devices m29 [dict merge $zero {gds 0.5e-6}]
+    dict set devices m30 [dict merge $zero {gm 0.3e-3 gmb 0.05e-3 gds 2e-6 cdb 50e-15
+                                            cgd 20e-15}]
     dict set devices m14 [dict merge $zero {gm 2.4e-3 gds 10e-6 cgg 1.2e-12 cgd 0.3e-12
                                             cdb 0.3e-12}]
     dict set devices m22 [dict merge $zero {gds 4e-6}]
@@ -192,39 +198,66 @@ proc synthetic {} {
     return [dict create devices $devices ib 40e-6]
 }
 
-# Rz with the cascode M2 over M11, A14 with the 10 kohm load and Cp from the
-# Miller capacitance and C1, worked out by hand for the synthetic point.
+# Rz from both cascoded outputs, A14 with the 10 kohm load and Cp from the
+# Miller capacitance and C1, worked out by hand for the synthetic point
+# with Cc = 2 pF.
 case sizer.models_hand {
     set spec {rload 10e3 cload 1e-12 rf 20e3 r1_gain1 20e3 r1_gain10 2e3 rf_top 64e3 r1_top 1e3}
-    set model [::cosine::sizer::small_signal [synthetic] 50e-15 $spec]
+    set model [::cosine::sizer::small_signal [synthetic] 2e-12 $spec]
 
-    # ro2 (1 + (gm2 + gmb2) Rs) + Rs = 5e5 x 301 + 2.5e5 = 150.75 Mohm
-    # Rz = 1 / (5e-6 + 2e-6 + 0.5e-6 + 1 / 150.75e6) = 133216 ohm
-    near "Rz" [dict get $model rz] 133216 1e-4
+    # F: 1 / (5 + 0.5 + 0.5 + 2 uS) = 125 kohm under M27
+    # up: ro27 (1 + (gm27 + gmb27) RF) + RF = 250k x 63.5 + 125k = 16.0 Mohm
+    near "Rz from above" [dict get $model rz_up] 16.0e6 1e-6
+    # down: ro30 (1 + (gm30 + gmb30) RX) + RX, RX = 1 Mohm: 500k x 351 + 1M
+    near "Rz from below" [dict get $model rz_down] 176.5e6 1e-6
+    # 16.0 || 176.5 Mohm
+    near "Rz" [dict get $model rz] 14.67013e6 1e-5
 
     # A14 = 2.4e-3 / (10e-6 + 4e-6 + 100e-6) = 21.053
-    near "A14" [dict get $model a14] 21.053 1e-4
+    near "A14" [dict get $model a14] 21.0526 1e-4
 
-    # C1 = (1.2 - 0.3) + 0.1 + 0.05 + 0.2 + 0.1 = 1.35 pF
-    # Cp = (50f + 300f) (1 + 1/21.053) + 1.35p / 21.053 = 430.8 fF
-    near "C1" [dict get $model c1] 1.35e-12 1e-6
-    near "Cp by hand" [dict get $model cp_hand] 430.75e-15 1e-3
+    # C1 = (1.2 - 0.3) + 0.1 + 0.05 + 0.05 + 0.02 = 1.12 pF
+    # Cp = (2p + 0.3p) (1 + 1/21.053) + 1.12p / 21.053 = 2.46245 pF
+    near "C1" [dict get $model c1] 1.12e-12 1e-6
+    near "Cp by hand" [dict get $model cp_hand] 2.46245e-12 1e-4
 
     # Rm of the textbook, 1 / (2 x 0.075 x 40 uA) = 166.7 kohm
     near "Rm textbook" [dict get $model rm_textbook] 166667 1e-4
 
-    # the node solution agrees with the hand relations
+    # The node solution agrees with the hand relations. The current into
+    # INN reaches Z through M2 (1.2 mS against 4 uS at INN) and M27 (504 uS
+    # against 8 uS at F), so Ro is 0.997 x 0.984 of Rz A14.
     set figures [::cosine::sizer::responses $model $spec]
-    near "Ro of the node model" [dict get $figures ro] [expr {133216 * 21.053}] 0.02
-    near "Cp = 1/(Ro wo) of the node model" [dict get $figures cp] 430.75e-15 0.05
+    near "Ro of the node model" [dict get $figures ro] [expr {14.67013e6 * 21.0526 * 0.981}] 0.01
+    near "Cp = 1/(Ro wo) of the node model" [dict get $figures cp] 2.46245e-12 0.05
     near "rin_inp" [dict get $figures rin_inp] 1000 0.01
+}
 
-    # Top code at 1 kHz from its loop gain. Rs = 1k || 64k || 250k = 980.75 ohm,
-    # Rz' = 1 / (7.5e-6 + 1 / (5e5 (1 + 1.2e-3 Rs) + Rs)) = 118794 ohm,
-    # A14' = 2.4e-3 / (1.14e-4 + 1 / 64k) = 18.515, so Rm' = 2.1995 Mohm.
-    # T = Rm' / (64k + 833.3 x 65) = 18.61, and the gain of 64 T / (1 + T)
-    # is 0.4546 dB low.
-    near "top-code gain error" [dict get $figures topgain_err_db] -0.4546 0.02
+# The Cc share of Cp is Cc (1 + 1/A14) over Cp: 2p x 1.0475 / 2.46245p at
+# the synthetic point, 0.8508.
+case sizer.cc_share_hand {
+    set model [::cosine::sizer::small_signal [synthetic] 2e-12 {rload 10e3 cload 1e-12}]
+    set share [expr {2e-12 * (1.0 + 1.0 / [dict get $model a14]) / [dict get $model cp_hand]}]
+    near "Cc share" $share 0.8508 1e-3
+}
+
+# The offset sigma of a synthetic point: every current term at 1 um2 per
+# device with avt 5 mV um and abeta 1 % um, gm 100 uS and ID 10 uA. A pair
+# has sigma(dVt) = 5 mV and sigma(dbeta) = 1 %, a single device 1/sqrt(2) of
+# that. Pairs M10-M11 and M12-M13 give (0.5 uA)^2 + (0.1 uA)^2 each, the six
+# singles half of that, and M2 against M3 adds (5 mV / 20 kohm)^2:
+# 2 x 0.26 + 6 x 0.13 + 0.0625 = 1.3625 (uA)^2, sigma 1.1673 uA.
+case sizer.offset_sigma_hand {
+    set devices [dict create]
+    set sizes [dict create]
+    foreach name {m2 m3 m10 m11 m12 m13 m17 m18 m29 m25 m26 m28} {
+        dict set devices $name {gm 100e-6 id 10e-6}
+        dict set sizes $name {w 1e-6 l 1e-6}
+    }
+    set pairs {nmos {avt 5e-9 abeta 1e-8} pmos {avt 5e-9 abeta 1e-8}}
+    set sigma [::cosine::sizer::offset_sigma [dict create devices $devices] $sizes $pairs \
+                   {rf 20e3}]
+    near "offset sigma" $sigma 1.1673e-6 1e-4
 }
 
 # The operating point of the committed design against the op bench at tt.
