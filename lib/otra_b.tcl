@@ -12,15 +12,19 @@
 # M13 drain into the low-impedance node F, the common-gate M27 passes the
 # surplus of F into Z, and the NMOS cascode M30 over the sinks M18 and M29
 # (node X) loads Z from below. M30's gate VNC comes from M32, a replica of
-# M30 at its current density, stacked on M33, a sink of the bias length
-# whose gate is VNC too (a Sooch cascode bias), and fed by M31 from PB.
-# M33 runs below saturation by design: a sink with its gate on IBIAS in
-# series with the current source M31 would leave the node XR undefined.
+# M30 at its current density, stacked on M33, unit sinks of the bias length
+# in series whose gates are VNC too (a Sooch cascode bias), and fed by M31
+# from PB. M33 runs below saturation by design: a sink with its gate on
+# IBIAS in series with the current source M31 would leave the node XR
+# undefined.
 
 namespace eval ::cosine::topology {
     namespace export groups linear sections operating_point small_signal network
 
     variable name "revision B"
+
+    # solved replica bias by corner and sizes, filled by operating_point
+    variable replicas [dict create]
 
     # group and polarity of every transistor
     variable groups {
@@ -84,9 +88,10 @@ namespace eval ::cosine::topology {
         }
         {Cascode of the sinks at Z} {
             M30 holds X for the sinks M18 and M29. Its gate VNC comes from
-            M32, a replica of M30 at its current density, on M33, whose gate
-            is VNC too, so that VNC - X tracks VGS30 over the corners. M31
-            feeds the replica from PB. M33 runs below saturation by design.
+            M32, a replica of M30 at its current density, on M33, unit sinks
+            in series whose gates are VNC too, so that VNC - X tracks VGS30
+            over the corners. M31 feeds the replica from PB. M33 runs below
+            saturation by design.
         } {
             m31 {VNC PB VDD VDD}
             m32 {VNC VNC XR VSS}
@@ -195,21 +200,35 @@ proc ::cosine::topology::operating_point {context sizes spec {swing 0.0}} {
         }
     }
 
-    # replica bias of M30: M31 feeds M32 on M33, whose gate is VNC
-    set vnc [expr {$vdd / 2.0}]
-    for {set pass 0} {$pass < 3} {incr pass} {
-        set i31 [{*}$current m31 $vsg24 [expr {$vdd - $vnc}] 0]
-        set xr [$bisect [list apply {{current gate i31 v} {
-            set vgs32 [{*}$gate m32 $i31 diode $v]
-            expr {[{*}$current m33 [expr {$v + $vgs32}] $v 0] - $i31}
-        }} $current $gate $i31] 0.025 [expr {$vdd / 2.0}] "XR at $corner"]
-        set vgs32 [{*}$gate m32 $i31 diode $xr]
-        set last $vnc
-        set vnc [expr {$xr + $vgs32}]
-        if {abs($vnc - $last) < 1e-6} {
-            break
+    # replica bias of M30: M31 feeds M32 on the stack M33, whose gates are
+    # VNC; XR is where the stack under the gate VNC = XR + VGS32 needs XR.
+    # It does not depend on OUT, so it is solved once for a corner, PB and
+    # the sizes of M31 to M33.
+    variable replicas
+    set count [dict get $sizes m33 series]
+    set folder [expr {[dict exists $context folder] ? [dict get $context folder] : {}}]
+    set key [list $folder $corner $vdd $vsg24 [dict get $sizes m31] [dict get $sizes m32] \
+                 [dict get $sizes m33]]
+    if {![dict exists $replicas $key]} {
+        set vnc [expr {$vdd / 2.0}]
+        for {set pass 0} {$pass < 3} {incr pass} {
+            set i31 [{*}$current m31 $vsg24 [expr {$vdd - $vnc}] 0]
+            set xr [$bisect [list apply {{current gate i31 count vdd v} {
+                set vgs32 [{*}$gate m32 $i31 diode $v]
+                expr {$v - [::cosine::topology::stack_drop $current $count \
+                                [expr {$v + $vgs32}] $i31 $vdd]}
+            }} $current $gate $i31 $count $vdd] 0.0 [expr {$vdd / 2.0}] "XR at $corner"]
+            set vgs32 [{*}$gate m32 $i31 diode $xr]
+            set last $vnc
+            set vnc [expr {$xr + $vgs32}]
+            if {abs($vnc - $last) < 1e-6} {
+                break
+            }
         }
+        set vds33 [stack_drop $current 1 $vnc $i31 $vdd]
+        dict set replicas $key [list $vnc $xr $i31 $vgs32 $vds33]
     }
+    lassign [dict get $replicas $key] vnc xr i31 vgs32 vds33
 
     # output stage at OUT = VREF + swing
     set i22 [{*}$current m22 $vgs8 $out 0]
@@ -321,7 +340,7 @@ proc ::cosine::topology::operating_point {context sizes spec {swing 0.0}} {
         m30 [list [expr {$vnc - $x}] [expr {$z - $x}] $x] \
         m31 [list $vsg24 [expr {$vdd - $vnc}] 0] \
         m32 [list $vgs32 $vgs32 $xr] \
-        m33 [list $vnc $xr 0]]
+        m33 [list $vnc [expr {max(0.025, $vds33)}] 0]]
     set devices [dict create]
     dict for {name point} $points {
         dict set devices $name [::cosine::sizer::device $context $sizes $name {*}$point]
@@ -342,7 +361,7 @@ proc ::cosine::topology::operating_point {context sizes spec {swing 0.0}} {
     return [dict create devices $devices \
         nodes [dict create vref $vref g $g d1 $d1 f $f z $z x $x vnc $vnc xr $xr p $p p2 $p2 \
                    vbc $vbc r $r pb $pb inp $inp inn $inn out $out] \
-        swing $swing idd $idd offset_sys $offset vos_sys [expr {$inn - $vref}] \
+        swing $swing idd $idd rl $rl offset_sys $offset vos_sys [expr {$inn - $vref}] \
         vsd12_13 [expr {$f - $d1}]]
 }
 
@@ -350,16 +369,53 @@ proc ::cosine::topology::operating_point {context sizes spec {swing 0.0}} {
 # Small-signal network
 # ------------------------------------------------------------------------------
 
-# Conductances and capacitances of the four signal nodes INN, F, Z and OUT.
-# X is folded into the output resistance of the cascode M30. Cm is the
-# Miller capacitance from Z to OUT: Cc plus the gate-drain capacitance of
-# M14, overlap included.
+# Voltage that the stack M33 of count transistors needs to carry a current
+# with its gates at vg and its source at 0, found transistor by transistor
+# from the bottom, each at the source voltage that those below it leave.
+# A transistor that cannot carry the current below vdd gives vdd, so that a
+# search over the gate voltage still brackets the root.
+proc ::cosine::topology::stack_drop {current count vg id vdd} {
+    set source 0.0
+    for {set k 0} {$k < $count} {incr k} {
+        set vgs [expr {$vg - $source}]
+        set top [expr {$vdd - $source}]
+        if {$vgs <= 0 || [{*}$current m33 $vgs $top $source] < $id} {
+            return $vdd
+        }
+        # below the tables' least VDS of 25 mV the channel is a resistor
+        set least [{*}$current m33 $vgs 0.025 $source]
+        if {$least >= $id} {
+            set vds [expr {0.025 * $id / $least}]
+        } else {
+            set vds [::cosine::sizer::bisect [list apply {{current vgs source id v} {
+                expr {[{*}$current m33 $vgs $v $source] - $id}
+            }} $current $vgs $source $id] 0.025 $top "VDS of a transistor of M33"]
+        }
+        set source [expr {$source + $vds}]
+    }
+    return $source
+}
+
+# Conductances and capacitances of the signal nodes INN, F, Z and OUT and of
+# the two bias nodes that the signal reaches, VBC and IBIAS. X is folded
+# into the output resistance of the cascode M30. Cm is the Miller
+# capacitance from Z to OUT: Cc plus the gate-drain capacitance of M14,
+# overlap included.
+#
+# VBC is the gate of M27. It sits one diode M20 and RL below VDD, so its
+# conductance is gm20 / (1 + (gm20 + gmb20) RL), and the gate-source
+# capacitance of M27 ties it to F: above a few MHz VBC follows F and M27
+# passes less of the current of F. IBIAS is the gate of every NMOS sink; the
+# gate-drain capacitance of M22 ties it to OUT and that of M11 to INN, and
+# its swing moves the currents of M11 (INN), M18 and M29 (Z through M30),
+# M21 (VBC) and M22 (OUT). Leaving either out predicts 1 dB less peaking at
+# gain 1 than the ac bench measures.
 proc ::cosine::topology::small_signal {op cc spec {cload {}}} {
     if {$cload eq {}} {
         set cload [dict get $spec cload]
     }
     set d [dict get $op devices]
-    foreach name {m1 m2 m10 m11 m13 m14 m18 m22 m26 m27 m28 m29 m30} {
+    foreach name {m1 m2 m8 m10 m11 m13 m14 m16 m18 m20 m21 m22 m26 m27 m28 m29 m30} {
         set $name [dict get $d $name]
     }
     set model [dict create]
@@ -368,6 +424,7 @@ proc ::cosine::topology::small_signal {op cc spec {cload {}}} {
     dict set model gn   [dict get $m11 gds]
     dict set model gf_node [expr {[dict get $m13 gds] + [dict get $m26 gds] + [dict get $m28 gds]}]
     dict set model gm27 [expr {[dict get $m27 gm] + [dict get $m27 gmb]}]
+    dict set model gm27_gate [dict get $m27 gm]
     dict set model gds27 [dict get $m27 gds]
 
     # the cascode M30 over the sinks, as one conductance into Z
@@ -393,6 +450,28 @@ proc ::cosine::topology::small_signal {op cc spec {cload {}}} {
     dict set model c2   [expr {$cload + [dict get $m14 cdb] + [dict get $m22 cdb]
                                + [dict get $m22 cgd]}]
 
+    # VBC: M20 with RL in its source, M27 and M16 at their gates, M21 below
+    set gm20 [dict get $m20 gm]
+    set rl [dict get $op rl]
+    dict set model g_vbc [expr {$gm20 / (1.0 + ($gm20 + [dict get $m20 gmb]) * $rl)}]
+    dict set model cgs27 [dict get $m27 cgs]
+    dict set model c_vbc [expr {[dict get $m27 cgs] + [dict get $m27 cgd] + [dict get $m16 cgg]
+                                + [dict get $m20 cgs] + [dict get $m21 cdb] + [dict get $m21 cgd]}]
+
+    # IBIAS: the diode M8 and the gates of every sink
+    dict set model g_b [expr {[dict get $m8 gm] + [dict get $m8 gds]}]
+    set c_b 0.0
+    foreach name {m8 m9 m10 m11 m17 m18 m21 m22 m23 m29} {
+        set c_b [expr {$c_b + [dict get $d $name cgg]}]
+    }
+    dict set model c_b $c_b
+    dict set model cgd11 [dict get $m11 cgd]
+    dict set model cgd22 [dict get $m22 cgd]
+    dict set model gm11 [dict get $m11 gm]
+    dict set model gm21 [dict get $m21 gm]
+    dict set model gm22 [dict get $m22 gm]
+    dict set model gm_sink [expr {[dict get $m18 gm] + [dict get $m29 gm]}]
+
     # INP side, for its input resistance
     dict set model gm1  [expr {[dict get $m1 gm] + [dict get $m1 gmb] + [dict get $m1 gds]}]
     dict set model gp   [dict get $m10 gds]
@@ -417,32 +496,57 @@ proc ::cosine::topology::small_signal {op cc spec {cload {}}} {
     return $model
 }
 
-# Nodal matrix of INN, F, Z and OUT at angular frequency w, with Rf from
-# OUT to INN and R1 from INN to the source (either {} for none). Returns
-# the matrix, rows and columns in the order of nodes.
-variable ::cosine::topology::nodes {inn f z out}
+# Nodal matrix of INN, F, Z, OUT, VBC and IBIAS at angular frequency w,
+# with Rf from OUT to INN and R1 from INN to the source (either {} for
+# none). Returns the matrix, rows and columns in the order of nodes. Each
+# row is the current that leaves its node. Cgs27 sits between F and VBC,
+# so it is taken out of the capacitance of F to ground, and the sink
+# currents that IBIAS moves leave INN (M11), Z (M18 and M29 through M30),
+# OUT (M22) and VBC (M21).
+variable ::cosine::topology::nodes {inn f z out vbc ibias}
 
 proc ::cosine::topology::network {model w rf r1} {
     dict with model {}
     set gf [expr {$rf eq {} ? 0.0 : 1.0 / $rf}]
     set g1 [expr {$r1 eq {} ? 0.0 : 1.0 / $r1}]
+    set cf_ground [expr {$cf - $cgs27}]
     return [list \
         [list [list [expr {$gm2 + $gds2 + $gn + $gf + $g1}] [expr {$w * $cn}]] \
               [list [expr {-$gds2}] 0.0] \
               {0.0 0.0} \
-              [list [expr {-$gf}] 0.0]] \
+              [list [expr {-$gf}] 0.0] \
+              {0.0 0.0} \
+              [list $gm11 [expr {-$w * $cgd11}]]] \
         [list [list [expr {-$gm2 - $gds2}] 0.0] \
-              [list [expr {$gds2 + $gf_node + $gm27 + $gds27}] [expr {$w * $cf}]] \
+              [list [expr {$gds2 + $gf_node + $gm27 + $gds27}] [expr {$w * ($cf_ground + $cgs27)}]] \
               [list [expr {-$gds27}] 0.0] \
+              {0.0 0.0} \
+              [list [expr {-$gm27_gate}] [expr {-$w * $cgs27}]] \
               {0.0 0.0}] \
         [list {0.0 0.0} \
               [list [expr {-$gm27 - $gds27}] 0.0] \
               [list [expr {$gds27 + $gz}] [expr {$w * ($c1 + $cm)}]] \
-              [list 0.0 [expr {-$w * $cm}]]] \
+              [list 0.0 [expr {-$w * $cm}]] \
+              [list $gm27_gate 0.0] \
+              [list $gm_sink 0.0]] \
         [list [list [expr {-$gf}] 0.0] \
               {0.0 0.0} \
               [list $gm14 [expr {-$w * $cm}]] \
-              [list [expr {$go + $gf}] [expr {$w * ($c2 + $cm)}]]]]
+              [list [expr {$go + $gf}] [expr {$w * ($c2 + $cm)}]] \
+              {0.0 0.0} \
+              [list $gm22 [expr {-$w * $cgd22}]]] \
+        [list {0.0 0.0} \
+              [list 0.0 [expr {-$w * $cgs27}]] \
+              {0.0 0.0} \
+              {0.0 0.0} \
+              [list $g_vbc [expr {$w * $c_vbc}]] \
+              [list $gm21 0.0]] \
+        [list [list 0.0 [expr {-$w * $cgd11}]] \
+              {0.0 0.0} \
+              {0.0 0.0} \
+              [list 0.0 [expr {-$w * $cgd22}]] \
+              {0.0 0.0} \
+              [list $g_b [expr {$w * $c_b}]]]]
 }
 
 # ------------------------------------------------------------------------------
@@ -580,8 +684,9 @@ proc ::cosine::topology::first_sizes {context spec} {
     dict set sizes m32 [$transistor m32 $ng32 $ln $finger]
     dict set sizes m30 [$transistor m30 [expr {round($ng30)}] $ln $finger]
 
-    # M33, the sink under the replica, one finger at the least width
-    dict set sizes m33 [replica_sink [lindex [dict get $spec replica_widths] 0] $lb]
+    # M33, the stack under the replica, at the first length and least count
+    dict set sizes m33 [replica_stack [lindex [dict get $spec replica_series] 0] \
+                            [lindex [dict get $spec replica_lengths] 0] $finger]
 
     # passives
     set side [dict get $spec cs_side]
@@ -592,10 +697,13 @@ proc ::cosine::topology::first_sizes {context spec} {
     return $sizes
 }
 
-# M33 of a width, in as few fingers as the finger limit allows
-proc ::cosine::topology::replica_sink {width length} {
-    set ng [expr {int(ceil($width / 10e-6 - 1e-9))}]
-    return [dict create model sg13_lv_nmos w $width l $length ng $ng]
+# M33 as a stack of count transistors of one finger of the given length,
+# each like a unit sink. Their series W/L is that of one unit over count,
+# which no single transistor of the tables' finger width reaches, and a
+# narrow finger carries less than its share of a 10 um finger (12 % at
+# 2.3 um by 5 um, ss_hot_low), which the tables do not hold.
+proc ::cosine::topology::replica_stack {count length finger} {
+    return [dict create model sg13_lv_nmos w $finger l $length ng 1 series $count]
 }
 
 # M14 of a finger count and a length.
@@ -666,24 +774,41 @@ proc ::cosine::topology::choose_shift {data sizes spec} {
     return $sizes
 }
 
-# M33 sets XR, and so X: a narrower M33 lifts X, which the sinks M18 and
-# M29 need, and takes the room of M30 from Z - X. Its width, in steps of
-# 0.1 um over replica_widths (searched first in steps of 0.5 um), is the one
-# with the largest least margin of the three devices that share X, over the
-# corners and the swing. Devices that X does not move are left out, so that
-# one of them at its least cannot hide where X sits.
+# M33 sets XR, and so X: a longer stack lifts X, which the sinks M18 and
+# M29 need, and takes the room of M30 from Z - X. Its transistor length
+# (replica_lengths) and count (replica_series) are the pair with the
+# largest least margin of the three devices that share X, over the corners
+# and the swing; of equal margins the first length and the lower count are
+# kept. Devices that X does not move are left out, so that one of them at
+# its least cannot hide where X sits.
 proc ::cosine::topology::choose_replica {data sizes spec} {
-    lassign [dict get $spec replica_widths] low high
-    set length [dict get $sizes m33 l]
-    set trial [list apply {{data sizes spec length steps} {
-        dict set sizes m33 [::cosine::topology::replica_sink [expr {$steps * 1e-7}] $length]
-        ::cosine::sizer::least_margin $data $sizes $spec \
-            [::cosine::topology::others {m18 m29 m30}]
-    }} $data $sizes $spec $length]
-    set steps [::cosine::sizer::best_step $trial [expr {round($low * 1e7)}] \
-                   [expr {round($high * 1e7)}] 5 "M33 of [::cosine::sizer::micron $low] to\
-                   [::cosine::sizer::micron $high] um"]
-    dict set sizes m33 [replica_sink [expr {$steps * 1e-7}] $length]
+    lassign [dict get $spec replica_series] low high
+    set finger [dict get $spec finger]
+    set skip [others {m18 m29 m30}]
+    set best {}
+    foreach length [dict get $spec replica_lengths] {
+        set trial [list apply {{data sizes spec length finger skip count} {
+            dict set sizes m33 [::cosine::topology::replica_stack $count $length $finger]
+            ::cosine::sizer::least_margin $data $sizes $spec $skip
+        }} $data $sizes $spec $length $finger $skip]
+        if {[catch {::cosine::sizer::best_step $trial $low $high 1 "M33"} count options]} {
+            if {[lrange [dict get $options -errorcode] 0 2] ne {COSINE SIZER INFEASIBLE}} {
+                return -options $options $count
+            }
+            continue
+        }
+        set margin [::cosine::sizer::score $trial $count]
+        if {$best eq {} || $margin > [lindex $best 0]} {
+            set best [list $margin $length $count]
+        }
+    }
+    if {$best eq {}} {
+        ::cosine::sizer::infeasible "no M33 of $low to $high transistors in series of the\
+            lengths [join [lmap l [dict get $spec replica_lengths] {::cosine::sizer::micron $l}] {, }] um\
+            gives an operating point at every corner"
+    }
+    lassign $best - length count
+    dict set sizes m33 [replica_stack $count $length $finger]
     return $sizes
 }
 

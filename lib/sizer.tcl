@@ -63,7 +63,8 @@ proc ::cosine::sizer::tables {folder limits spec} {
     variable cache
 
     set lengths [lsort -unique -real [concat [dict values [dict get $spec length]] \
-                                         [dict get $spec output_lengths]]]
+                                         [dict get $spec output_lengths] \
+                                         [dict get $spec replica_lengths]]]
     set key [list [file normalize $folder] $lengths]
     if {[dict exists $cache $key]} {
         set loaded [dict get $cache $key]
@@ -77,7 +78,7 @@ proc ::cosine::sizer::tables {folder limits spec} {
     set result [dict create]
     foreach corner [::cosine::limits::corners $limits] {
         set name [dict get $corner name]
-        set entry [dict create corner $corner vdd [dict get $corner vdd]]
+        set entry [dict create corner $corner vdd [dict get $corner vdd] folder [lindex $key 0]]
         foreach {polarity model} $models {
             set path [file join $folder $model.$name.tsv]
             set finger_path [file join $folder $model.$name.fingers.tsv]

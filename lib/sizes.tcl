@@ -15,19 +15,21 @@ namespace eval ::cosine::sizes {
         m1  nmos  m2  nmos  m3  nmos  m8  nmos  m9  nmos  m10 nmos  m11 nmos
         m12 pmos  m13 pmos  m14 pmos  m15 pmos  m16 pmos  m17 nmos  m18 nmos
         m20 pmos  m21 nmos  m22 nmos  m23 nmos  m24 pmos  m25 pmos  m26 pmos
-        m27 pmos  m28 pmos  m29 nmos  m30 nmos  m31 pmos  m32 nmos  m33 nmos
+        m27 pmos  m28 pmos  m29 nmos  m30 nmos  m31 pmos  m32 nmos  m33 nstack
         rs  rppd  rl  rppd  cs  cmim  cc  cmim
     }
 
     # model and keys of each kind
     variable models {
         nmos sg13_lv_nmos
+        nstack sg13_lv_nmos
         pmos sg13_lv_pmos
         rppd rppd
         cmim cap_cmim
     }
     variable keys {
         nmos {model w l ng}
+        nstack {model w l ng series}
         pmos {model w l ng}
         rppd {model w l}
         cmim {model w l}
@@ -46,7 +48,10 @@ namespace eval ::cosine::sizes {
 # a fault can be reported by line. The keys are:
 #
 #   ib         bias current into IBIAS, in A
-#   m1 to m33  {model MODEL w W l L ng NG}, MODEL sg13_lv_nmos or sg13_lv_pmos
+#   m1 to m32  {model MODEL w W l L ng NG}, MODEL sg13_lv_nmos or sg13_lv_pmos
+#   m33        {model sg13_lv_nmos w W l L ng NG series N}, N equal
+#              transistors in series (drain of one on the source of the
+#              next, every gate on one net), each of width W
 #   rs, rl     {model rppd w W l L}
 #   cs, cc     {model cap_cmim w W l L}
 #
@@ -229,6 +234,15 @@ proc ::cosine::sizes::device {name entry place} {
         }
         dict set result ng $fingers
     }
+
+    # transistors in series
+    if {"series" in $expected} {
+        set text [dict get $entry series]
+        if {![regexp {^[1-9][0-9]?$} $text]} {
+            fail "$place: series \"$text\" is not a whole number from 1 to 99"
+        }
+        dict set result series [scan $text %d]
+    }
     return $result
 }
 
@@ -319,7 +333,10 @@ proc ::cosine::sizes::format {sizes {comments {}}} {
         lassign [dict get $texts $name] w l
         set text [::format "model %-*s  w %-*s  l " $model_width [dict get $entry model] \
                       $width_width $w]
-        if {[dict exists $entry ng]} {
+        if {[dict exists $entry series]} {
+            append text [::format "%-*s  ng %d  series %d" $length_width $l [dict get $entry ng] \
+                             [dict get $entry series]]
+        } elseif {[dict exists $entry ng]} {
             append text [::format "%-*s  ng %d" $length_width $l [dict get $entry ng]]
         } else {
             append text $l

@@ -62,7 +62,7 @@ proc ::cosine::spec::load {path} {
     variable groups
 
     set keys [concat [lmap {key least most} $numbers {set key}] [dict keys $groups] \
-                  output_fingers output_lengths replica_widths]
+                  output_fingers output_lengths replica_series replica_lengths]
     set spec [::cosine::grid::evaluate $path $keys [list ::cosine::spec::fail]]
     set label [dict get $spec label]
 
@@ -106,7 +106,7 @@ proc ::cosine::spec::load {path} {
         fail "$label: output_fingers runs from $least down to $most"
     }
 
-    # M14 lengths and M33 widths
+    # M14 lengths, M33 lengths and counts
     set lengths [dict get $spec output_lengths]
     if {[catch {llength $lengths} count] || $count < 1} {
         fail "$label: output_lengths wants at least one channel length"
@@ -114,15 +114,24 @@ proc ::cosine::spec::load {path} {
     foreach value $lengths {
         number $label "output_lengths" $value 0.13e-6 5e-6
     }
-    set widths [dict get $spec replica_widths]
-    if {[catch {llength $widths} count] || $count != 2} {
-        fail "$label: replica_widths wants the least and the greatest width"
+    set lengths [dict get $spec replica_lengths]
+    if {[catch {llength $lengths} count] || $count < 1} {
+        fail "$label: replica_lengths wants at least one channel length"
     }
-    foreach value $widths {
-        number $label "replica_widths" $value 0.15e-6 100e-6
+    foreach value $lengths {
+        number $label "replica_lengths" $value 0.13e-6 5e-6
     }
-    if {[lindex $widths 1] < [lindex $widths 0]} {
-        fail "$label: replica_widths runs from [lindex $widths 0] down to [lindex $widths 1]"
+    set counts [dict get $spec replica_series]
+    if {[catch {llength $counts} count] || $count != 2} {
+        fail "$label: replica_series wants the least and the greatest count"
+    }
+    foreach value $counts {
+        if {![string is integer -strict $value] || $value < 1 || $value > 20} {
+            fail "$label: replica_series holds \"$value\", not a count from 1 to 20"
+        }
+    }
+    if {[lindex $counts 1] < [lindex $counts 0]} {
+        fail "$label: replica_series runs from [lindex $counts 0] down to [lindex $counts 1]"
     }
 
     # cross checks

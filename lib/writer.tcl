@@ -581,6 +581,13 @@ proc ::cosine::writer::netlist {sizes {origin otra.sizes}} {
                                        x$name {*}$nets $model $width_width $w \
                                        $length_width $l [dict get $entry ng]]
                 }
+                nstack {
+                    foreach {instance pins} [stack $name $nets [dict get $entry series]] {
+                        lappend lines [::format "%-6s %-6s%-6s%-5s%-5s%s w=%-*s l=%-*s ng=%d" \
+                                           $instance {*}$pins $model $width_width $w \
+                                           $length_width $l [dict get $entry ng]]
+                    }
+                }
                 rppd {
                     lappend lines [::format "%-6s%-6s%-6s%-5s%-10sw=%-*s l=%s" \
                                        x$name {*}$nets $model $passive_width $w $l]
@@ -594,6 +601,30 @@ proc ::cosine::writer::netlist {sizes {origin otra.sizes}} {
     }
     lappend lines {} ".ends otra"
     return "[join $lines \n]\n"
+}
+
+# Instances of a series stack and their nets, bottom first: xNAME_1 has its
+# source on the stack's source, each drain is the next one's source (inner
+# nets DRAIN_1, DRAIN_2, ...), and the last drain is the stack's drain.
+proc ::cosine::writer::stack {name nets count} {
+    lassign $nets drain gate source bulk
+    set result {}
+    set below $source
+    for {set k 1} {$k <= $count} {incr k} {
+        set above [expr {$k == $count ? $drain : "${drain}_$k"}]
+        lappend result x${name}_$k [list $above $gate $below $bulk]
+        set below $above
+    }
+    return $result
+}
+
+# The instance that the op bench probes for a device: the device itself, or
+# the lowest transistor of a stack, which carries the stack's current.
+proc ::cosine::writer::probed {name entry} {
+    if {[dict exists $entry series]} {
+        return x${name}_1
+    }
+    return x$name
 }
 
 # Every finger over the limit is named, so that one run shows them all.
@@ -682,7 +713,7 @@ proc ::cosine::writer::fields {sizes conditions} {
         if {![dict exists $entry ng]} {
             continue
         }
-        set probe "@n.xdut.x$name.n[dict get $entry model]"
+        set probe "@n.xdut.[probed $name $entry].n[dict get $entry model]"
         lappend operation [::format "let %-7s = %s\[ids\]" id_$name $probe] \
                           [::format "let %-7s = %s\[gm\]" gm_$name $probe]
     }

@@ -10,9 +10,14 @@ set bias_unit        10e-6
 set finger           10e-6
 
 # margins
+# bw_ratio is held at its limit over ratio_margin. The node model predicts
+# bw_gain1, and so the ratio, a few per cent high against the ac bench,
+# because the INP side that moves D1 and VBC is left out of it; a margin of
+# 1.2 would hold Cc below the size that keeps the 2 pF peaking clear of
+# 3 dB.
 set headroom         0.05
 set bw_margin        1.2
-set ratio_margin     1.2
+set ratio_margin     1.1
 set offset_budget    2.0e-6
 set rin_budget       1500
 
@@ -69,12 +74,15 @@ set gmid {
 # branch currents in bias units
 # M15 feeds M3 with four units from a one-unit diode. M16 carries the sink
 # unit less the shift current that M25 sends through RS. M31 feeds the
-# replica of M30 with vnc units.
+# replica of M30 with vnc units. M22 sinks 12 units at OUT, so that the
+# 0.4 Vpp swing into Rload and Rf (+-30 uA) moves M14 between 90 and
+# 150 uA: Z then moves less over the swing, which M27 and M30 share, and
+# gm14 keeps the output pole above the loop at 2 pF.
 set units {
     feed     4
     replica  2
     sink     1
-    load     8
+    load     12
     shift    0.5
     vnc      1
 }
@@ -88,13 +96,16 @@ set input_range      20e-6
 # M13, M26 and M28 do, because each drop follows the rppd corner while the
 # gate voltages follow the transistors.
 set cascode_headroom 0.08
-set mirror_headroom  0.07
+set mirror_headroom  0.06
 set rs_width         1e-6
 set rl_width         1e-6
 set cs_side          10e-6
 
-# M33 under the replica of M30, least and greatest width
-set replica_widths   {1e-6 6e-6}
+# M33 under the replica of M30: transistors of one 10 um finger in series,
+# from the least to the greatest count, at each of the lengths (on the
+# table grid)
+set replica_series   {3 6}
+set replica_lengths  {4e-6 5e-6}
 
 # M14: the finger counts and the channel lengths (on the table grid) among
 # which it is chosen

@@ -423,3 +423,161 @@ case spec.partial_units {
         ::cosine::spec::load [spec_with {ib 45e-6}]
     }
 }
+
+case spec.fold_not_above_sink {
+    fails_with {COSINE SPEC} "otra.tcl: input_range 10e-6 A makes a fold of 2 units, not above\
+                              the sink's 2*" {
+        ::cosine::spec::load [spec_with {
+            units {feed 4 replica 2 sink 2 load 12 shift 0.5 vnc 1} input_range 10e-6}]
+    }
+}
+
+case spec.replica_series {
+    fails_with {COSINE SPEC} "otra.tcl: replica_series wants the least and the greatest count" {
+        ::cosine::spec::load [spec_with {replica_series 2}]
+    }
+    fails_with {COSINE SPEC} "otra.tcl: replica_series runs from 8 down to 2" {
+        ::cosine::spec::load [spec_with {replica_series {8 2}}]
+    }
+    fails_with {COSINE SPEC} "otra.tcl: replica_series holds \"2.5\", not a count from 1 to 20" {
+        ::cosine::spec::load [spec_with {replica_series {2.5 8}}]
+    }
+    fails_with {COSINE SPEC} "otra.tcl: replica_series holds \"21\", not a count from 1 to 20" {
+        ::cosine::spec::load [spec_with {replica_series {2 21}}]
+    }
+    ::cosine::spec::load [spec_with {replica_series {1 20}}]
+}
+
+case spec.replica_lengths {
+    fails_with {COSINE SPEC} "otra.tcl: replica_lengths wants at least one channel length" {
+        ::cosine::spec::load [spec_with {replica_lengths {}}]
+    }
+    fails_with {COSINE SPEC} "otra.tcl: replica_lengths = 5.01e-6 lies outside *" {
+        ::cosine::spec::load [spec_with {replica_lengths {4e-6 5.01e-6}}]
+    }
+    fails_with {COSINE SPEC} "otra.tcl: replica_lengths holds \"4u\", not a number" {
+        ::cosine::spec::load [spec_with {replica_lengths {4u}}]
+    }
+}
+
+case spec.output_lengths {
+    fails_with {COSINE SPEC} "otra.tcl: output_lengths wants at least one channel length" {
+        ::cosine::spec::load [spec_with {output_lengths {}}]
+    }
+    fails_with {COSINE SPEC} "otra.tcl: output_lengths = 0.1e-6 lies outside *" {
+        ::cosine::spec::load [spec_with {output_lengths {0.1e-6 0.5e-6}}]
+    }
+}
+
+# The peaking and THD budgets stay under the rows they serve, and the
+# largest load is at least the bench's.
+case spec.budgets_past_limit {
+    fails_with {COSINE SPEC} "otra.tcl: peaking_budget = 3.01 lies outside 0.0 to 3.0" {
+        ::cosine::spec::load [spec_with {peaking_budget 3.01}]
+    }
+    fails_with {COSINE SPEC} "otra.tcl: thd_budget = -39.9 lies outside -80 to -40" {
+        ::cosine::spec::load [spec_with {thd_budget -39.9}]
+    }
+    fails_with {COSINE SPEC} "otra.tcl: cload_most = 0.9e-12 lies outside *" {
+        ::cosine::spec::load [spec_with {cload_most 0.9e-12}]
+    }
+    ::cosine::spec::load [spec_with {peaking_budget 3.0 thd_budget -40 cload_most 1e-12}]
+}
+
+# ------------------------------------------------------------------------------
+# Checks and searches on made-up figures
+# ------------------------------------------------------------------------------
+
+# Figures of one corner that meet every check of the committed spec.
+proc passing {} {
+    return {
+        sat_min 0.06 sat_device m30 sat_swing 0.2 bw_gain10 20e6 bw_ratio 1.5 ro 3e7
+        idd 370e-6 offset_worst 1.5e-6 offset_sys 0.5e-6 offset_sigma 0.3e-6
+        peaking_gain1 0.5 peaking_gain10 0.1 peaking_heavy_gain1 2.0 peaking_heavy_gain10 0.2
+        thd_db -50 rin_dc 1100
+    }
+}
+
+proc check_figures {changes} {
+    variable spec_path
+    variable limits_path
+    set spec [::cosine::spec::load $spec_path]
+    set limits [::cosine::limits::load $limits_path]
+    set predictions [dict create tt [dict create figures [dict merge [passing] $changes]]]
+    ::cosine::sizer::check $predictions $spec $limits
+}
+
+case sizer.check_passes {
+    check_figures {}
+    check_figures {peaking_heavy_gain1 2.5 thd_db -43 sat_min 0.05}
+}
+
+# Peaking just past the budget of 2.5 dB stops the sizing, whichever of the
+# four figures holds it; at the budget it passes.
+case sizer.check_peaking_past {
+    foreach figure {peaking_gain1 peaking_gain10 peaking_heavy_gain1 peaking_heavy_gain10} {
+        fails_with {COSINE SIZER INFEASIBLE} "infeasible: peaking at tt is *above peaking_budget*" \
+            [list check_figures [list $figure 2.51]]
+        check_figures [list $figure 2.5]
+    }
+}
+
+# The larger of the light and heavy load figures is the one judged, in
+# either order.
+case sizer.check_peaking_orders {
+    foreach {light heavy} {2.6 0.5 0.5 2.6} {
+        fails_with {COSINE SIZER INFEASIBLE} "infeasible: peaking *" \
+            [list check_figures [list peaking_gain1 $light peaking_heavy_gain1 $heavy]]
+    }
+}
+
+case sizer.check_thd_past {
+    fails_with {COSINE SIZER INFEASIBLE} "infeasible: THD is -42.9 dB at tt, above thd_budget -43*" \
+        {check_figures {thd_db -42.9}}
+}
+
+case sizer.check_headroom_past {
+    fails_with {COSINE SIZER INFEASIBLE} "infeasible: headroom: M30 keeps 49.9 mV *" \
+        {check_figures {sat_min 0.0499}}
+}
+
+# A figure the prediction lacks is an error, never a pass.
+case sizer.check_missing_figure {
+    variable spec_path
+    variable limits_path
+    set spec [::cosine::spec::load $spec_path]
+    set limits [::cosine::limits::load $limits_path]
+    set figures [dict remove [passing] thd_db]
+    if {![catch {::cosine::sizer::check [dict create tt [dict create figures $figures]] \
+                     $spec $limits} message]} {
+        error "a prediction without thd_db passed the checks"
+    }
+}
+
+# best_step takes the step with the largest score, wherever it lies, and
+# the lower of equal steps; steps without a point are passed over, and
+# none at all is infeasible.
+proc peak_at {top step} {
+    if {$step == 17} {
+        ::cosine::sizer::infeasible "no point at 17"
+    }
+    return [list [expr {-abs($step - $top) * 1e-3}] tt m30]
+}
+
+case sizer.best_step_orders {
+    foreach top {12 23 58} {
+        set trial [list [namespace current]::peak_at $top]
+        set best [::cosine::sizer::best_step $trial 10 60 5 "a made-up step"]
+        expect {$best == $top} "best step $best, expected $top"
+    }
+    set plateau [list apply {{step} {list [expr {min(0.0, -abs($step - 30) * 1e-3 + 0.005)}]}}]
+    set best [::cosine::sizer::best_step $plateau 10 60 5 "a made-up step"]
+    expect {$best == 25} "best step of the plateau 25 to 35 is $best"
+}
+
+case sizer.best_step_none {
+    fails_with {COSINE SIZER INFEASIBLE} "infeasible: no made-up step gives an operating point*" {
+        ::cosine::sizer::best_step [list apply {{step} {
+            ::cosine::sizer::infeasible "no point"}}] 10 60 5 "made-up step"
+    }
+}

@@ -123,14 +123,14 @@ case sizes.devices {
     expect {"m19" ni $devices} "m19 does not exist in revision B"
     set count 0
     foreach name $devices {
-        if {[::cosine::sizes::kind $name] in {nmos pmos}} {
+        if {[::cosine::sizes::kind $name] in {nmos pmos nstack}} {
             incr count
         }
     }
     expect {$count == 28} "$count transistors, expected 28"
     foreach {name kind} {
         m1 nmos m22 nmos m12 pmos m26 pmos m27 pmos m28 pmos m29 nmos m30 nmos
-        m31 pmos m32 nmos m33 nmos rs rppd rl rppd cs cmim cc cmim
+        m31 pmos m32 nmos m33 nstack rs rppd rl rppd cs cmim cc cmim
     } {
         set found [::cosine::sizes::kind $name]
         expect {$found eq $kind} "$name is $found, expected $kind"
@@ -174,7 +174,7 @@ case sizes.text {
     foreach line {
         "m16   {model sg13_lv_pmos  w 60e-6   l 1.5e-6  ng 6}"
         "m27   {model sg13_lv_pmos  w 240e-6  l 0.5e-6  ng 24}"
-        "m33   {model sg13_lv_nmos  w 2.5e-6  l 5e-6    ng 1}"
+        "m33   {model sg13_lv_nmos  w 10e-6   l 5e-6    ng 1  series 4}"
         "rs    {model rppd          w 1e-6    l 93e-6}"
         "rl    {model rppd          w 1e-6    l 78e-6}"
         "cs    {model cap_cmim      w 10e-6   l 10e-6}"
@@ -274,7 +274,6 @@ case writer.netlist_fold {
         m30 {Z VNC X VSS sg13_lv_nmos}
         m31 {VNC PB VDD VDD sg13_lv_pmos}
         m32 {VNC VNC XR VSS sg13_lv_nmos}
-        m33 {XR VNC VSS VSS sg13_lv_nmos}
         rl  {VDD R VSS rppd}
     }
 
@@ -292,6 +291,14 @@ case writer.netlist_fold {
             "$name on [dict get $schematic $name] in the topology, expected $nets"
     }
 
+    expect {[dict get $schematic m33] eq {XR VNC VSS VSS}} \
+        "m33 on [dict get $schematic m33] in the topology, expected XR VNC VSS VSS"
+
+    # M33 of hand.sizes: four transistors in series from VSS up to XR
+    dict set expected m33_1 {XR_1 VNC VSS VSS sg13_lv_nmos}
+    dict set expected m33_2 {XR_2 VNC XR_1 VSS sg13_lv_nmos}
+    dict set expected m33_3 {XR_3 VNC XR_2 VSS sg13_lv_nmos}
+    dict set expected m33_4 {XR VNC XR_3 VSS sg13_lv_nmos}
     dict for {name row} $expected {
         set lines [regexp -all -inline -line "^x$name\\s.*\$" $text]
         expect {[llength $lines] == 1} "x$name placed [llength $lines] times"
@@ -332,8 +339,10 @@ case writer.op_probes {
         }
         # The kit names the PSP instance Nsg13_lv_nmos or Nsg13_lv_pmos.
         set model n[dict get $sizes $name model]
-        set probes [list id_$name "@n.xdut.x$name.$model\[ids\]" \
-                         gm_$name "@n.xdut.x$name.$model\[gm\]"]
+        # a stack is read at its lowest transistor
+        set instance [expr {$name eq "m33" ? "xm33_1" : "x$name"}]
+        set probes [list id_$name "@n.xdut.$instance.$model\[ids\]" \
+                         gm_$name "@n.xdut.$instance.$model\[gm\]"]
         if {$name ne "m33"} {
             foreach level {low mid high} {
                 lappend probes sat_${level}_$name "@n.x$level.x$name.$model\[vsat\]"
@@ -354,7 +363,7 @@ case writer.op_linear {
     set sizes [::cosine::sizes::read $hand_sizes]
     set op [dict get [::cosine::writer::benches $sizes $hand_conditions] op]
     regexp -line {^wrdata op.dat (.*)$} $op -> columns
-    expect {[string first "xm33.nsg13_lv_nmos\[vsat\]" $op] < 0} "m33 has a vsat probe"
+    expect {![regexp {xm33[._0-9]*nsg13_lv_nmos\[vsat\]} $op]} "m33 has a vsat probe"
     foreach level {low mid high} {
         expect {"sat_${level}_m33" ni $columns} "sat_${level}_m33 is written"
         expect {"sat_${level}_m32" in $columns} "sat_${level}_m32 is not written"
@@ -615,4 +624,36 @@ case writer.usage {
     refused 2 netlist otra --sizes
     refused 2 netlist
     refused 2 netlist vga
+}
+
+# ------------------------------------------------------------------------------
+# M33 as transistors in series
+# ------------------------------------------------------------------------------
+
+# A stack of one is a single transistor from the source to the drain; a
+# stack of two has one inner net.
+case writer.stack_counts {
+    set one [::cosine::writer::stack m33 {XR VNC VSS VSS} 1]
+    expect {$one eq {xm33_1 {XR VNC VSS VSS}}} "stack of one: $one"
+    set two [::cosine::writer::stack m33 {XR VNC VSS VSS} 2]
+    expect {$two eq {xm33_1 {XR_1 VNC VSS VSS} xm33_2 {XR VNC XR_1 VSS}}} "stack of two: $two"
+}
+
+# series is a whole count on M33 only, and M33 must have it.
+case sizes.series_key {
+    foreach {value pattern} {0 "*m33*series \"0\" is not a whole number*"
+                             x "*m33*series \"x\" is not a whole number*"
+                             100 "*m33*series \"100\" is not a whole number*"
+                             2.5 "*m33*series \"2.5\" is not a whole number*"} {
+        writer_rejects {COSINE SIZES} $pattern [list ::cosine::sizes::read [sizes_copy {^m33 .*$} \
+            "m33   {model sg13_lv_nmos  w 10e-6   l 5e-6    ng 1  series $value}"]]
+    }
+    writer_rejects {COSINE SIZES} "*m33*no series*" {
+        ::cosine::sizes::read [sizes_copy {^m33 .*$} \
+            "m33   {model sg13_lv_nmos  w 10e-6   l 5e-6    ng 1}"]
+    }
+    writer_rejects {COSINE SIZES} "*m32*unknown key \"series\"*" {
+        ::cosine::sizes::read [sizes_copy {^m32 .*$} \
+            "m32   {model sg13_lv_nmos  w 10e-6   l 1e-6    ng 1  series 2}"]
+    }
 }

@@ -8,6 +8,8 @@
 .param rf  = 20k
 .param r1a = 20k
 .param r1b = 2k
+* load capacitance; a row may set it with at = {cload = [...]}
+.param cload = 1p
 
 * supplies, bias and source
 vdd   vdd   0     {vdd}
@@ -21,14 +23,14 @@ x1    inp1  inn1  out1  vref ibias1  vdd 0 otra
 r1a   in    inn1  {r1a}
 rf1   out1  inn1  {rf}
 rl1   out1  vref  10k
-cl1   out1  0     1p
+cl1   out1  0     {cload}
 
 * gain 10
 x10   inp10 inn10 out10 vref ibias10 vdd 0 otra
 r1b   in    inn10 {r1b}
 rf10  out10 inn10 {rf}
 rl10  out10 vref  10k
-cl10  out10 0     1p
+cl10  out10 0     {cload}
 
 .control
 set num_threads=1

@@ -216,8 +216,8 @@ let id_m31  = @n.xdut.xm31.nsg13_lv_pmos[ids]
 let gm_m31  = @n.xdut.xm31.nsg13_lv_pmos[gm]
 let id_m32  = @n.xdut.xm32.nsg13_lv_nmos[ids]
 let gm_m32  = @n.xdut.xm32.nsg13_lv_nmos[gm]
-let id_m33  = @n.xdut.xm33.nsg13_lv_nmos[ids]
-let gm_m33  = @n.xdut.xm33.nsg13_lv_nmos[gm]
+let id_m33  = @n.xdut.xm33_1.nsg13_lv_nmos[ids]
+let gm_m33  = @n.xdut.xm33_1.nsg13_lv_nmos[gm]
 
 * mirror drains and input level at rest
 let vsd12 = v(vdd) - v(xdut.d1)

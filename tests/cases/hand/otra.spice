@@ -35,7 +35,10 @@ xm22  OUT   IBIAS VSS  VSS  sg13_lv_nmos w=80u  l=5u   ng=8
 
 xm31  VNC   PB    VDD  VDD  sg13_lv_pmos w=100u l=2u   ng=10
 xm32  VNC   VNC   XR   VSS  sg13_lv_nmos w=20u  l=1u   ng=2
-xm33  XR    VNC   VSS  VSS  sg13_lv_nmos w=2.5u l=5u   ng=1
+xm33_1 XR_1  VNC   VSS  VSS  sg13_lv_nmos w=10u  l=5u   ng=1
+xm33_2 XR_2  VNC   XR_1 VSS  sg13_lv_nmos w=10u  l=5u   ng=1
+xm33_3 XR_3  VNC   XR_2 VSS  sg13_lv_nmos w=10u  l=5u   ng=1
+xm33_4 XR    VNC   XR_3 VSS  sg13_lv_nmos w=10u  l=5u   ng=1
 xm30  Z     VNC   X    VSS  sg13_lv_nmos w=40u  l=1u   ng=4
 
 * ------------------------------------------------------------------------------

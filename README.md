@@ -35,7 +35,7 @@ The project's own tests:
 
 The sign-off is `signoff`, a command installed on the machine, which the
 project needs and does not contain. It runs the kit's KLayout DRC deck, LVS by
-Magic extraction and netgen, extraction, and every testbench at the seven
+Magic extraction and netgen, extraction, and every testbench at the eight
 corners of the specification. Only a run whose last line is SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed is listed in
 `signoff/pending`.
@@ -159,8 +159,9 @@ topgain and thdc for the own rows), and refuses a finger over 10 um and an
 and topgain testbenches at tt on the schematic, and the offset testbench
 with 30 mismatch samples, through `signoff sim`. It holds Ro, Cp, fo, both
 bandwidths, both input resistances, V(INN) - VREF, its |mean| + 3 sigma and
-the top-code gain error of the prediction to the measurement within a
-factor of sqrt(2) either way. It prints one table and exits with status 1 on
+the top-code gain error of the prediction, and the predicted sigma of the
+input offset current against that of the 30 samples, to the measurement
+within a factor of sqrt(2) either way. It prints one table and exits with status 1 on
 a miss, a missing figure or an unparsed line.
 
 `make study-cc` runs every testbench at every corner on a copy of the
@@ -181,7 +182,14 @@ count, so a finger is `w/ng`.
     rs    {model rppd          w 1e-6    l 93e-6}
     cc    {model cap_cmim      w 2.1e-6  l 2.1e-6}
 
-The devices are m1 to m3, m8 to m26, rs, cs and cc. `lib/sizes.tcl` reads
+The devices are those of revision B (architecture, Sections 2.2 to 2.4):
+m1 to m3, m8 to m18, m20 to m33, rs, rl, cs and cc; there is no m19. m33 is
+a stack of equal transistors in series and carries one more key, `series`,
+its count:
+
+    m33   {model sg13_lv_nmos  w 10e-6   l 4e-6    ng 1  series 5}
+
+`lib/sizes.tcl` reads
 (`::cosine::sizes::read PATH`) and writes (`::cosine::sizes::format SIZES`)
 it. The prediction is tab-separated like the tables, with a `#` header
 (`generator=cosine-gain-size table=prediction`), a line of column names and
@@ -193,5 +201,8 @@ relations of the model (rin_dc, rz, a14, ro_hand, cp_hand, rm_textbook, cgd14,
 c1, cm, cc, cc_share), then the headroom at each output level (sat_swing,
 the OUT - VREF of the least, and sat_mid, sat_low, sat_high), the input
 offset voltage (vos_sys, vos_sigma, vos_worst) and the top-code gain error
-(topgain_err_db), all in SI units. New columns are added at the end, so a
-reader that looks columns up by name keeps working.
+(topgain_err_db), then the predicted peaking at the datasheet's largest load
+of 2 pF (peaking_heavy_gain1, peaking_heavy_gain10), the THD of the thd
+bench (thd_db) and Rz seen from above and below Z (rz_up, rz_down), all in
+SI units. New columns are added at the end, so a reader that looks columns
+up by name keeps working.
