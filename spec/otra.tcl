@@ -10,11 +10,10 @@ set bias_unit        10e-6
 set finger           10e-6
 
 # margins
-# bw_ratio is held at its limit over ratio_margin. The node model predicts
-# bw_gain1, and so the ratio, a few per cent high against the ac bench,
-# because the INP side that moves D1 and VBC is left out of it; a margin of
-# 1.2 would hold Cc below the size that keeps the 2 pF peaking clear of
-# 3 dB.
+# bw_ratio is held at its limit over ratio_margin. The node model, which
+# leaves out the INP side, predicts the ratio up to 10 % high against the
+# ac bench, and Cc must grow with the ratio to keep the 2 pF peaking clear
+# of 3 dB.
 set headroom         0.05
 set bw_margin        1.2
 set ratio_margin     1.1

@@ -143,16 +143,16 @@ case sizer.swing_levels {
 # ------------------------------------------------------------------------------
 
 # Cc takes what the bandwidth margin leaves of Cp, so a looser margin gives
-# a Cc at least as large, and bw_gain10 still clears the looser floor. A
-# margin that even the smallest Cc cannot meet stops the sizing with the
-# Cp budget.
+# a Cc at least as large, and bw_gain10 still clears the looser floor. At
+# the greatest margin of the spec, bw_gain10 of 30 MHz, Cc is too small to
+# hold the loop, and the sizing stops on the peaking budget.
 case sizer.margin_changed {
     lassign [baseline] sizes predictions
     lassign [sized {bw_margin 1.1}] looser looser_predictions
     expect {[dict get $looser cc w] >= [dict get $sizes cc w]} \
         "Cc of [dict get $looser cc w] m with bw_margin 1.1, [dict get $sizes cc w] m with 1.2"
     above "least bw_gain10 with bw_margin 1.1" [least_over $looser_predictions bw_gain10] 11e6
-    fails_with {COSINE SIZER INFEASIBLE} "infeasible: the Cp budget leaves no Cc: *" \
+    fails_with {COSINE SIZER INFEASIBLE} "infeasible: peaking at *above peaking_budget 2.0 dB*" \
         {sized {bw_margin 3.0}}
 }
 
@@ -176,7 +176,8 @@ case sizer.high_supply_on_grid {
 proc synthetic {} {
     set zero {cgs 0 cdb 0 cgd 0 cgg 0 gm 0 gmb 0 gds 0 gds/ID 0 id 0}
     set devices [dict create]
-    foreach name {m1 m2 m10 m11 m13 m14 m18 m22 m26 m27 m28 m29 m30} {
+    foreach name {m1 m2 m8 m9 m10 m11 m13 m14 m16 m17 m18 m20 m21 m22 m23 m26 m27 m28 m29
+                  m30} {
         dict set devices $name $zero
     }
     dict set devices m2  [dict merge $zero {gm 1e-3 gmb 0.2e-3 gds 2e-6 gds/ID 0.05
@@ -195,7 +196,10 @@ proc synthetic {} {
                                             cdb 0.3e-12}]
     dict set devices m22 [dict merge $zero {gds 4e-6}]
     dict set devices m1  [dict merge $zero {gm 1e-3}]
-    return [dict create devices $devices ib 40e-6]
+    dict set devices m8  [dict merge $zero {gm 0.5e-3 gds 0.01e-3 cgg 1e-12}]
+    dict set devices m20 [dict merge $zero {gm 1e-3 gmb 0.1e-3 cgs 0.2e-12}]
+    dict set devices m22 [dict merge [dict get $devices m22] {gm 1e-3 cgg 2e-12 cgd 50e-15}]
+    return [dict create devices $devices ib 40e-6 rl 10e3]
 }
 
 # Rz from both cascoded outputs, A14 with the 10 kohm load and Cp from the
@@ -224,11 +228,24 @@ case sizer.models_hand {
     # Rm of the textbook, 1 / (2 x 0.075 x 40 uA) = 166.7 kohm
     near "Rm textbook" [dict get $model rm_textbook] 166667 1e-4
 
-    # The node solution agrees with the hand relations. The current into
-    # INN reaches Z through M2 (1.2 mS against 4 uS at INN) and M27 (504 uS
-    # against 8 uS at F), so Ro is 0.997 x 0.984 of Rz A14.
+    # VBC: gm20 / (1 + (gm20 + gmb20) RL) = 1 mS / 12 = 83.33 uS, and
+    # Cgs27 + Cgd27 + Cgs20 on it; IBIAS: gm8 + gds8 = 0.51 mS, and the
+    # gates of M8 and M22, 3 pF
+    near "VBC conductance" [dict get $model g_vbc] 83.3333e-6 1e-6
+    near "VBC capacitance" [dict get $model c_vbc] 0.55e-12 1e-6
+    near "IBIAS conductance" [dict get $model g_b] 0.51e-3 1e-6
+    near "IBIAS capacitance" [dict get $model c_b] 3e-12 1e-6
+
+    # The node solution agrees with the hand relations. Driven by a current
+    # into INN, which holds only the 4 uS of M11, M2 is a cascode and F sees
+    # only the 6 uS of M13, M26 and M28: up = 250k x (1 + 0.5m x 166.7k) +
+    # 166.7k = 21.25 Mohm, and Rz = 21.25 || 176.5 Mohm = 18.966 Mohm. The
+    # current reaches Z through M2 (1.2 mS against 4 uS at INN) and M27
+    # (504 uS against 6 uS at F), so Ro is 0.9967 x 0.9882 of Rz A14.
     set figures [::cosine::sizer::responses $model $spec]
-    near "Ro of the node model" [dict get $figures ro] [expr {14.67013e6 * 21.0526 * 0.981}] 0.01
+    near "Ro of the node model" [dict get $figures ro] [expr {18.966e6 * 21.0526 * 0.9967 * 0.9882}] \
+        0.01
+    # Cp of the node model holds the same capacitances
     near "Cp = 1/(Ro wo) of the node model" [dict get $figures cp] 2.46245e-12 0.05
     near "rin_inp" [dict get $figures rin_inp] 1000 0.01
 }
@@ -325,8 +342,8 @@ case sizer.infeasible_rin {
 # Through the command: one line, exit 1 and nothing written.
 case sizer.infeasible_no_output {
     set out [folder]
-    set message [refused 1 size otra --spec [spec_with {headroom 0.12}] --out $out]
-    expect {[string match "cosine-gain: infeasible: headroom: *" $message]} $message
+    set message [refused 1 size otra --spec [spec_with {rin_budget 1100 ib 20e-6}] --out $out]
+    expect {[string match "cosine-gain: infeasible: Rin = *" $message]} $message
     expect {[empty_folder $out]} "files were left in the out folder"
 }
 
@@ -493,7 +510,7 @@ proc passing {} {
     return {
         sat_min 0.06 sat_device m30 sat_swing 0.2 bw_gain10 20e6 bw_ratio 1.5 ro 3e7
         idd 370e-6 offset_worst 1.5e-6 offset_sys 0.5e-6 offset_sigma 0.3e-6
-        peaking_gain1 0.5 peaking_gain10 0.1 peaking_heavy_gain1 2.0 peaking_heavy_gain10 0.2
+        peaking_gain1 0.5 peaking_gain10 0.1 peaking_heavy_gain1 1.5 peaking_heavy_gain10 0.2
         thd_db -50 rin_dc 1100
     }
 }
@@ -509,23 +526,23 @@ proc check_figures {changes} {
 
 case sizer.check_passes {
     check_figures {}
-    check_figures {peaking_heavy_gain1 2.5 thd_db -43 sat_min 0.05}
+    check_figures {peaking_heavy_gain1 2.0 thd_db -43 sat_min 0.05}
 }
 
-# Peaking just past the budget of 2.5 dB stops the sizing, whichever of the
+# Peaking just past the budget of 2.0 dB stops the sizing, whichever of the
 # four figures holds it; at the budget it passes.
 case sizer.check_peaking_past {
     foreach figure {peaking_gain1 peaking_gain10 peaking_heavy_gain1 peaking_heavy_gain10} {
         fails_with {COSINE SIZER INFEASIBLE} "infeasible: peaking at tt is *above peaking_budget*" \
-            [list check_figures [list $figure 2.51]]
-        check_figures [list $figure 2.5]
+            [list check_figures [list $figure 2.01]]
+        check_figures [list $figure 2.0]
     }
 }
 
 # The larger of the light and heavy load figures is the one judged, in
 # either order.
 case sizer.check_peaking_orders {
-    foreach {light heavy} {2.6 0.5 0.5 2.6} {
+    foreach {light heavy} {2.1 0.5 0.5 2.1} {
         fails_with {COSINE SIZER INFEASIBLE} "infeasible: peaking *" \
             [list check_figures [list peaking_gain1 $light peaking_heavy_gain1 $heavy]]
     }
