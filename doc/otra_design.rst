@@ -5,6 +5,11 @@ OTRA for a single 1.2 V supply
 1. Description
 ==============
 
+This datasheet describes revision A, whose M2 drains into Z, with the
+figures of the commits that it names. The committed design is revision B
+(architecture, Sections 2.2 to 2.4), sized as given in "Sizing of the
+OTRA", Sections 3 to 6. Its own datasheet is not written yet.
+
 The OTRA is an operational transresistance amplifier for one 1.2 V supply
 (1.14 V to 1.26 V) on IHP SG13G2. Both inputs are low-impedance current inputs
 held at VREF = VDD/2, and the output follows

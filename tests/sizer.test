@@ -142,16 +142,20 @@ case sizer.swing_levels {
 # Spec changes
 # ------------------------------------------------------------------------------
 
-# Cc takes what the bandwidth margin leaves of Cp, so a looser margin gives
-# a Cc at least as large, and bw_gain10 still clears the looser floor. At
-# the greatest margin of the spec, bw_gain10 of 30 MHz, Cc is too small to
-# hold the loop, and the sizing stops on the peaking budget.
+# A wider cascode margin gives a longer RS and a different feasible sizing,
+# in which M16 keeps the new margin at every corner. At the greatest
+# bandwidth margin of the spec, bw_gain10 of 30 MHz, Cc is too small to hold
+# the loop, and the sizing stops on the peaking budget.
 case sizer.margin_changed {
     lassign [baseline] sizes predictions
-    lassign [sized {bw_margin 1.1}] looser looser_predictions
-    expect {[dict get $looser cc w] >= [dict get $sizes cc w]} \
-        "Cc of [dict get $looser cc w] m with bw_margin 1.1, [dict get $sizes cc w] m with 1.2"
-    above "least bw_gain10 with bw_margin 1.1" [least_over $looser_predictions bw_gain10] 11e6
+    lassign [sized {cascode_headroom 0.1}] wider wider_predictions
+    expect {[dict get $wider rs l] > [dict get $sizes rs l]} \
+        "RS of [dict get $wider rs l] m with cascode_headroom 0.1,\
+         [dict get $sizes rs l] m with 0.08"
+    dict for {corner prediction} $wider_predictions {
+        above "M16 margin at $corner with cascode_headroom 0.1" \
+            [dict get $prediction op devices m16 margin] 0.0999
+    }
     fails_with {COSINE SIZER INFEASIBLE} "infeasible: peaking at *above peaking_budget 2.0 dB*" \
         {sized {bw_margin 3.0}}
 }
