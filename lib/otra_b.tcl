@@ -713,13 +713,13 @@ proc ::cosine::topology::with_output {sizes spec ng length} {
     return $sizes
 }
 
-# RL sets VSD12 and VSD13, about I21 RL, since M20 and M16 run at one
-# current density. Its length is the least that gives M12, M13, M26 and M28
-# mirror_headroom at every corner with OUT at VREF, in whole microns; a
-# longer RL takes the room from M27 and M1 to M3.
-proc ::cosine::topology::choose_level {data sizes spec} {
-    set target [dict get $spec mirror_headroom]
-    set width [dict get $sizes rl w]
+# Length of an rppd resistor whose drop gives the named devices a margin of
+# target at every corner with OUT at VREF. The drop follows the rppd corner
+# while the margins follow the MOS corner, so the length is found for each
+# corner from the current through the resistor and the longest is taken, in
+# whole microns. A pass that leaves the length unchanged settles it.
+proc ::cosine::topology::resistor_length {data sizes spec resistor devices carrier target} {
+    set width [dict get $sizes $resistor w]
     set passives [dict get $data passives]
     set microns {}
     for {set pass 0} {$pass < 4} {incr pass} {
@@ -727,16 +727,16 @@ proc ::cosine::topology::choose_level {data sizes spec} {
         foreach name [dict keys [dict get $data corners]] {
             set context [::cosine::sizer::context $data $name $sizes]
             set op [::cosine::sizer::operating_point $context $sizes $spec]
-            set least [tcl::mathfunc::min {*}[lmap device {m12 m13 m26 m28} {
+            set least [tcl::mathfunc::min {*}[lmap device $devices {
                 dict get $op devices $device margin}]]
-            set i21 [dict get $op devices m21 id]
-            set needed [expr {[dict get $context rl_value] + ($target - $least) / $i21}]
+            set current [dict get $op devices $carrier id]
+            set needed [expr {[dict get $context ${resistor}_value] + ($target - $least) / $current}]
             set longest [expr {max($longest, [::cosine::sizer::rppd_length $passives $name \
                                                  $width $needed])}]
         }
         set previous $microns
         set microns [expr {max(2, int(ceil($longest * 1e6 - 1e-6)))}]
-        dict set sizes rl l [expr {$microns * 1e-6}]
+        dict set sizes $resistor l [expr {$microns * 1e-6}]
         if {$microns eq $previous} {
             break
         }
@@ -744,34 +744,18 @@ proc ::cosine::topology::choose_level {data sizes spec} {
     return $sizes
 }
 
-# RS holds P2 below P, so that M16 keeps cascode_headroom at every corner.
-# The drop follows the rppd corner, so the length is found for each corner
-# and the longest is taken, in whole microns.
+# RL sets VSD12 and VSD13, about I21 RL, since M20 and M16 run at one
+# current density. Its length is the least that gives M12, M13, M26 and M28
+# mirror_headroom; a longer RL takes the room from M27 and M1 to M3.
+proc ::cosine::topology::choose_level {data sizes spec} {
+    return [resistor_length $data $sizes $spec rl {m12 m13 m26 m28} m21 \
+                [dict get $spec mirror_headroom]]
+}
+
+# RS holds P2 below P by the current of M25, so that M16 keeps
+# cascode_headroom.
 proc ::cosine::topology::choose_shift {data sizes spec} {
-    set target [dict get $spec cascode_headroom]
-    set width [dict get $sizes rs w]
-    set passives [dict get $data passives]
-    set microns {}
-    for {set pass 0} {$pass < 4} {incr pass} {
-        set longest 0.0
-        foreach name [dict keys [dict get $data corners]] {
-            set context [::cosine::sizer::context $data $name $sizes]
-            set op [::cosine::sizer::operating_point $context $sizes $spec]
-            set m16 [dict get $op devices m16]
-            set i25 [dict get $op devices m25 id]
-            set needed [expr {[dict get $context rs_value] + ($target - [dict get $m16 margin]) / $i25}]
-            set longest [expr {max($longest, [::cosine::sizer::rppd_length $passives $name \
-                                                 $width $needed])}]
-        }
-        set previous $microns
-        set microns [expr {max(2, int(ceil($longest * 1e6 - 1e-6)))}]
-        dict set sizes rs l [expr {$microns * 1e-6}]
-        # a length that a pass leaves unchanged is settled
-        if {$microns eq $previous} {
-            break
-        }
-    }
-    return $sizes
+    return [resistor_length $data $sizes $spec rs {m16} m25 [dict get $spec cascode_headroom]]
 }
 
 # M33 sets XR, and so X: a longer stack lifts X, which the sinks M18 and
