@@ -829,26 +829,8 @@ proc ::cosine::topology::trim_feed {data sizes spec} {
                                 [expr {[dict get $devices m26 id] / [dict get $sizes m26 ng]}] \
                                 [expr {[dict get $devices m28 id] / [dict get $sizes m28 ng]}]]
         }
-        set best {}
-        for {set d26 -3} {$d26 <= 3} {incr d26} {
-            for {set d28 -3} {$d28 <= 3} {incr d28} {
-                if {[dict get $sizes m26 ng] + $d26 < 1 || [dict get $sizes m28 ng] + $d28 < 1} {
-                    continue
-                }
-                set worst [tcl::mathfunc::max {*}[lmap point $points {
-                    lassign $point offset u26 u28
-                    expr {abs($offset - $d26 * $u26 - $d28 * $u28)}
-                }]]
-                set key [list $worst [expr {abs($d26) + abs($d28)}] $d26 $d28]
-                if {$best eq {} || [lindex $key 0] < [lindex $best 0] - 1e-9
-                    || (abs([lindex $key 0] - [lindex $best 0]) <= 1e-9
-                        && [lindex $key 1] < [lindex $best 1])} {
-                    set best $key
-                }
-            }
-        }
-        lassign $best - moved d26 d28
-        if {$moved == 0} {
+        lassign [feed_steps $points [dict get $sizes m26 ng] [dict get $sizes m28 ng]] d26 d28
+        if {$d26 == 0 && $d28 == 0} {
             break
         }
         foreach {name step} [list m26 $d26 m28 $d28] {
@@ -858,6 +840,33 @@ proc ::cosine::topology::trim_feed {data sizes spec} {
         }
     }
     return $sizes
+}
+
+# Finger steps of M26 and M28, each from -3 to 3 and leaving at least one
+# finger, with the least worst predicted |offset| over the points (offset,
+# current of one M26 finger, current of one M28 finger), each offset less
+# the current that the steps add. Worsts within 1 nA are equal, and of
+# equal worsts the smaller move is kept.
+# Gives the two steps and the worst.
+proc ::cosine::topology::feed_steps {points fingers26 fingers28} {
+    set best {}
+    for {set d26 -3} {$d26 <= 3} {incr d26} {
+        for {set d28 -3} {$d28 <= 3} {incr d28} {
+            if {$fingers26 + $d26 < 1 || $fingers28 + $d28 < 1} {
+                continue
+            }
+            set worst [tcl::mathfunc::max {*}[lmap point $points {
+                lassign $point offset u26 u28
+                expr {abs($offset - $d26 * $u26 - $d28 * $u28)}
+            }]]
+            set moved [expr {abs($d26) + abs($d28)}]
+            if {$best eq {} || $worst < [lindex $best 2] - 1e-9
+                || (abs($worst - [lindex $best 2]) <= 1e-9 && $moved < [lindex $best 3])} {
+                set best [list $d26 $d28 $worst $moved]
+            }
+        }
+    }
+    return [lrange $best 0 2]
 }
 
 # Steps of the sizing after the first sizes, for a given M14: the level,

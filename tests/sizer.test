@@ -602,3 +602,31 @@ case sizer.best_step_none {
             ::cosine::sizer::infeasible "no point"}}] 10 60 5 "made-up step"
     }
 }
+
+# feed_steps takes the steps of M26 and M28 with the least worst offset.
+# 2.2 uA at both corners, with 0.55 uA a finger of M26 and 1.1 uA of M28,
+# is met by two more fingers of M28 (two of M26 and one of M28 also meet it,
+# with a larger move). Offsets of 1.5 and -0.5 uA want 0.5 uA less, and one
+# finger of M26 (0.55 uA) leaves 1.05 uA at worst, in either order of the
+# corners.
+case sizer.feed_steps_least_worst {
+    lassign [::cosine::topology::feed_steps {{2.2e-6 0.55e-6 1.1e-6} {2.2e-6 0.55e-6 1.1e-6}} 9 9] \
+        d26 d28 worst
+    expect {$d26 == 0 && $d28 == 2} "steps $d26 and $d28, expected 0 and 2"
+    near "worst after the steps" [expr {$worst + 1e-9}] 1e-9 1e-3
+
+    foreach order {{{1.5e-6 0.55e-6 1.1e-6} {-0.5e-6 0.55e-6 1.1e-6}}
+                   {{-0.5e-6 0.55e-6 1.1e-6} {1.5e-6 0.55e-6 1.1e-6}}} {
+        lassign [::cosine::topology::feed_steps $order 9 9] d26 d28 worst
+        expect {$d26 == 1 && $d28 == 0} "steps $d26 and $d28 for $order, expected 1 and 0"
+        near "worst for $order" $worst 1.05e-6 1e-6
+    }
+}
+
+# No step leaves a device without a finger, and a zero offset moves nothing.
+case sizer.feed_steps_bounds {
+    lassign [::cosine::topology::feed_steps {{-5e-6 0.55e-6 1.1e-6}} 1 2] d26 d28
+    expect {$d26 == 0 && $d28 == -1} "steps $d26 and $d28 from one and two fingers"
+    lassign [::cosine::topology::feed_steps {{0.0 0.55e-6 1.1e-6} {0.0 0.5e-6 1e-6}} 9 9] d26 d28
+    expect {$d26 == 0 && $d28 == 0} "steps $d26 and $d28 for no offset"
+}
