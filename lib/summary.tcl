@@ -177,7 +177,7 @@ proc ::cosine::summary::timing_section {records} {
     set text [heading 2 {Run time}]
     append text "\n\n" [paragraph [list \
         "A full run builds the gm/ID and capacitance tables of both devices at all" \
-        "seven corners and the mismatch table. Its wall time on this machine is" \
+        "corners of the limits and the mismatch table. Its wall time on this machine is" \
         "given below for each recorded run, with the number of cores that" \
         "\`\`nproc\`\` gave and the commit that was run."]]
     set rows {}
