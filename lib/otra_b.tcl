@@ -775,13 +775,13 @@ proc ::cosine::topology::choose_replica {data sizes spec} {
             dict set sizes m33 [::cosine::topology::replica_stack $count $length $finger]
             ::cosine::sizer::least_margin $data $sizes $spec $skip
         }} $data $sizes $spec $length $finger $skip]
-        if {[catch {::cosine::sizer::best_step $trial $low $high 1 "M33"} count options]} {
+        if {[catch {::cosine::sizer::best_step $trial $low $high 1 "M33"} found options]} {
             if {[lrange [dict get $options -errorcode] 0 2] ne {COSINE SIZER INFEASIBLE}} {
-                return -options $options $count
+                return -options $options $found
             }
             continue
         }
-        set margin [::cosine::sizer::score $trial $count]
+        lassign $found count margin
         if {$best eq {} || $margin > [lindex $best 0]} {
             set best [list $margin $length $count]
         }

@@ -490,8 +490,8 @@ proc ::cosine::sizer::closed_loop {model spec} {
     return $result
 }
 
-# Harmonic distortion of the thd bench (gain 10, 0.4 Vpp at 1 MHz, OUT at
-# VREF + swing): M14's drain current is expanded in VSG around its point
+# Harmonic distortion of the thd bench (gain 10, 0.4 Vpp at 1 MHz) about
+# the operating point given, OUT at rest on VREF: M14's drain current is expanded in VSG around its point
 # as g1 v + g2 v^2 + g3 v^3, from the table by central differences. The
 # swing at Z that the closed loop needs for the output amplitude gives the
 # harmonic currents g2 vz^2 / 2 and g3 vz^3 / 4, which enter OUT and which
@@ -740,9 +740,9 @@ proc ::cosine::sizer::score {trial argument} {
     return [lindex $least 0]
 }
 
-# The whole step from low to high whose trial has the largest least margin:
-# a pass in coarse steps, then every step around the best. Ties go to the
-# lower step.
+# The whole step from low to high whose trial has the largest least margin,
+# and that margin: a pass in coarse steps, then every step around the best.
+# Ties go to the lower step.
 proc ::cosine::sizer::best_step {trial low high coarse what} {
     set scores [dict create]
     set candidates {}
@@ -772,7 +772,7 @@ proc ::cosine::sizer::best_step {trial low high coarse what} {
             lappend candidates $step
         }
     }
-    return $best
+    return [list $best [dict get $scores $best]]
 }
 
 # M14 sets Z = VDD - VSG14 and so shares the room between M27 above Z and

@@ -703,7 +703,7 @@ proc ::cosine::writer::fields {sizes conditions} {
             if {![dict exists $entry ng] || $name in $::cosine::topology::linear} {
                 continue
             }
-            set probe "@n.x$level.x$name.n[dict get $entry model]"
+            set probe "@n.x$level.[probed $name $entry].n[dict get $entry model]"
             lappend saturation [::format "let %-12s = %s\[vsat\]" sat_${level}_$name $probe]
             lappend columns sat_${level}_$name
         }

@@ -588,11 +588,12 @@ proc peak_at {top step} {
 case sizer.best_step_orders {
     foreach top {12 23 58} {
         set trial [list [namespace current]::peak_at $top]
-        set best [::cosine::sizer::best_step $trial 10 60 5 "a made-up step"]
+        lassign [::cosine::sizer::best_step $trial 10 60 5 "a made-up step"] best margin
         expect {$best == $top} "best step $best, expected $top"
+        expect {$margin == 0.0} "margin $margin at the best step, expected 0"
     }
     set plateau [list apply {{step} {list [expr {min(0.0, -abs($step - 30) * 1e-3 + 0.005)}]}}]
-    set best [::cosine::sizer::best_step $plateau 10 60 5 "a made-up step"]
+    lassign [::cosine::sizer::best_step $plateau 10 60 5 "a made-up step"] best
     expect {$best == 25} "best step of the plateau 25 to 35 is $best"
 }
 
