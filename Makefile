@@ -8,7 +8,7 @@ SHELL   := bash
 ROOT    := $(CURDIR)
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIG  := signoff/otra.toml
-BENCHES := op dc ac offset thd rin topgain thdc
+BENCHES := op dc ac offset inptied thd rin topgain thdc
 LEAVES  := unit_nmos unit_pmos
 TABLES  := build/tables/characterise.run
 CHARLIB := $(addprefix lib/,characterise.tcl grid.tcl limits.tcl pool.tcl wrdata.tcl)
@@ -86,20 +86,30 @@ sims: $(addprefix sim-,$(BENCHES))
 sim-offset: pdk
 	signoff sim $(CONFIG) offset --schematic --samples 30
 
+sim-inptied: pdk
+	signoff sim $(CONFIG) inptied --schematic --samples 30
+
 sim-%: pdk
 	signoff sim $(CONFIG) $* --schematic
 
-# Every bench at every corner with Cc taken out of the schematic, for the
-# design study of Cc. signoff sim exits non-zero when a row is missed, which
-# the study expects, so each exit status is logged and the loop goes on.
+# The design study of Cc. share runs the dc bench at every corner on the
+# schematic and on a copy without Cc, which it writes to build/study, and
+# prints the share of Cp that Cc sets; it exits 1 when that share is below
+# cc_share_target at a corner. Every bench then runs at every corner on the
+# copy. signoff sim exits non-zero when a row is missed, which the study
+# expects without Cc, so each exit status is logged and the loop goes on. The
+# target exits with the status of share.
 study-cc: pdk
 	mkdir -p build/study
-	grep -q '^xcc ' design/otra/otra.spice || { echo "study-cc: the schematic has no xcc" >&2; exit 1; }
-	grep -v '^xcc ' design/otra/otra.spice > build/study/otra_nocc.spice
+	tclsh bin/cosine-gain share otra 2>&1 | tee build/study/share.txt; \
+	share=$${PIPESTATUS[0]}; \
+	test -s build/study/otra_nocc.spice || exit 1; \
 	for bench in $(BENCHES); do \
 	    signoff sim $(CONFIG) $$bench --schematic -D schematic=build/study/otra_nocc.spice; \
 	    echo "study-cc: $$bench exited $$?"; \
-	done 2>&1 | tee build/study/nocc.txt
+	done 2>&1 | tee build/study/nocc.txt; \
+	echo "study-cc: share exited $$share"; \
+	exit $$share
 
 # ------------------------------------------------------------------------------
 # Own tests

@@ -222,17 +222,21 @@ proc ::cosine::compare::fields {bench line where} {
     return [lmap field [split $rest ,] {string trim $field}]
 }
 
-# Figures of a line such as "dc tt: rm_db=127.48, rm_fo=1.5375e+05".
-proc ::cosine::compare::parse_line {bench line} {
+# Figures of a line such as "dc tt: rm_db=127.48, rm_fo=1.5375e+05", at the
+# comparison's corner unless another is named.
+proc ::cosine::compare::parse_line {bench line {where {}}} {
     variable corner
+    if {$where eq {}} {
+        set where $corner
+    }
     set figures [dict create]
-    foreach field [fields $bench $line $corner] {
+    foreach field [fields $bench $line $where] {
         if {![regexp {^([A-Za-z_][A-Za-z0-9_]*)=(\S+)$} $field -> name value]
             || ![number $value]} {
-            fail "$bench: field \"$field\" of the $bench $corner line is not name=number"
+            fail "$bench: field \"$field\" of the $bench $where line is not name=number"
         }
         if {[dict exists $figures $name]} {
-            fail "$bench: figure $name appears twice on the $bench $corner line"
+            fail "$bench: figure $name appears twice on the $bench $where line"
         }
         dict set figures $name $value
     }

@@ -38,6 +38,10 @@ namespace eval ::cosine::writer {
             {otra offset bench: input offset current and voltage}
             {offset current through Rf and V(INN) - VREF}
         }
+        inptied {
+            {otra inptied bench: offset with INP tied to VREF}
+            {offset current and V(INN) - VREF, INP on VREF}
+        }
         thd {
             {otra thd bench: distortion at 0.4 Vpp output, gain 10}
             {harmonic distortion at 1 MHz}
@@ -274,6 +278,43 @@ let vout = v(out)
 let vinn = v(inn)
 let vref = v(vref)
 wrdata offset.dat vout vinn vref
+.endc
+
+.end
+}
+
+set ::cosine::writer::bodies(inptied) {* The pin table leaves INP open or fed from a high-impedance source. This
+* bench ties it to VREF, as an offset connection of a current-feedback
+* amplifier would, to show the offset that the tie brings ("Design review of
+* the OTRA plan", finding 22). No row of the limits reads it. It writes the
+* columns of the offset bench, so the offset measurement reads it, and adds
+* the current that flows from VREF into INP through the tie.
+
+.param rf = @RF@
+
+* supplies and bias
+vdd   vdd   0     {vdd}
+vref  vref  0     {vdd/2}
+ib    0     ibias @IB@
+
+* Rf from OUT to INN, INP on VREF through a 0 V source, no R1
+xdut  inp inn out vref ibias vdd 0 otra
+vtie  vref  inp   0
+rf    out   inn   {rf}
+rl    out   vref  @RLOAD@
+cl    out   0     @CLOAD@
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+let vout = v(out)
+let vinn = v(inn)
+let vref = v(vref)
+let iinp = i(vtie)
+wrdata offset.dat vout vinn vref iinp
+echo "iinp = $&iinp"
 .endc
 
 .end

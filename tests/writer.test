@@ -6,12 +6,12 @@ source [file join $root lib writer.tcl]
 
 variable hand_sizes  [file join $cases hand.sizes]
 variable hand_folder [file join $cases hand]
-variable hand_benches {op dc ac offset thd rin topgain thdc}
+variable hand_benches {op dc ac offset inptied thd rin topgain thdc}
 
 # Bench conditions of the testbenches in the hand folder. The dc, ac, thd and
 # rin decks there were typed by hand, and ac.sp was edited by hand when the
-# load became the parameter cload. The op, offset, topgain and thdc decks were
-# written by cosine-gain netlist from the revision B hand.sizes.
+# load became the parameter cload. The op, offset, inptied, topgain and thdc
+# decks were written by cosine-gain netlist from the revision B hand.sizes.
 variable hand_conditions {rf 20e3 r1_gain1 20e3 r1_gain10 2e3 rload 10e3 cload 1e-12
                           swing 0.2 rf_top 64e3 r1_top 1e3}
 

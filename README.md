@@ -152,9 +152,10 @@ A target that is missed (the top-code gain error, the input offset voltage
 and the share of Cp that Cc sets) is printed with its corners, and does not
 stop it.
 The rules and the design study are given in `doc/sizing.rst`. `netlist`
-writes `design/otra/otra.spice` and the eight testbenches in `bench/otra/`
+writes `design/otra/otra.spice` and the nine testbenches in `bench/otra/`
 from the sizes (op, dc, ac, offset, thd and rin for the rows of the limits,
-topgain and thdc for the own rows), and refuses a finger over 10 um and an
+topgain and thdc for the own rows, and inptied with INP tied to VREF for the
+datasheet), and refuses a finger over 10 um and an
 `m=` on a subcircuit of the project. `compare` runs the dc, ac, rin, offset
 and topgain testbenches at tt on the schematic, and the offset testbench
 with 30 mismatch samples, through `signoff sim`. It holds Ro, Cp, fo, both
