@@ -869,12 +869,90 @@ proc ::cosine::topology::feed_steps {points fingers26 fingers28} {
     return [lrange $best 0 2]
 }
 
+# M15 feeds M3, and V(INN) - VREF is VGS3 - VGS2 at the operating point.
+# M3 has VDS = VGS3 while M2 sits at F - INN, and M15 copies M24 at
+# VSD = VDD - G, so a whole copy of the feed units leaves V(INN) 0 to 10 mV
+# above VREF over the corners, most at the hot fast ones. Fewer fingers of
+# M15 lower VGS3 at every corner, so the count is moved, within a quarter of
+# the copy, to the one with the least worst |V(INN) - VREF| over the
+# corners. The search steps one finger at a time from the copy in each
+# direction while the worst falls.
+proc ::cosine::topology::trim_m3_feed {data sizes spec} {
+    set finger [dict get $spec finger]
+    set copy [dict get $sizes m15 ng]
+    set reach [expr {max(1, $copy / 4)}]
+    set tried [list [list 0 [vos_worst $data $sizes $spec]]]
+    foreach direction {-1 1} {
+        set previous [lindex $tried 0 1]
+        for {set step $direction} {abs($step) <= $reach && $copy + $step >= 1} \
+            {incr step $direction} {
+            set trial $sizes
+            dict set trial m15 [::cosine::sizer::transistor m15 [expr {$copy + $step}] \
+                                    [dict get $sizes m15 l] $finger]
+            set worst [vos_worst $data $trial $spec]
+            lappend tried [list $step $worst]
+            if {$worst >= $previous} {
+                break
+            }
+            set previous $worst
+        }
+    }
+    lassign [vos_step $tried] step
+    dict set sizes m15 [::cosine::sizer::transistor m15 [expr {$copy + $step}] \
+                            [dict get $sizes m15 l] $finger]
+    return $sizes
+}
+
+# M15 as the whole copy of the diode M24 that the feed units give.
+proc ::cosine::topology::m3_feed_copy {sizes spec} {
+    set count [::cosine::sizer::whole "units of feed" [dict get $spec units feed]]
+    dict set sizes m15 [::cosine::sizer::transistor m15 [expr {$count * [dict get $sizes m24 ng]}] \
+                            [dict get $sizes m15 l] [dict get $spec finger]]
+    return $sizes
+}
+
+# worst predicted |V(INN) - VREF| over the corners, OUT at rest
+proc ::cosine::topology::vos_worst {data sizes spec} {
+    set worst 0.0
+    foreach name [dict keys [dict get $data corners]] {
+        set context [::cosine::sizer::context $data $name $sizes]
+        set op [::cosine::sizer::operating_point $context $sizes $spec]
+        set worst [expr {max($worst, abs([dict get $op vos_sys]))}]
+    }
+    return $worst
+}
+
+# Of the steps tried, each a pair of step and worst |V(INN) - VREF|, the one
+# with the least worst. Worsts within 1 uV are equal, and of equal worsts the
+# smaller move is kept. Gives the step and its worst.
+proc ::cosine::topology::vos_step {tried} {
+    if {[llength $tried] == 0} {
+        ::cosine::sizer::fail "no count of M15 was tried"
+    }
+    set best {}
+    foreach pair $tried {
+        lassign $pair step worst
+        if {$best eq {} || $worst < [lindex $best 1] - 1e-6
+            || (abs($worst - [lindex $best 1]) <= 1e-6 && abs($step) < abs([lindex $best 0]))} {
+            set best [list $step $worst]
+        }
+    }
+    return $best
+}
+
 # Steps of the sizing after the first sizes, for a given M14: the level,
-# the shift, the replica and the feed trim, in that order, since RL moves D1
-# and F, which RS and M33 see, and all of them move the offset.
+# the shift, the replica, the feed trim of F and the feed of M3, in that
+# order, since RL moves D1 and F, which RS and M33 see, and all of them move
+# the offset. The feed trim is made with M15 at its whole copy, and the feed
+# of M3 is trimmed last from that copy, so each M14 tried is settled from
+# the same start. The M3 trim moves V(INN) - VREF, which enters the offset
+# only through Rf (4 mV is 0.2 uA). Made before the feed trim, it let that
+# trim trade M26 against M28 by several fingers (M26 from 9 to 1 and M28
+# from 9 to 13 in a trial sizing), each step for a small gain in the worst.
 proc ::cosine::topology::settle {data sizes spec} {
     set sizes [choose_level $data $sizes $spec]
     set sizes [choose_shift $data $sizes $spec]
     set sizes [choose_replica $data $sizes $spec]
-    return [trim_feed $data $sizes $spec]
+    set sizes [trim_feed $data [m3_feed_copy $sizes $spec] $spec]
+    return [trim_m3_feed $data $sizes $spec]
 }

@@ -631,3 +631,30 @@ case sizer.feed_steps_bounds {
     lassign [::cosine::topology::feed_steps {{0.0 0.55e-6 1.1e-6} {0.0 0.5e-6 1e-6}} 9 9] d26 d28
     expect {$d26 == 0 && $d28 == 0} "steps $d26 and $d28 for no offset"
 }
+
+# vos_step takes the M15 step with the least worst |V(INN) - VREF|: -5
+# fingers at 4.5 mV against 5.0 mV at -4 and 9.9 mV at the copy, in either
+# order of the steps tried.
+case sizer.vos_step_least_worst {
+    foreach tried {{{0 9.9e-3} {-4 5.0e-3} {-5 4.5e-3} {1 11.0e-3}}
+                   {{1 11.0e-3} {-5 4.5e-3} {-4 5.0e-3} {0 9.9e-3}}} {
+        lassign [::cosine::topology::vos_step $tried] step worst
+        expect {$step == -5} "step $step for $tried, expected -5"
+        near "worst for $tried" $worst 4.5e-3 1e-9
+    }
+}
+
+# Worsts within 1 uV are equal and the smaller move is kept; 2 uV apart they
+# are not.
+case sizer.vos_step_ties {
+    lassign [::cosine::topology::vos_step {{-3 4.0000e-3} {-2 4.0009e-3}}] step
+    expect {$step == -2} "step $step for worsts 0.9 uV apart, expected -2"
+    lassign [::cosine::topology::vos_step {{-3 4.000e-3} {-2 4.002e-3}}] step
+    expect {$step == -3} "step $step for worsts 2 uV apart, expected -3"
+}
+
+case sizer.vos_step_none {
+    fails_with {COSINE SIZER} "no count of M15 was tried" {
+        ::cosine::topology::vos_step {}
+    }
+}

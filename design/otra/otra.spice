@@ -60,7 +60,7 @@ xm2   F     G     INN  VSS  sg13_lv_nmos w=230u l=2u   ng=23
 * mismatch would make it negative.
 
 xm24  PB    PB    VDD  VDD  sg13_lv_pmos w=100u l=2u   ng=10
-xm15  G     PB    VDD  VDD  sg13_lv_pmos w=400u l=2u   ng=40
+xm15  G     PB    VDD  VDD  sg13_lv_pmos w=350u l=2u   ng=35
 
 * ------------------------------------------------------------------------------
 * Differencing mirror and fold
