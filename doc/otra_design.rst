@@ -5,38 +5,33 @@ OTRA for a single 1.2 V supply
 1. Description
 ==============
 
-This datasheet describes revision A, whose M2 drains into Z, with the
-figures of the commits that it names. The committed design is revision B
-(architecture, Sections 2.2 to 2.4), sized as given in "Sizing of the
-OTRA", Sections 3 to 6. Its own datasheet is not written yet.
-
 The OTRA is an operational transresistance amplifier for one 1.2 V supply
 (1.14 V to 1.26 V) on IHP SG13G2. Both inputs are low-impedance current inputs
 held at VREF = VDD/2, and the output follows
 V(OUT) = VREF + Rm (I+ - I-). In an inverting amplifier with Rf from OUT to
 INN and R1 from the source to INN, the gain is set by Rf/R1. The bandwidth
 is set by Cp, Rf and the input resistance Rin, and falls by the factor
-(Rf + 11 Rin) / (Rf + 2 Rin) from gain 1 to gain 10. With Rin of 0.97 to
-1.38 kohm that factor is 1.43 to 1.57 (Section 6), where a voltage amplifier
+(Rf + 11 Rin) / (Rf + 2 Rin) from gain 1 to gain 10. With Rin of 0.81 to
+1.17 kohm that factor is 1.43 to 1.61 (Section 6), where a voltage amplifier
 of fixed gain-bandwidth product would lose a factor of 5.5.
 
 The circuit follows the modified OTRA of "A Modified CMOS Realization of the
 Operational Transresistance Amplifier (OTRA)", Section 3. A differential
-current conveyor of the NMOS input devices M1 to M3, the NMOS mirror M8 to M11
-and the PMOS differencing mirror M12 and M13 is followed by the PMOS
-common-source stage M14. The reference design runs from +-1.5 V. At 1.2 V the
-node Z between the mirror and M14 has a window of about 0.16 V, while the VSG
-of M14 moves by 0.2 V over the corners. The mirror is therefore a
-level-shifted loop whose input drain is set by a replica of the output stage,
-and the PMOS mirror is not diode-connected.
+current conveyor of the NMOS input devices M1 to M3, the NMOS mirror M8 to
+M11 and the PMOS differencing mirror M12 and M13 is followed by the PMOS
+common-source stage M14 with Miller compensation Cc. The reference design
+runs from +-1.5 V. At 1.2 V the design is revision B, in which the INN path
+is folded: M2 and M13 drain into a low-impedance node F, and a PMOS cascode
+passes the difference current into the high-impedance node Z, which an NMOS
+cascode loads from below. Section 9 describes revision A, which it replaced.
 
-The block holds no ideal element. It is built from sg13_lv_nmos,
-sg13_lv_pmos, one rppd resistor and two cap_cmim capacitors. Every device is
-sized by ``cosine-gain size otra`` from the design intent and the device
-tables, and the schematic ``design/otra/otra.spice`` is written from those
-sizes by ``cosine-gain netlist otra``. The sizing rules are given in "Sizing
-of the OTRA". Section 4 gives the calculation behind the sizes, and Section 7
-the hand design that the sizer took over.
+The block holds no ideal element. It is built from 32 sg13_lv_nmos and
+sg13_lv_pmos transistors (M33 counted as its five series devices), two rppd
+resistors and two cap_cmim capacitors. Every device is sized by
+``cosine-gain size otra`` from the design intent and the device tables, and
+the schematic ``design/otra/otra.spice`` is written from those sizes by
+``cosine-gain netlist otra`` ("Sizing of the OTRA"). No layout is drawn yet,
+so every figure here is from the schematic and none is signed off.
 
 2. Pins
 =======
@@ -47,10 +42,14 @@ chip's reference buffer and bias generator.
 =====  ==============  ===================================================
 Pin    Direction       Function
 =====  ==============  ===================================================
-INP    current input   non-inverting input, virtual ground at VREF
+INP    current input   non-inverting input; left open or fed from a
+                       high-impedance source, since INP tied to VREF draws
+                       up to 5 uA of ioffset (Section 8)
 INN    current input   inverting input, virtual ground at VREF
-OUT    output          V(OUT) = VREF + Rm (I+ - I-)
-VREF   reference       VDD/2, carries only mismatch and bias error current
+OUT    output          V(OUT) = VREF + Rm (I+ - I-), load at most 10 kohm
+                       in parallel with 2 pF
+VREF   reference       VDD/2; the block draws 3.2 to 5.2 uA from it
+                       (M9 sinks more than M3 feeds)
 IBIAS  bias            IB = 40 uA sourced into the pin
 VDD    supply          1.14 V to 1.26 V
 VSS    supply          ground and substrate
@@ -65,462 +64,483 @@ VSS    supply          ground and substrate
 M3 is diode-connected with its source on VREF, so the common gate G settles
 one VGS above VREF, and M1 and M2 copy that VGS onto INP and INN. The sinks
 M10 and M11 pull IB from INP and INN, so M1 and M2 each carry IB plus the
-input current. M12 takes the drain current of M1 and M13 copies it into Z,
-where M2 draws its own current, so the difference I- minus I+ flows into Z.
-M14 drives OUT from Z and M22 is its current-source load. Cc (cap_cmim) runs
-from OUT to Z.
+input current. M12 takes the drain current of M1, and M13 copies it into F,
+where M2 draws its own current. F is fed by M16, M26 and M28 as well, and
+the cascode M27 passes what is left of it into Z, so the difference
+I- minus I+ reaches Z through M27. The NMOS cascode M30 over the sinks M18
+and M29 (node X) loads Z from below. Z therefore carries only cascoded
+current-source outputs, and its resistance no longer depends on the
+resistance at INN. M14 drives OUT from Z, M22 is its current-source load,
+and Cc (cap_cmim, 16 um by 16 um) runs from OUT to Z.
 
-3.2 Level-shifted mirror
-------------------------
+3.2 Level of D1 and F
+---------------------
 
-A diode-connected M12 would hold the drain of M1 (D1) at VDD - VSG12. With
-the present M12 that is 0.676 V at ss_cold_low (node P in Section 4.2),
-106 mV above VREF and about the VDSsat of M1, so M1 would lose its margin at
-the cold corners. Instead, the common-gate device M16 holds D1 at
-VBC + VSG16 and passes the surplus current of M12 into P2, one RS drop below
-the mirror gate P. The loop D1, M16, P2, RS, P, M12 settles where M12
-carries the current of M1 plus the 5 uA of M16.
+M12 is not diode-connected. The common-gate device M16 holds D1 at
+VBC + VSG16 and passes the surplus current of M12 into P2, one drop of RS
+(rppd, bypassed by Cs) below the mirror gate P. VBC comes from M20 on the
+node R, which RL holds a fixed drop of the M21 current below VDD. M27 runs
+at the current density of M16 with the same gate, so F sits on D1, and M12
+and M13 see the same VSD (VSD12 - VSD13 within -1.2 and +0.1 mV, Section
+5). M1 and M2 then also see the same VDS.
 
-VBC comes from a replica of the output stage. M19 runs at the current
-density of M14, so its drain R sits at the level of Z (VDD - VSG14), and M20
-matches M16, so D1 lands on R. M12 and M13 therefore see equal VSD at every
-corner. RS (rppd, 93 um by 1 um) carries the 5.6 to 5.9 uA of M25 and holds
-P2 0.12 to 0.15 V below P in the op run of Section 5, which keeps M16
-saturated when VSG12 is close to VSG14.
+3.3 Cascode at Z and its bias
+-----------------------------
 
-M16 and M25 add 5 uA each to the current that M17 sinks from P2. M18 and M26
-put the same pair of currents on Z, so both sides of the mirror carry equal
-extra currents and the difference at Z stays I- minus I+.
+Z is bounded by the saturation of M27 above and of M30 and the sinks below,
+so it can sit anywhere from about 0.5 V to 0.8 V, and M14 runs in moderate
+inversion at a small width. M30 takes its gate VNC from M32, a replica of
+M30 at the same current density, stacked on M33 (five 10 um by 4 um
+transistors in series with their gates on VNC), which M31 feeds with one
+bias unit. VNC therefore follows VGS30 with temperature, and X is held
+where the sinks M18 and M29 keep their margin while M30 keeps its own.
 
-3.3 Feed of M3
+3.4 Feed of M3
 --------------
 
-M15 feeds M3 with four times the current of the diode M24 (43.8 uA at tt in
-the op run of Section 5), and M23 biases M24 from the IB mirror. M15 is not
-driven from P. A copy of the M12 current would cancel the resistance into INP
-(1/gm1 - 1/gm3), and a mismatch between M1 and M3 would make it negative. An
-uncommitted trial on the hand design with M15 on P read 73 ohm into INP at
-1 MHz and tt.
+M15 feeds M3 from PB, the gate of the bias diode M24, and M23 biases M24 from
+the IB mirror. M15 is not driven from P, because a copy of the M12 current
+would cancel the resistance into INP (1/gm1 - 1/gm3), and a mismatch between
+M1 and M3 would make it negative. The input offset voltage V(INN) - VREF is
+VGS3 - VGS2. M3 has VDS equal to its own VGS while M2 sits at F - INN, so
+with M15 at four whole copies of M24, V(INN) rested -0.4 to +9.7 mV from
+VREF in the op testbench at commit 6724575, most at the hot fast corners. The sizer therefore trims M15 to the finger
+count with the least worst V(INN) - VREF over the corners, 35 fingers in
+place of 40, which leaves -4.4 to +4.2 mV (Section 5).
 
 4. Sizing calculation
 =====================
 
 The device points below (drain current, gm/ID, VDS - VDSsat and node
-voltages) were read from the PSP operating point of the op testbench, which
-prints them for every device, in the run of Section 6 at commit e9ff1e2. The
-drain currents, gm/ID and node voltages are those of the copy of the
-amplifier at rest, and the margins those of the three copies that hold OUT
-at VREF - 0.2 V, at VREF and at VREF + 0.2 V. The sizer makes the same
-calculation from the device tables at all seven corners without a simulation
-("Sizing of the OTRA", Sections 3 and 4). The steps that led to the present
-sizes are listed in Section 7.
+voltages) were read from the PSP operating point of the op testbench in the
+run of Section 6 at commit 1786b03. The drain currents, gm/ID and node
+voltages are those of the copy of the amplifier at rest, and the margins
+those of the three copies that hold OUT at VREF - 0.2 V, at VREF and at
+VREF + 0.2 V. The sizer makes the same calculation from the device tables at
+all eight corners without a simulation ("Sizing of the OTRA", Sections 3 and
+4).
 
 4.1 Input resistance and bias current
 -------------------------------------
 
-The closed-loop bandwidth falls as 1/(Rf + Rin (1 + Rf/R1)), so the ratio of
-the bandwidths at gain 1 and gain 10 is (20k + 11 Rin) / (20k + 2 Rin). The
-row bw_ratio <= 2 needs Rin < 2.86 kohm, and Rin near 1.5 kohm keeps the
-ratio near 1.6. Into INP, Rin is close to 1/(gm1 + gmb1). M1 to M3 are placed
-in weak inversion, where gm/ID is 20.0 to 20.4 at 85 C and 27.8 to 28.1 at
--20 C, so IB = 40 uA gives gm1 of 0.84 to 0.87 mS at the hot corners, and
-rin_inp is 0.73 to 1.02 kohm over the corners. At tt, gm1 = 24.0 x 42.4 uA =
-1.02 mS, so 1/gm1 is 0.98 kohm against the measured rin_inp of 853 ohm. The
-resistance into INN is higher, 0.97 to 1.38 kohm, because the drain of M2 is
-the high-impedance node Z.
-
-The ratio follows the measured input resistance of INN at 1 MHz. At tt,
-rin_inn = 1137 ohm gives (20k + 11 x 1137) / (20k + 2 x 1137) = 1.46 against
-1.49 measured, and at sf_hot_low 1377 ohm gives 1.54 against 1.57. The
-relation reads 1.5 to 2.4 % below the measured ratio at every corner.
-
-M1 to M3 are 230 um by 2 um in 23 fingers, the width at which the input
-group reaches its gm/ID of 24.5 at tt in the tables. The long channel keeps
-the VGS of M3 close to that of M2 when their VDS differ, and the area of
-460 um2 keeps their VT mismatch at 0.25 mV (sigma of the pair).
+The ratio of the bandwidths at gain 1 and gain 10 is about
+(20k + 11 Rin) / (20k + 2 Rin), so the row bw_ratio <= 2 needs
+Rin < 2.86 kohm. Into INP, Rin is close to 1/(gm1 + gmb1). M1 to M3 are
+230 um by 2 um in 23 fingers, in weak inversion, where gm/ID is 20.1 to 20.3
+at 85 C and 28.0 to 28.2 at -20 C. At tt, gm1 = 24.0 x 42.4 uA = 1.02 mS, so
+1/gm1 is 983 ohm against the measured rin_inp of 818 ohm, the difference
+being the body effect. The resistance into INN at 1 MHz is higher, 0.81 to
+1.17 kohm, and sets the bandwidth ratio of 1.43 to 1.61.
 
 4.2 Headroom
 ------------
 
-Every saturated transistor must keep VDS - VDSsat >= 50 mV at every corner.
-The floor is held with OUT at VREF - 0.2 V, at VREF and at VREF + 0.2 V, the
-ends and the centre of the 0.4 Vpp swing of the thd testbench, and the
-headroom row takes the least margin of the three levels. Most binding
-constraints are on Z = VDD - VSG14. Z falls as OUT rises, because M14 then
-carries more current into the load and Rf. The constraints are listed below.
+Every saturated transistor must keep VDS - VDSsat >= 50 mV at every corner
+and at the three output levels. Z shares the room between M27 above it
+(F - Z) and M30 below it (Z - X), and falls as OUT rises, because M14 then
+carries more current into the load and Rf. The binding devices are listed
+below.
 
-* M2 needs Z - V(INN) >= VDSsat2 + 50 mV, which binds at ss_cold_low with
-  OUT at VREF + 0.2 V, where VREF is 0.57 V and VSG14 is largest. M2 keeps
-  50.9 mV there, the least margin of the design.
-* M13 and M26, whose drains sit on Z, need VDD - Z = VSG14 >= VDSsat + 50 mV,
-  which binds at the hot corners with OUT at VREF - 0.2 V, where VSG14 is
-  smallest. M13 keeps 57.8 mV at ff_hot_high and 57.5 mV at ff_hot_low, and
-  M26 keeps 59.2 mV and 59.0 mV.
-* M16 needs VSG12 - VSG14 + V(RS) >= VDSsat16 + 50 mV. Its margin does not
-  move with OUT, and it is the least at tt (95.1 mV) and at ss_cold_high
-  (84.9 mV).
-
-The diode M3 does not depend on OUT either. It sets the least margin at
-ff_hot_low (56.5 mV), where its VDS (equal to its VGS) is only 0.20 V.
-
-M14 is therefore wide and in deep weak inversion (1000 um by 0.3 um, 100
-fingers, gm/ID 23.2 to 33.3). Its load M22 is set to 80 uA rather than 100 uA,
-which lowers VSG14 without adding gate capacitance. M14 carries 84.5 to
-88.0 uA in the copy at rest, the current above 80 uA coming mostly from the
-output conductance of M22. The sizer passes over every width of M14 whose Cp
-leaves bw_gain10 or bw_ratio outside their margins even with the smallest Cc.
-Of the remaining widths it takes the finger count with the largest least
-margin over the seven corners and the three output levels. M12 and M13 are
-390 um by 2 um and run at a gm/ID of 16.3 at 85 C to 21.1 at -20 C. The mirror
-is sized at a gm/ID of 19 and the feed and shift groups at 20 at tt, which
-keeps the VDSsat of M13 and M26 on Z low. M1 to M3 are wide for a low VDSsat
-at -20 C. The shift V(RS) relieves M16 from the M12 and M14 trade, and RS is
-sized to keep 80 mV on M16 at every corner in the prediction. The op testbench
-reads 79.9 to 109.2 mV on M16.
+* M18 and M29, the sinks at X, keep 51.9 mV at ss_cold_low with OUT at
+  VREF + 0.2 V.
+* M3, whose VDS is its own VGS, keeps 51.5 mV at ff_hot_low and 57.9 mV at
+  ff_hot_high, at every output level.
+* M12, M13, M26 and M28, whose VSD is the drop of RL, keep 61.7 to 64 mV at
+  ss_hot_low, where the rppd corner makes that drop smallest.
+* M30 keeps 66.2 mV at ss_hot_low with OUT at VREF + 0.2 V.
 
 The node voltages of the copy at rest are given in the following table.
 
-=============  =======  =======  =======  =======  =======  =======  =======
-Node (V)       tt       ss_cl    ff_hh    ff_hl    ss_ch    sf_hl    fs_cl
-=============  =======  =======  =======  =======  =======  =======  =======
-G              0.873    0.906    0.832    0.765    0.972    0.820    0.850
-D1             0.872    0.732    1.032    0.912    0.851    0.888    0.754
-Z              0.871    0.727    1.034    0.914    0.847    0.890    0.750
-R              0.872    0.730    1.033    0.914    0.849    0.890    0.753
-P              0.805    0.676    0.949    0.830    0.795    0.806    0.699
-P2             0.667    0.529    0.821    0.676    0.672    0.668    0.562
-=============  =======  =======  =======  =======  =======  =======  =======
+=============  =======  =======  =======  =======  =======  =======  =======  =======
+Node (V)       tt       ss_cl    ff_hh    ff_hl    ss_ch    sf_hl    fs_cl    ss_hl
+=============  =======  =======  =======  =======  =======  =======  =======  =======
+G              0.867    0.901    0.826    0.759    0.968    0.814    0.845    0.832
+D1             0.968    0.898    1.042    0.881    1.054    0.907    0.914    0.933
+F              0.968    0.898    1.041    0.881    1.053    0.907    0.914    0.932
+Z              0.645    0.529    0.775    0.655    0.650    0.630    0.551    0.554
+X              0.262    0.212    0.323    0.315    0.220    0.309    0.220    0.302
+VNC            0.561    0.578    0.553    0.549    0.582    0.606    0.521    0.623
+XR             0.252    0.208    0.308    0.305    0.211    0.302    0.213    0.299
+P              0.804    0.675    0.949    0.830    0.794    0.806    0.698    0.733
+P2             0.660    0.522    0.816    0.670    0.666    0.662    0.555    0.606
+VBC            0.592    0.444    0.761    0.594    0.604    0.601    0.485    0.560
+R              0.970    0.899    1.044    0.883    1.055    0.909    0.915    0.934
+PB             0.810    0.681    0.955    0.836    0.800    0.812    0.704    0.741
+=============  =======  =======  =======  =======  =======  =======  =======  =======
 
 The corner names are shortened: ss_cl is ss_cold_low, ff_hh is ff_hot_high,
-ff_hl is ff_hot_low, ss_ch is ss_cold_high, sf_hl is sf_hot_low and fs_cl is
-fs_cold_low. Z swings by 0.31 V over the corners and D1 follows it within
-5 mV.
+ff_hl is ff_hot_low, ss_ch is ss_cold_high, sf_hl is sf_hot_low, fs_cl is
+fs_cold_low and ss_hl is ss_hot_low. F follows D1 within 1.1 mV, and XR, the
+node of the replica, follows X within 16 mV.
 
 4.3 Transresistance and bandwidth
 ---------------------------------
 
 The DC transresistance is Rz A14, with A14 = gm14 (10 kohm || ro14 || ro22).
-Rz is the parallel resistance of every device on Z, which is ro13, ro18, ro26
-and the common-gate M2 over M11. The cascode of M2 adds little. The sizer's
-prediction at commit e9ff1e2 gives Rz = 155 kohm and A14 = 18.1 at tt, so
-Rz A14 = 2.80 Mohm against the measured Ro of 2.78 Mohm (128.9 dBohm). Over
-the corners it gives Rz of 119 to 159 kohm and A14 of 15.5 to 20.9. The
-relation Rm = 1/(2 lambda IB) of "Operational Transresistance Amplifier Using
-CMOS Technology", equation 2, assumes simple mirrors on both sides of Z and
-does not describe this circuit. The sizer prints it beside its prediction,
-where it reads 21 to 28 kohm.
+Rz is the parallel resistance of the two cascoded outputs at Z, M27 over F
+and M30 over X. The sizer's prediction gives Rz of 2.13 to 2.57 Mohm and A14
+of 7.5 to 8.9, and the measured Ro is 148.6 to 150.7 dBohm (27 to 34 Mohm).
+The relation Rm = 1/(2 lambda IB) of "Operational Transresistance
+Amplifier Using CMOS Technology", equation 2, assumes simple mirrors on both
+sides of Z and reads 23 to 28 kohm. The sizer prints it beside its own
+figure.
 
 Cp is measured as 1/(2 pi fo Ro) from the DC transresistance and its -3 dB
-frequency, and is 0.47 to 0.52 pF over the corners. Cc is 2.1 um by 2.1 um
-of cap_cmim. With Ca = 1.5 fF/um2 and Cf = 0.04 fF/um at tt, the relation
-C = Ca W L + Cf 2 (W + L) gives 6.95 fF. Cp is set by the gate-drain
-capacitance of M14 (Cgd14, mostly overlap, 0.36 pF at tt in the prediction)
-and by the capacitance at Z divided by A14. Cc sets 1.35 to 1.71 % of Cp over
-the corners (the cc_share column of the prediction), against 15.2 to 18.5 %
-for the 7 um by 7 um Cc of commit 5eff0bd. Cc takes what the bandwidth
-margin leaves of Cp, and the wider M14, sized for the headroom at both ends
-of the swing, takes most of that margin. The sizings that were tried for a
-larger share are listed in "Sizing of the OTRA", Section 8.4. On a copy of
-the schematic without Cc, run with ``make study-cc`` at commit e9ff1e2, the
-dc testbench read a Cp 6.4 to 8.2 fF lower than with Cc.
+frequency, and is 451 to 551 fF over the corners. It is
+(Cc + Cgd14)(1 + 1/A14) + C1/A14, where Cc is 348 to 425 fF (its cap_cmim
+corner), Cgd14 about 16 fF and C1, the capacitance at Z, about 0.30 pF.
+Cc sets 87.1 to 89.8 % of the measured Cp (Section 7).
 
-The sizer predicts the bandwidths from the two-pole closed loop, a node model
-of INN, Z and OUT that it solves over the frequency sweeps of the
-testbenches. The single-pole estimate 1/(2 pi Cp (Rf + Rin (1 + Rf/R1))) was
-1.5 times below the measured bandwidth on the hand design at commit 8dacdda
-and is not used. The prediction at tt is compared with the measurement
-below, as ``cosine-gain compare otra`` printed it at commit e9ff1e2. The
-comparison holds each ratio within a factor of sqrt(2).
+The sizer predicts the bandwidths from a node model of INN, F, Z, OUT, VBC
+and IBIAS, solved over the frequency sweeps of the testbenches. Its
+prediction at tt is compared with the measurement below, as
+``cosine-gain compare otra`` printed it at commit 1786b03. The comparison
+holds each ratio within a factor of sqrt(2).
 
-=========  ==========  ==========  ======
-Figure     Predicted   Measured    Ratio
-=========  ==========  ==========  ======
-Ro         2.782 Mohm  2.780 Mohm  1.001
-Cp         491 fF      497 fF      0.988
-fo         116.6 kHz   115.4 kHz   1.011
-bw_gain1   20.21 MHz   20.69 MHz   0.976
-bw_gain10  13.34 MHz   13.89 MHz   0.961
-rin_inp    861 ohm     853 ohm     1.010
-rin_inn    1145 ohm    1137 ohm    1.007
-vos_sys    1.418 mV    1.448 mV    0.980
-vos_worst  2.604 mV    2.381 mV    1.094
-top_error  -1.490 dB   -1.488 dB   1.001
-=========  ==========  ==========  ======
+==========  ==========  ==========  ======
+Figure      Predicted   Measured    Ratio
+==========  ==========  ==========  ======
+Ro          32.58 Mohm  32.51 Mohm  1.002
+Cp          426 fF      500 fF      0.852
+fo          11.47 kHz   9.79 kHz    1.171
+bw_gain1    23.43 MHz   23.23 MHz   1.008
+bw_gain10   14.49 MHz   15.37 MHz   0.943
+rin_inp     865 ohm     818 ohm     1.057
+rin_inn     1036 ohm    953 ohm     1.087
+vos_sys     -0.640 mV   -0.641 mV   0.999
+vos_worst   1.706 mV    1.823 mV    0.936
+ioff_sigma  0.224 uA    0.308 uA    0.727
+top_error   -0.047 dB   -0.047 dB   0.995
+==========  ==========  ==========  ======
 
 The measured vos_sys is V(INN) - VREF of the offset testbench without
-mismatch, and the measured vos_worst adds 3 sigma of its 30 mismatch samples
-to the magnitude of vos_sys. top_error is held against the gain error with
-OUT centred. The bandwidths are predicted 2 to 4 % low, and vos_worst is
-9 % high because the predicted sigma of V(INN) - VREF (0.40 mV) is above the
-0.31 mV of the samples. The other figures are within 2 %.
+mismatch, and vos_worst adds 3 sigma of its 30 mismatch samples to its
+magnitude. top_error is the top-code gain error with OUT centred. Cp is
+predicted 15 % low, which the model leaves as capacitance at Z or across M14
+of about 60 fF, and the sigma of ioffset 27 % low (Section 4.4).
 
 4.4 Offset
 ----------
 
 The offset row holds the mean plus and minus 3 sigma of ioffset within
-+-2.5 uA. The random part comes from the pairs below. The pair coefficients
-are those that the characterisation measured, 5.37 mV um for NMOS and
-3.10 mV um for PMOS ("Characterisation of the lv devices", Section 5). The gm
-values are from the op run of Section 5 at tt.
++-2.5 uA. The random part comes from every current that meets at INN's
+balance. The pair coefficients are those that the characterisation measured,
+5.37 mV um for NMOS and 3.10 mV um for PMOS ("Characterisation of the lv
+devices", Section 5), and a single device has 1/sqrt(2) of them. The gm
+values below are from the op run at tt.
 
-===========  ========  =========  =======  ==========
-Pair         WL (um2)  sigma VT   gm       sigma I
-===========  ========  =========  =======  ==========
-M10, M11     200       0.38 mV    0.44 mS  0.167 uA
-M12, M13     780       0.11 mV    0.88 mS  0.098 uA
-M17, M18     50        0.76 mV    0.11 mS  0.086 uA
-M25, M26     400       0.16 mV    0.11 mS  0.017 uA
-M1, M2       460       0.25 mV    1/Rf     0.013 uA
-===========  ========  =========  =======  ==========
+==============  ========  =========  =======  ==========
+Term            WL (um2)  sigma VT   gm       sigma I
+==============  ========  =========  =======  ==========
+M10, M11        200       0.38 mV    0.44 mS  0.167 uA
+M12, M13        780       0.11 mV    0.88 mS  0.097 uA
+M17             50        0.54 mV    0.11 mS  0.059 uA
+M18             50        0.54 mV    0.10 mS  0.056 uA
+M29             50        0.54 mV    0.10 mS  0.056 uA
+M28             180       0.16 mV    0.19 mS  0.030 uA
+M25, M26        400, 360  0.11 mV    0.10 mS  0.016 uA
+M2, M3          460       0.25 mV    1/Rf     0.013 uA
+==============  ========  =========  =======  ==========
 
-For M1 and M2 the mismatch moves V(INN), and the current is sigma VT / Rf.
-The sum in quadrature is 0.21 uA, and the Monte Carlo of Section 6 gives a
-sigma of 0.215 to 0.286 uA. The sizer's own estimate, which adds the
-current-factor terms and takes gm at each corner, is 0.18 to 0.25 uA. The
-systematic part is the ioffset of the op testbench, 0.17 to 0.86 uA. It comes
-from the output conductance of the kit's devices, because M17 and M18 sit at
-P2 and Z, and from V(INN) - VREF, which follows the VDS of M3 (equal to its
-VGS) against that of M2. Even at L = 5 um the NMOS bias unit has a gds/ID
-near 0.19 /V at a gm/ID of 10 ("Characterisation of the lv devices",
-Section 3). The bias unit is 10 um by 5 um, and the pair currents of M16 and
-M25 are 5 uA, to keep this part below 1 uA.
-
-The offset testbench also prints the input offset voltage V(INN) - VREF. Its
-systematic part is -5.4 to +10.1 mV over the corners in the op testbench and
-follows Z - G, the amount by which the VDS of M2 exceeds that of M3. Its
-sigma in the 30 mismatch samples is 0.31 to 0.32 mV at every corner. The own
-row vos is missed at every corner and is out of reach of the sizings tried in
-"Sizing of the OTRA", Section 8.5.
+The sum in quadrature is 0.220 uA. The sizer's own estimate, which adds the
+current-factor terms and takes gm at each corner, is 0.19 to 0.26 uA, and the
+30 mismatch samples give 0.26 to 0.35 uA. The model reads the sigma about
+27 % low at tt, and the offset budget of the sizer (2.0 uA against the
+limit of 2.5 uA) covers that. The systematic ioffset of the op testbench is
+-0.76 to +0.28 uA (Section 5). It comes from the output conductance of the
+sinks and feeds, whose VDS differ between P2, F and X, and from
+(V(INN) - VREF)/Rf. The sizer trims the finger counts of M26 and M28 to
+centre it.
 
 4.5 Supply current
 ------------------
 
-The branches at tt in the op run of Section 5 are given below.
+The currents of the copy at rest at tt, from the op run, are given below.
 
 ==========================  ========
 Branch                      Current
 ==========================  ========
 IB into IBIAS (M8)          40.0 uA
-M12 (M1 and M16)            47.4 uA
-M13                         47.4 uA
-M15 (feed of M3)            43.8 uA
+M12 (M1 and M16)            47.3 uA
+M13                         47.3 uA
+M15 (feed of M3)            38.3 uA
 M24 (bias diode)            11.0 uA
-M25, M26                    11.5 uA
-M19 (replica)               10.3 uA
-M14                         86.2 uA
-Total                       297.6 uA
+M25, M26                    10.9 uA
+M28                         9.8 uA
+RL (M20 and M21)            21.2 uA
+M31 (replica of M30)        11.2 uA
+M14                         125.9 uA
+VREF (M9 less M3)           4.1 uA
+Total                       367.0 uA
 ==========================  ========
 
-The dc testbench reads 297.5 uA at tt, within 0.1 uA of the sum, and
-303.1 uA at most.
+The dc testbench reads 368.2 uA at tt, within 1.2 uA of the sum, and
+372.9 uA at most (ff_hot_high), against the row's 400 uA. The sizer
+predicts 368.2 uA at tt.
 
 5. Devices
 ==========
 
 Every transistor is listed below with its drain current and gm/ID at tt,
-read from the copy at rest in the op testbench in the run of Section 6. The
-sizes are those of ``design/otra/otra.sizes`` at commit e9ff1e2. Finger
+read from the copy at rest in the op testbench of the run of Section 6. The
+sizes are those of ``design/otra/otra.sizes`` at commit 1786b03. Finger
 width is W divided by the number of fingers and is 10 um or less.
 
-======  ====  ===========  ============  =======  ========  =======  ==========================
-Device  Type  W (um)       L (um)        Fingers  ID (uA)   gm/ID    Role
-======  ====  ===========  ============  =======  ========  =======  ==========================
-M1      n     230          2             23       42.4      24.0     input, INP
-M2      n     230          2             23       42.0      24.0     input, INN
-M3      n     230          2             23       43.8      23.8     diode, sets G
-M8      n     40           5             4        40.0      10.6     bias diode
-M9      n     40           5             4        42.4      10.4     sink from VREF
-M10     n     40           5             4        42.4      10.4     sink from INP
-M11     n     40           5             4        42.4      10.4     sink from INN
-M12     p     390          2             39       47.4      18.6     mirror input
-M13     p     390          2             39       47.4      18.6     mirror output
-M14     p     1000         0.3           100      86.2      27.8     output stage
-M15     p     400          2             40       43.8      19.2     feed of M3
-M16     p     60           0.5           6        5.0       26.8     mirror loop
-M17     n     10           5             1        10.7      10.3     sink at P2
-M18     n     10           5             1        11.1      10.2     sink at Z
-M19     p     130          0.3           13       10.3      27.6     replica of M14
-M20     p     120          0.5           12       10.3      27.1     replica of M16
-M21     n     10           5             1        10.3      10.5     sink at VBC
-M22     n     80           5             8        84.9      10.4     output load
-M23     n     10           5             1        11.0      10.2     sink at PB
-M24     p     100          2             10       11.0      19.2     bias diode of M15
-M25     p     100          4             10       5.8       18.9     current into RS
-M26     p     100          4             10       5.7       18.9     matching current into Z
-======  ====  ===========  ============  =======  ========  =======  ==========================
+======  ====  ==========  ======  =======  ========  =======  ==========================
+Device  Type  W (um)      L (um)  Fingers  ID (uA)   gm/ID    Role
+======  ====  ==========  ======  =======  ========  =======  ==========================
+M1      n     230         2       23       42.4      24.0     input, INP
+M2      n     230         2       23       42.7      24.0     input, INN
+M3      n     230         2       23       38.3      24.5     diode, sets G
+M8      n     40          5       4        40.0      10.6     bias diode
+M9      n     40          5       4        42.4      10.4     sink from VREF
+M10     n     40          5       4        42.4      10.4     sink from INP
+M11     n     40          5       4        42.4      10.4     sink from INN
+M12     p     390         2       39       47.3      18.5     mirror input
+M13     p     390         2       39       47.3      18.5     mirror output, into F
+M14     p     40          0.5     4        125.9     9.1      output stage
+M15     p     350         2       35       38.3      19.2     feed of M3
+M16     p     60          0.5     6        5.0       27.0     mirror loop
+M17     n     10          5       1        10.7      10.3     sink at P2
+M18     n     10          5       1        9.8       10.6     sink at X
+M20     p     240         0.5     24       21.2      26.9     sets VBC
+M21     n     20          5       2        21.2      10.4     sink at VBC
+M22     n     120         5       12       127.0     10.4     output load
+M23     n     10          5       1        11.0      10.2     sink at PB
+M24     p     100         2       10       11.0      19.2     bias diode of the feeds
+M25     p     100         4       10       5.8       18.9     current into RS
+M26     p     90          4       9        5.1       18.9     shift current into F
+M27     p     240         0.5     24       19.5      27.1     cascode from F to Z
+M28     p     90          2       9        9.8       19.1     feed of F
+M29     n     10          5       1        9.8       10.6     sink at X
+M30     n     20          1       2        19.5      18.3     cascode from Z to X
+M31     p     100         2       10       11.2      19.2     feed of the replica
+M32     n     10          1       1        11.1      17.6     replica of M30, sets VNC
+M33     n     5 x 10      4       1 each   11.1      3.0      five in series under M32
+======  ====  ==========  ======  =======  ========  =======  ==========================
 
-The passives are RS (rppd, w = 1 um, l = 93 um, about 24 kohm at tt from its
-drop and the M25 current), Cs (cap_cmim, 10 um by 10 um, across RS) and Cc
-(cap_cmim, 2.1 um by 2.1 um, 6.95 fF at tt).
+The passives are RS (rppd, 1 um by 97 um), RL (rppd, 1 um by 42 um), Cs
+(cap_cmim, 10 um by 10 um, across RS) and Cc (cap_cmim, 16 um by 16 um).
 
-VDS - VDSsat of every transistor at every corner with OUT held at VREF, the
-least margin at each of the three output levels, the mirror check
+VDS - VDSsat of every saturated transistor at every corner with OUT held at
+VREF, the least margin at each of the three output levels, the mirror check
 VSD12 - VSD13, V(INN) - VREF and the systematic ioffset are given in the
 following table, from the op run of Section 6. The last three lines are
 those of the copy at rest. A diode-connected device is listed too, because
-PSP reports a VDSsat for it.
+PSP reports a VDSsat for it. M33 runs below saturation by design and has no
+margin.
 
-========================  =======  =======  =======  =======  =======  =======  =======
-Quantity                  tt       ss_cl    ff_hh    ff_hl    ss_ch    sf_hl    fs_cl
-========================  =======  =======  =======  =======  =======  =======  =======
-M1 (mV)                   154      67       255      197      124      177      86
-M2 (mV)                   154      62       259      200      121      179      82
-M3 (mV)                   156      237      63       56       243      112      180
-M8 (mV)                   162      231      84       84       231      133      181
-M9 (mV)                   416      411      414      354      471      351      412
-M10 (mV)                  417      405      423      361      467      356      410
-M11 (mV)                  418      405      424      362      467      356      410
-M12 (mV)                  203      300      84       84       300      107      277
-M13 (mV)                  203      304      80       80       304      105      281
-M14 (mV)                  489      476      497      437      536      438      475
-M15 (mV)                  204      127      285      232      181      177      183
-M16 (mV)                  95       109      80       105      85       90       98
-M17 (mV)                  483      370      605      460      513      450      404
-M18 (mV)                  688      568      819      699      688      672      593
-M19 (mV)                  217      316      94       93       317      119      293
-M20 (mV)                  283      387      154      153      388      181      361
-M21 (mV)                  295      91       532      414      208      360      140
-M22 (mV)                  416      411      414      354      471      351      412
-M23 (mV)                  626      522      739      620      641      594      546
-M24 (mV)                  267      352      162      161      353      185      329
-M25 (mV)                  271      356      168      167      357      191      334
-M26 (mV)                  204      305      81       81       305      106      282
-least, VREF - 0.2 V (mV)  95.1     66.6     57.8     56.5     84.9     82.1     85.8
-least, VREF (mV)          95.1     62.4     62.9     56.5     84.9     89.9     82.4
-least, VREF + 0.2 V (mV)  95.1     50.9     62.9     56.5     84.9     89.9     71.0
-VSD12-13 (mV)             -1.0     -4.3     +2.3     +2.2     -3.6     +1.1     -3.6
-INN-VREF (mV)             +1.4     -5.4     +10.1    +7.9     -3.2     +4.7     -2.4
-ioffset (uA)              +0.46    +0.17    +0.86    +0.82    +0.20    +0.62    +0.30
-========================  =======  =======  =======  =======  =======  =======  =======
+========================  =======  =======  =======  =======  =======  =======  =======  =======
+Quantity                  tt       ss_cl    ff_hh    ff_hl    ss_ch    sf_hl    fs_cl    ss_hl
+========================  =======  =======  =======  =======  =======  =======  =======  =======
+M1 (mV)                   253      233      271      173      326      201      246      227
+M2 (mV)                   252      233      270      173      326      201      246      227
+M3 (mV)                   151      233      58       51       239      107      176      126
+M8 (mV)                   162      231      84       84       231      133      181      150
+M9 (mV)                   416      411      414      354      471      351      412      351
+M10 (mV)                  416      406      418      355      469      351      410      350
+M11 (mV)                  415      406      418      355      469      351      410      350
+M12 (mV)                  106      133      73       114      97       88       117      62
+M13 (mV)                  107      133      74       114      98       88       117      62
+M14 (mV)                  400      391      408      349      450      348      390      346
+M15 (mV)                  210      132      291      238      185      184      188      165
+M16 (mV)                  198      283      96       81       295      115      265      197
+M17 (mV)                  476      362      599      453      506      444      397      387
+M18 (mV)                  77       53       107      99       61       91       62       82
+M20 (mV)                  268      362      152      158      357      178      337      245
+M21 (mV)                  408      284      545      378      445      382      327      341
+M22 (mV)                  416      411      414      354      471      351      412      351
+M23 (mV)                  626      522      739      620      641      594      546      521
+M24 (mV)                  267      352      162      161      353      185      329      256
+M25 (mV)                  272      357      168      167      358      191      334      263
+M26 (mV)                  108      135      76       115      100      90       119      64
+M27 (mV)                  214      277      136      96       312      147      270      248
+M28 (mV)                  109      136      76       116      100      90       119      64
+M29 (mV)                  77       53       107      99       61       91       62       82
+M30 (mV)                  253      204      300      187      318      168      219      100
+M31 (mV)                  515      456      564      449      571      391      512      374
+M32 (mV)                  177      257      88       87       258      149      194      169
+least, VREF - 0.2 V (mV)  78.6     54.0     57.9     51.5     61.5     88.0     62.6     61.7
+least, VREF (mV)          77.5     52.9     57.9     51.5     60.5     88.0     61.5     61.7
+least, VREF + 0.2 V (mV)  76.4     51.9     57.9     51.5     59.6     88.0     60.6     61.7
+VSD12-13 (mV)             -0.5     +0.1     -1.2     -0.0     -1.1     -0.3     -0.2     -0.2
+INN-VREF (mV)             -0.6     -4.4     +4.2     +0.9     -1.7     -0.5     -1.9     -0.7
+ioffset (uA)              -0.36    -0.48    -0.08    +0.04    -0.76    +0.04    -0.42    +0.28
+========================  =======  =======  =======  =======  =======  =======  =======  =======
 
 6. Electrical characteristics on the schematic
 ==============================================
 
-The figures below were measured on the schematic at commit e9ff1e2, with
+The figures below were measured on the schematic at commit 1786b03, with
 ``signoff sim signoff/otra.toml BENCH --schematic`` for each of op, dc, ac,
-offset, thd, rin, topgain and thdc over the seven corners of the
-specification. The offset testbench ran with 30 mismatch samples at every
-corner. The op tables of Sections 4 and 5 come from the same run. The layout
-is not drawn yet, so no figure here is signed off.
+offset, thd, rin, topgain and thdc over the eight corners of the lock. The
+offset testbench ran with 30 mismatch samples at every corner, and the ac
+testbench at 1 pF and at 2 pF. The tables of Sections 4 and 5 come from the
+same run. The layout is not drawn yet, so no figure here is signed off.
 
-==================  =======  =======  =======  =======  =======  =======  =======  ===========  =======
-Parameter           tt       ss_cl    ff_hh    ff_hl    ss_ch    sf_hl    fs_cl    Limit        Unit
-==================  =======  =======  =======  =======  =======  =======  =======  ===========  =======
-rm_db               128.9    130.0    125.4    125.2    130.4    126.5    129.6    >= 100       dBohm
-bw_gain1            20.7     21.4     20.0     19.6     21.9     19.8     21.2                  MHz
-bw_gain10           13.9     14.8     12.9     12.6     15.3     12.6     14.8     >= 10        MHz
-bw_ratio            1.49     1.44     1.56     1.56     1.43     1.57     1.43     0.5 to 2
-peaking_gain1       0        0        0        0        0        0        0        <= 3         dB
-peaking_gain10      0        0        0        0        0        0        0        <= 3         dB
-ioffset, least      -0.04    -0.39    0.42     0.38     -0.38    0.19     -0.28                 uA
-ioffset, greatest   0.96     0.75     1.30     1.26     0.78     1.05     0.89                  uA
-ioffset sigma       0.251    0.278    0.222    0.220    0.281    0.215    0.286                 uA
-vos                 2.46     6.22     11.14    8.96     4.01     5.69     3.23     -2 to 2      mV
-idd                 297.5    290.2    303.1    299.3    295.6    295.1    295.5    <= 400       uA
-thd_db              -48.1    -45.8    -49.5    -48.1    -47.8    -46.5    -48.0    <= -40       dB
-thd_centred         -46.8    -48.7    -43.6    -43.2    -49.4    -43.5    -49.1    <= -40       dB
-topgain             -1.34    -2.04    -5.43    -2.37    -1.54    -1.53    -1.46    -0.5 to 0.5  dB
-topgain_centred     -1.49    -1.29    -1.80    -1.88    -1.24    -1.90    -1.26    -0.5 to 0.5  dB
-rin_1mhz            1137     999      1307     1331     983      1377     969      <= 200       ohm
-least VDS - VDSsat  95.1     50.9     57.8     56.5     84.9     82.1     71.0     >= 50        mV
-==================  =======  =======  =======  =======  =======  =======  =======  ===========  =======
+==================  ======  ======  ======  ======  ======  ======  ======  ======  ===========  ======
+Parameter           tt      ss_cl   ff_hh   ff_hl   ss_ch   sf_hl   fs_cl   ss_hl   Limit        Unit
+==================  ======  ======  ======  ======  ======  ======  ======  ======  ===========  ======
+rm_db               150.2   149.4   150.7   149.8   150.5   149.4   149.7   148.6   >= 100       dBohm
+bw_gain1            23.2    21.3    25.3    20.7    26.3    22.7    23.6    25.0                 MHz
+bw_gain10           15.4    14.5    16.1    12.8    18.4    14.1    16.3    15.6    >= 10        MHz
+bw_ratio            1.51    1.47    1.57    1.61    1.43    1.61    1.44    1.60    0.5 to 2
+peaking_gain1       0       0       0.15    0       0       0       0       0.16    <= 3         dB
+peaking_gain10      0       0       0       0       0       0       0       0       <= 3         dB
+peaking, 2 pF, g1   0.28    0       0.83    0.20    0.42    0.48    0.12    0.86    <= 3         dB
+peaking, 2 pF, g10  0       0       0       0       0       0       0       0       <= 3         dB
+ioffset, - 3 sigma  -1.33   -1.55   -0.94   -0.81   -1.84   -0.80   -1.52   -0.55   >= -2.5      uA
+ioffset, + 3 sigma  0.52    0.49    0.71    0.83    0.22    0.80    0.58    1.03    <= 2.5       uA
+ioffset sigma       0.308   0.340   0.275   0.273   0.344   0.266   0.350   0.263                uA
+vos                 1.87    5.61    5.39    2.11    2.92    1.72    3.14    1.92    -2 to 2      mV
+idd                 368.2   362.2   372.9   368.7   367.7   364.3   367.7   362.2   <= 400       uA
+thd_db              -56.8   -55.4   -58.9   -56.6   -57.5   -56.0   -57.3   -56.6   <= -40       dB
+thd_centred         -57.5   -57.9   -56.8   -56.0   -58.8   -56.3   -58.8   -56.7   <= -40       dB
+topgain             -0.05   -0.06   -0.05   -0.06   -0.04   -0.06   -0.05   -0.06   -0.5 to 0.5  dB
+topgain_centred     -0.05   -0.05   -0.05   -0.06   -0.04   -0.06   -0.04   -0.06   -0.5 to 0.5  dB
+rin_1mhz            953     827     1118    1130    812     1155    810     1168    <= 200       ohm
+headroom            76.4    51.9    57.9    51.5    59.6    88.0    60.6    61.7    >= 50        mV
+Cp                  500     540     460     551     451     508     497     465                  fF
+==================  ======  ======  ======  ======  ======  ======  ======  ======  ===========  ======
 
-The offset row holds mean - 3 sigma and mean + 3 sigma of 30 fixed-seed
-mismatch samples at each corner within +-2.5 uA. Over the seven corners the
-sign-off reads -0.63 uA at least and 1.55 uA at most, the latter at
-ff_hot_high. ``signoff sim`` prints the least and greatest of the 30 samples
-and their sigma for each corner, and those are the three ioffset lines of the
-table. The vos line is the magnitude of the mean of V(INN) - VREF over the
-same samples plus 3 sigma. The output of the thd testbench is 0.3992 to
-0.3995 Vpp. The closed-loop gain at 1 kHz is 0.979 to 0.987 at gain 1 and
-9.50 to 9.64 at gain 10.
+The two lines "peaking, 2 pF" are the own rows stability_gain1 and
+stability_gain10 at the largest load that this datasheet allows (10 kohm in
+parallel with 2 pF). At 1 pF those rows read the peaking lines above them.
+The ioffset lines are the mean less and plus 3 sigma of the 30 samples at
+each corner, which the offset row holds, and the vos line is the magnitude
+of the mean of V(INN) - VREF over the same samples plus 3 sigma. The output
+of the thd testbench is 0.39996 to 0.39998 Vpp. The closed-loop gain at 1 kHz
+is 0.9988 to 0.9991 at gain 1 and 9.981 to 9.986 at gain 10.
 
-The topgain testbench reads the gain error at 1 kHz of an inverting
-amplifier with Rf = 64 kohm and R1 = 1 kohm, the top code of the coarse VGA
-stage, against Rf/R1 (36.1 dB). One copy of the amplifier runs at its own
-operating point, where OUT rests 102.7 mV above VREF at tt and between
-266.7 mV below and 560.3 mV above VREF over the corners. The other takes a
-DC current into INN that centres OUT on VREF, so its gain error shows the
-loop gain alone. The thdc testbench is the thd testbench with OUT centred in
-the same way.
+Every binding row, the own row headroom and the own stability rows are met
+at every corner. The least headroom is 51.5 mV (M3 at ff_hot_low). Of the
+own stretch rows, topgain, topgain_centred and thd_centred are met at every
+corner. The stretch row vos is met at tt, sf_hot_low and ss_hot_low and
+missed at the other five, 5.61 mV at ss_cold_low at worst ("Sizing of the
+OTRA", Section 8.2). The stretch row rin_1mhz is missed by a factor of 4.0
+to 5.8, because 200 ohm needs about 5 mS at the inputs, which this current
+conveyor cannot reach inside the current budget, and the stretch row area
+has no figure until the layout is drawn.
 
-The idd of 297.5 uA at tt is within 0.1 uA of the sum of the branch currents
-in Section 4.5. The gains at tt, 0.984 and 9.60, sit below Rf/R1 = 1 and 10
-by the finite loop gain. The thd_db figure was held to the THD of the ngspice
-``fourier`` command on the hand design at commit 8dacdda (-48.42 dB against
-0.379 %), and that check was repeated neither at commit 5eff0bd nor at
-commit e9ff1e2. The thdc figure has not been held to ``fourier``.
+The worst figure of each row is given below beside the revision B probe of
+the architecture (Section 2.7, hand-chosen sizes, worst of seven corners)
+and revision A (the datasheet of commit e9ff1e2, worst of seven corners).
+The committed figures include ss_hot_low.
 
-Every binding row and the own row headroom are met at every corner. The
-headroom line is the least of the three output levels, and its 50.9 mV at
-ss_cold_low is set by M2 with OUT at VREF + 0.2 V. The stretch row rin_1mhz
-is missed by a factor of 4.8 to 6.9, and the stretch row area has no figure
-until the layout is drawn. A resistance of 200 ohm needs about 5 mS at the
-inputs, which this current conveyor cannot reach inside the current budget,
-and would need local feedback at the inputs. The stretch rows topgain,
-topgain_centred and vos are missed at every corner, and the sizings tried
-for them are listed in "Sizing of the OTRA", Section 8.5. The stretch row
-thd_centred is met at every corner, with -43.2 dB at ff_hot_low the highest.
+==================  ===============  ===============  ===============
+Row                 Committed        Probe            Revision A
+==================  ===============  ===============  ===============
+rm_db               148.6 dBohm      146.2 dBohm      125.2 dBohm
+bw_gain10           12.81 MHz        14.15 MHz        12.56 MHz
+bw_ratio            1.61             1.57             1.57
+peaking, 1 pF       0.16 dB          0.63 dB          0 dB
+peaking, 2 pF       0.86 dB          1.78 dB          not run
+ioffset, 3 sigma    -1.84 uA         not given        1.55 uA
+vos                 5.61 mV          11.1 mV          11.14 mV
+idd                 372.9 uA         324 uA           303.1 uA
+thd_db              -55.4 dB         -51.6 dB         -45.8 dB
+thd_centred         -56.0 dB         -49.3 dB         -43.2 dB
+topgain             -0.06 dB         not given        -5.43 dB
+topgain_centred     -0.06 dB         -0.08 dB         -1.90 dB
+rin_1mhz            1168 ohm         1162 ohm         1377 ohm
+headroom            51.5 mV          56.4 mV          50.9 mV
+Cc share of Cp      87.1 %           87 %             1.3 %
+==================  ===============  ===============  ===============
 
-7. Design steps
-===============
+7. Cc study
+===========
 
-The sizes were reached in the steps below. Steps 1 to 4 are the hand design.
-Each was run over the seven corners with the op, dc, ac and thd testbenches,
-and steps 1, 3 and 4 with the offset testbench too. The figures of step 1
-are from ``signoff sim`` at commit 1b71063. Steps 2 to 4 were run on trial
-netlists that were not committed, with the same testbench conditions, and
-step 4 ended in the hand design that was measured at commit 8dacdda. Step 5
-is the sizer, measured at commit 5eff0bd, and step 6 is its re-sizing,
-measured by the run of Section 6.
+Cc is meant to set Cp, so that Cp is a linear MIM capacitance that moves
+little with the corner and an opened Cc is caught. ``make study-cc`` at
+commit 1786b03 ran ``cosine-gain share otra``, which measures Cp with the
+dc testbench on the schematic and on a copy without Cc, and then every
+testbench on the copy at all eight corners. The share of Cp that Cc sets
+is 1 - Cp(without Cc) / Cp, and is given below with the sizer's prediction.
 
-1. A replica-set mirror with a plain common-gate M16 and M14 at 600 um by
-   0.2 um met every binding row but left M2 at 29 mV and M13 at 38 mV,
-   because VSG14 moves by 0.2 V over the corners while the window for Z is
-   about 0.16 V.
-2. An NMOS follower between Z and M14 narrowed the spread of Z, but it put M14
-   in moderate inversion with gm/ID near 9. The loop gain at gain 10 fell to
-   about 7, and thd_db reached -38.5 dB at sf_hot_low.
-3. The shift RS under the mirror gate, fed by the added M25 and bypassed by
-   Cs, freed M16 from the M12 and M14 trade, so M12, M13 and M1 to M3 could
-   be widened. M14 was widened to 880 um with an 80 uA load to raise Z at the
-   cold corners, and Cc was reduced to keep bw_gain10 above
-   14 MHz.
-4. The added 10 uA of M25 through M17, against the single 10 uA sink M18 at
-   Z, first raised the systematic ioffset to 1.4 uA, because the kit's NMOS
-   output conductance turns the different drain voltages of P2 and Z into
-   current. The bias unit was lengthened to 5 um, M26 was added so that Z
-   carries the same pair of currents as P2, the pair currents were halved to
-   5 uA, and RS was lengthened from 60 um to 90 um to restore the margin of
-   M16.
-5. The sizer, ``cosine-gain size otra``, took over from the hand design.
-   Given the hand sizes and provisional rppd and cap_cmim values, its table
-   model reproduced the margins of M1, M2, M3, M12, M13, M15 and M26 in the
-   op testbench of step 4 within 3 mV at all seven corners, and every
-   branch current at tt within 0.2 uA. That check was run during
-   development and is not committed. The test sizer.op_against_ngspice
-   holds the model to the op testbench of the sized design at tt. The sizer then chose M1 to M3, M12, M13, M14, RS and Cc by its
-   own rules ("Sizing of the OTRA", Section 3). M1 to M3 went from 260 um to
-   230 um and M12 and M13 from 300 um to 270 um, at the gm/ID of their
-   groups. M14 went from 880 um to 850 um, the width with the largest least
-   margin. RS went from 90 um to 86 um, the length that keeps 80 mV on M16
-   at every corner. Cc went from 3 um by 3 um to 7 um by 7 um, the largest
-   that keeps the predicted bw_gain10 at 12 MHz or more and bw_ratio at 1.67
-   or less at every corner. Against the hand design at commit 8dacdda, Cp
-   rose from 0.42 to 0.46 pF to 0.46 to 0.52 pF, bw_gain10 fell from 14.7
-   to 17.8 MHz to 12.5 to 15.4 MHz, and rin_1mhz fell from 1078 to 1535 ohm
-   to 1041 to 1483 ohm.
-6. At commit e9ff1e2 the sizer re-sized the design so that the headroom
-   floor holds with OUT at VREF and at VREF +- 0.2 V ("Sizing of the OTRA",
-   Section 8). The feed and shift groups went from a gm/ID of 14 to 20 and
-   the mirror from 17 to 19. M14 and M19 went from 0.2 um to 0.3 um long,
-   M14 to 1000 um wide, and Cc fell to 2.1 um by 2.1 um. The least margin
-   over the three levels is 50.9 mV at ss_cold_low (M2, OUT at
-   VREF + 0.2 V) in the run of Section 6.
+==================  ======  ======  ======  ======  ======  ======  ======  ======
+Figure              tt      ss_cl   ff_hh   ff_hl   ss_ch   sf_hl   fs_cl   ss_hl
+==================  ======  ======  ======  ======  ======  ======  ======  ======
+Cp (fF)             500.1   539.6   460.1   550.9   451.1   508.2   497.1   465.3
+Cp without Cc (fF)  57.1    55.2    59.0    60.5    54.0    60.4    55.6    59.9
+Cc share (%)        88.6    89.8    87.2    89.0    88.0    88.1    88.8    87.1
+predicted (%)       88.7    89.9    87.4    89.2    88.2    88.3    88.9    87.3
+==================  ======  ======  ======  ======  ======  ======  ======  ======
 
-With OUT at rest, step 5 kept 52.1 mV at ss_cold_low (M2), followed by 53.8 mV
-at ff_hot_high and 54.6 mV at ff_hot_low (M26). The hand design had 51 mV at
-ff_hot_low (M3) at commit 8dacdda. The Z window of Section 4.2 keeps both
-designs within a few mV of the 50 mV floor, and the sizer moved the binding
-device rather than the margin. The extracted layout will move these margins,
-so the headroom row is checked again on the extraction.
+Cc sets 87.1 % of Cp at least, above the spec's cc_share_target of 80 %,
+and the prediction agrees within 0.2 points at every corner. A check of the
+arithmetic by hand (500 fF with Cc and 60 fF without give 88 %) is the test
+study.share_hand.
+
+Without Cc the loop is close to oscillation. The rows of the copy are given
+below, from the same run.
+
+==================  =================  =================  ===========
+Row                 Without Cc         With Cc            Limit
+==================  =================  =================  ===========
+stability_gain1     18.0 to 31.4 dB    0 to 0.86 dB       <= 3 dB
+stability_gain10    15.6 to 32.2 dB    0 dB               <= 3 dB
+peaking_gain1       21.7 to 31.4 dB    0 to 0.16 dB       <= 3 dB
+peaking_gain10      15.6 to 17.5 dB    0 dB               <= 3 dB
+bw_gain10           54.3 to 64.5 MHz   12.8 to 18.4 MHz   >= 10 MHz
+bw_ratio            1.15 to 1.18       1.43 to 1.61       0.5 to 2
+rm_db               148.6 to 150.7     148.6 to 150.7     >= 100
+thd_db              -66.4 to -63.3 dB  -58.9 to -55.4 dB  <= -40 dB
+rin_1mhz            1082 to 1600 ohm   810 to 1168 ohm    <= 200 ohm
+==================  =================  =================  ===========
+
+Both own stability rows fail at every corner and both loads, by 12.6 dB at
+least, and the stretch peaking rows of the limits fail too. Every other
+binding row is met without Cc, and the DC rows, offset, vos, idd and the
+headroom read the same as with Cc. The thd testbench reads lower
+distortion without Cc, because the loop gain at 1 to 3 MHz is higher, and
+shows no oscillation at its 0.4 Vpp. The opened-Cc fault is therefore to
+name spec:stability_gain1, with the faults issue.
+
+8. INP tied to VREF
+===================
+
+The pin table leaves INP open or fed from a high-impedance source. The
+testbench inptied ties INP to VREF through a 0 V source, in the offset
+connection of the offset testbench, and was run with ``signoff sim
+signoff/otra.toml inptied --schematic`` at every corner and with 30
+mismatch samples at tt, at commit 1786b03. No row reads it. Its figures are
+given below beside the open INP of the offset testbench (the nominal
+ioffset and V(INN) - VREF of the op run).
+
+====================  ======  ======  ======  ======  ======  ======  ======  ======
+Figure                tt      ss_cl   ff_hh   ff_hl   ss_ch   sf_hl   fs_cl   ss_hl
+====================  ======  ======  ======  ======  ======  ======  ======  ======
+ioffset, tied (uA)    +0.05   +5.01   -4.99   -0.93   +0.86   +0.56   +1.90   +1.27
+I(INP), tied (uA)     +0.39   +5.31   -4.70   -0.93   +1.57   +0.50   +2.24   +0.94
+ioffset, open (uA)    -0.36   -0.48   -0.08   +0.04   -0.76   +0.04   -0.42   +0.28
+INN-VREF, open (mV)   -0.6    -4.4    +4.2    +0.9    -1.7    -0.5    -1.9    -0.7
+====================  ======  ======  ======  ======  ======  ======  ======  ======
+
+I(INP) is the current that the tie sends from VREF into INP. Open, INP rests
+where M1 copies G, near V(INN). Tied, it is held at VREF, so the current
+that M1 needs to move INP by that amount flows in, about (V(INP) - VREF)
+(gm1 + gmb1), and reaches OUT as ioffset. The 30 samples at tt put the tied
+ioffset between -0.92 and +1.69 uA with a sigma of 0.55 uA, against 0.31 uA
+with INP open. With M15 at four whole copies of M24 (commit 3c810c0) the
+tied ioffset was -11.1 uA at ff_hot_high and -3.5 to -6.6 uA at six more
+corners (the same testbench at commit 6724575), which matches the review's probe (-6.1 uA at tt, -11.7 uA at
+ff_hot_high). A tied INP therefore costs up to 5 uA, twice the limit of the
+offset row, and is not allowed.
+
+9. Revision A
+=============
+
+Revision A, the first design that landed (commit 0fbdc09, re-sized at
+commit e9ff1e2), had M2's drain on Z, with a replica M19 of the output stage
+setting D1. Its Z window ran from VREF + VDSsat2 up to VDD - VSG14, about
+0.16 V, while VSG14 moved by 0.2 V over the corners. M14 had to be 1000 um
+by 0.3 um in deep weak inversion to hold the headroom, and its overlap
+capacitance (0.36 pF) set Cp, with Cc of 2.1 um square setting 1.3 to 1.7 %
+of it. An opened Cc then changed no row, and the Cp moved with the bias of
+the widest device. Its Rz fell with the resistance at INN, so the coarse
+VGA stage's top code (R1 = 1 kohm) read -1.24 to -1.90 dB with OUT centred.
+The design study of revision A ("Sizing of the OTRA", Section 9) recorded
+the sizings that showed both out of reach while Z carries M2's drain, and
+the probes of architecture Section 2.7 led to revision B, which keeps every
+device group of the reference design. Its worst figures are given in the
+table of Section 6.

@@ -84,7 +84,7 @@ Group      Devices                 L (um)  gm/ID  Current
 input      M1, M2, M3              2       24.5   IB each
 bias       M8 to M11, sinks, M33   5              one finger a bias unit
 mirror     M12, M13                2       19     IB plus the M16 current
-feed       M24, M15, M31, M28      2       20     1 unit, M15 four times M24, M31 one
+feed       M24, M15, M31, M28      2       20     1 unit, M15 4 x M24 trimmed, M31 one
 cascode    M16, M20, M27           0.5     27     M16 0.5 unit, M20 2 units, M27 the fold
 shift      M25, M26                4       20     0.5 unit each
 ncascode   M30, M32                1       20     M30 the fold, M32 one unit
@@ -103,7 +103,7 @@ current density ID/W is read from the table at that gm/ID with VDS = 0.3 V
 10 um fingers. The bias mirror is built of unit fingers, so M8 to M11 have
 IB/bias_unit fingers each (1:1), M17 and M23 one finger, M21 two and M22
 the twelve fingers of its load current. M15 and M31 repeat the fingers of
-their diode M24. M20 and M27 run at the current density of M16, and M30 at
+their diode M24, M15 before its trim (Section 3.3). M20 and M27 run at the current density of M16, and M30 at
 that of its replica M32.
 
 3.2 Bias current
@@ -129,6 +129,20 @@ finger counts of M26 and M28 are therefore set together, each within three
 of the copy, to the pair with the least worst \|systematic ioffset\| over the
 corners. One finger of M28 moves the offset by about 1.1 uA and one of the
 longer M26 by about half that.
+
+M15 feeds M3, and V(INN) - VREF is VGS3 - VGS2. M3 has VDS equal to its own
+VGS while M2 sits at F - INN, and M15 copies M24 at VSD = VDD - G, so four
+whole copies leave V(INN) from -0.4 to +9.7 mV off VREF over the corners.
+After the feed trim of F, made with M15 at the whole copy, the finger count
+of M15 is moved, within a quarter of the copy, to the one with the least
+worst predicted \|V(INN) - VREF\| over the corners. The search steps one
+finger at a time from the copy in each direction while the worst falls, and
+of worsts within 1 uV it keeps the smaller move. It takes M15 from 40 to 35
+fingers and the predicted worst from 9.5 to 4.5 mV. The trim moves the
+offset only through (V(INN) - VREF)/Rf, about 0.2 uA, so the feed trim of
+F is not made again. Made before it, the trim of M3 let the feed trim trade
+M26 against M28 by several fingers (M26 from 9 to 1 and M28 from 9 to 13)
+for small gains in the worst offset, which is why the order is fixed.
 
 3.4 Level of D1 and F
 ---------------------
@@ -304,7 +318,7 @@ to M23.
 ========
 
 The sizes below are those of ``design/otra/otra.sizes`` as written by
-``cosine-gain size otra`` at commit 3f598d3. A finger is W divided by the
+``cosine-gain size otra`` at commit 1786b03. A finger is W divided by the
 finger count.
 
 ======  ====  ======  ======  =======  ================================
@@ -315,7 +329,7 @@ M8-M11  n     40      5       4        IB in bias units
 M12     p     390     2       39       mirror gm/ID
 M13     p     390     2       39       mirror gm/ID
 M14     p     40      0.5     4        Z window
-M15     p     400     2       40       four times M24
+M15     p     350     2       35       four times M24, trimmed
 M16     p     60      0.5     6        cascode gm/ID
 M17     n     10      5       1        sink unit
 M18     n     10      5       1        half the fold
@@ -342,45 +356,46 @@ Cc      cmim  16      16               bandwidth margins
 6. Prediction against simulation
 ================================
 
-The prediction of commit 3f598d3 is compared below with
+The prediction of commit 1786b03 is compared below with
 ``signoff sim signoff/otra.toml BENCH --schematic`` of the dc, ac, rin, op
 and topgain testbenches on the schematic of the same commit, at tt and at
 the two corners that bind the Z window. ``cosine-gain compare otra`` holds
 the first seven lines at tt within a factor of sqrt(2), and also
 V(INN) - VREF, its \|mean\| + 3 sigma over 30 mismatch samples, the sigma of
 ioffset over the same samples and the top-code gain error with OUT centred.
-It passed at that commit with ratios of 0.73 (ioffset sigma) to 1.17 (fo).
+It passed at that commit with ratios of 0.727 (ioffset sigma) to 1.171
+(fo).
 
 ==================  =========  =========  =========  =========  =========  =========
 Figure              tt pred.   tt meas.   ff_hl      ff_hl      ss_hl      ss_hl
                                           pred.      meas.      pred.      meas.
 ==================  =========  =========  =========  =========  =========  =========
-Ro (Mohm)           32.58      32.51      31.23      30.80      26.99      26.95
+Ro (Mohm)           32.58      32.51      31.24      30.80      26.99      26.95
 Cp (fF)             426        500        473        551        394        465
-fo (kHz)            11.47      9.79       10.77      9.38       14.95      12.70
-bw_gain1 (MHz)      23.43      23.28      20.95      20.70      26.05      25.12
-bw_gain10 (MHz)     14.50      15.41      12.09      12.83      14.83      15.70
-bw_ratio            1.616      1.510      1.732      1.614      1.757      1.600
-rin_inp (ohm)       864        818        1009       954        1037       980
-rin_inn (ohm)       1035       951        1212       1129       1262       1166
-idd (uA)            371.0      371.0      372.8      372.8      364.1      364.0
-headroom (mV)       77.5       76.4       56.1       56.4       61.5       61.7
-ioffset sys (uA)    -0.127     -0.128     0.311      0.316      0.551      0.552
-V(INN)-VREF (mV)    3.89       4.02       6.21       6.36       4.68       4.77
-top-code (dB)       -0.047     -0.047     -0.061     -0.062     -0.060     -0.061
+fo (kHz)            11.47      9.79       10.76      9.38       14.95      12.70
+bw_gain1 (MHz)      23.42      23.23      20.94      20.66      26.05      25.05
+bw_gain10 (MHz)     14.49      15.37      12.09      12.81      14.82      15.64
+bw_ratio            1.616      1.512      1.732      1.613      1.757      1.602
+rin_inp (ohm)       865        818        1010       955        1037       980
+rin_inn (ohm)       1036       953        1212       1130       1262       1168
+idd (uA)            368.2      368.2      368.7      368.7      362.2      362.2
+headroom (mV)       77.5       76.4       51.2       51.5       61.5       61.7
+ioffset sys (uA)    -0.354     -0.361     0.046      0.045      0.283      0.280
+V(INN)-VREF (mV)    -0.64      -0.64      0.90       0.93       -0.69      -0.67
+top-code (dB)       -0.047     -0.047     -0.061     -0.062     -0.060     -0.060
 ==================  =========  =========  =========  =========  =========  =========
 
 The corner names are shortened: ff_hl is ff_hot_low and ss_hl is
 ss_hot_low. The top-code line is the gain error with OUT centred. Cp is
-predicted 13 to 17 % low at every corner, with Ro within 1.4 %, so the
+predicted 14 to 15 % low at these corners, with Ro within 1.5 %, so the
 missing part is capacitance at Z or across M14 of about 60 fF. bw_gain10 is
-predicted 5 to 6 % low and the bandwidth ratio 3 to 10 % high. The least
-headroom of the schematic, 51.9 mV, is that of M18 at ss_cold_low with OUT
-at VREF + 0.2 V (52.6 mV predicted). The random part of ioffset is predicted
-at 0.19 to 0.26 uA against a sigma of 0.26 to 0.35 uA over the 30 samples,
-and that of V(INN) - VREF at 0.36 to 0.38 mV against 0.38 to 0.40 mV.
+predicted 5 to 6 % low and the bandwidth ratio 7 to 10 % high. The least
+headroom of the schematic, 51.5 mV, is that of M3 at ff_hot_low (51.2 mV
+predicted). The random part of ioffset is predicted at 0.19 to 0.26 uA
+against a sigma of 0.26 to 0.35 uA over the 30 samples, and that of
+V(INN) - VREF at 0.35 to 0.36 mV against 0.38 to 0.41 mV.
 
-The largest peaking at gain 1 with 2 pF is 0.85 dB at ss_hot_low, against
+The largest peaking at gain 1 with 2 pF is 0.86 dB at ss_hot_low, against
 0.50 dB predicted. The Cp fault of the sign-off, which computes Cp with f in
 place of w, fails the comparison on Cp by a factor of 2 pi.
 
@@ -397,212 +412,100 @@ constraint, the corner and the numbers, for example
 rin_budget 1100 ohm; IB = 20.0 uA is too low, about 50 uA is needed``, which
 the committed spec gives with rin_budget 1100 and ib 20e-6.
 
-8. Design study
-===============
+8. Design study of revision B
+=============================
 
-This section is the study of revision A, whose M2 drained into Z. It is
-kept as the record of the attempts that led to revision B (architecture,
-Section 2.7). Its figures are those of the commits it names.
+The runs of this study were made on the committed schematic of commit
+1786b03, and on trial netlists written by ``cosine-gain netlist otra
+--sizes`` from a changed copy of the sizes and run with ``signoff sim
+signoff/otra.toml BENCH --schematic -D schematic=...`` at all eight
+corners, with the testbenches of that commit (the same since commit
+3c810c0 but for the added inptied). The offset testbench ran with 30
+mismatch samples. A figure that is only predicted by the sizer is called
+so.
 
-8.1 Purpose and runs
---------------------
-
-The sizes of commit 8eb434f met every binding row with OUT at rest, but
-left three properties that no row of the limits holds ("Design review of
-the OTRA plan", findings 12, 13 and 17). The headroom was held only with OUT
-at VREF, although the thd testbench drives OUT to VREF +- 0.2 V. Cc set a
-sixth of Cp. The coarse VGA stage's top code (Rf = 64 kohm, R1 = 1 kohm) and
-the input offset voltage were not sized for. The study below changes the
-design only through ``spec/otra.tcl`` and reruns the sizer, and adds three
-own rows that print at every corner: the top-code gain error (topgain, and
-topgain_centred with OUT held on VREF), the input offset voltage (vos, 30
-mismatch samples) and the THD with OUT centred (thd_centred).
-
-The figures of the two designs compared below were measured on the
-schematic with ``signoff sim signoff/otra.toml BENCH --schematic`` for each
-of op, dc, ac, offset (30 samples), thd, rin, topgain and thdc, with the
-testbenches of commit e9ff1e2. The column "before" is the sizes of commit
-8eb434f, written into a netlist by ``cosine-gain netlist otra`` of commit
-e9ff1e2, and the column "after" is the committed design of commit e9ff1e2.
-The runs with Cc removed are ``make study-cc`` on each. The attempts of
-Sections 8.3 and 8.4 were sized from trial specs before that commit and
-run with the same op, dc, ac and thd testbenches, except attempt 3 of
-Section 8.3, a hand-edited netlist run with a study deck that holds OUT at
-the same three levels. A figure of an attempt that is only predicted by the
-sizer is called so.
-
-8.2 Changes to the spec
------------------------
-
-Each change to ``spec/otra.tcl`` and its effect on the sizes is given below.
-
-=======================  ===========  ==========  ========================================================
-Key                      Before       After       Effect on the sizes
-=======================  ===========  ==========  ========================================================
-swing                    (none)       0.2 V       headroom held at OUT = VREF and VREF +- 0.2 V
-gmid feed, gmid shift    14, 14       20, 20      M24, M25, M26 40 to 100 um, M15 160 to 400 um
-gmid mirror              17           19          M12, M13 270 to 390 um
-length output            0.2 um       0.3 um      M14 850/0.2 to 1000/0.3 um, M19 110/0.2 to 130/0.3 um
-rf_top, r1_top           (none)       64k, 1k     top-code gain predicted and reported
-vos_target               (none)       2 mV        reported
-topgain_target           (none)       0.5 dB      reported
-cc_share_target          (none)       50 %        reported
-=======================  ===========  ==========  ========================================================
-
-The sizer itself changed in two rules. The headroom floor is held at the
-three output levels (Section 3.3), and M14 is chosen among the widths that
-leave the bandwidth margins with the smallest Cc. RS became 93 um long, and
-Cc fell from 7 um to 2.1 um square. idd rose by 1.4 uA at most.
-
-The figures before and after at every corner are given in the following
-table. Corner names are shortened as in Section 6.
-
-==========================  ======  =======  =======  =======  =======  =======  =======  =======
-Figure                      Sizes   tt       ss_cl    ff_hh    ff_hl    ss_ch    sf_hl    fs_cl
-==========================  ======  =======  =======  =======  =======  =======  =======  =======
-headroom, OUT at VREF (mV)  before  99.0     52.3     52.0     53.0     80.5     80.0     74.9
-\                           after   95.1     62.4     62.9     56.5     84.9     89.9     82.4
-headroom, VREF - 0.2 V      before  99.0     56.5     28.1     28.5     80.5     55.6     78.0
-\                           after   95.1     66.6     57.8     56.5     84.9     82.1     85.8
-headroom, VREF + 0.2 V      before  99.0     39.4     62.5     56.0     80.5     97.5     61.9
-\                           after   95.1     50.9     62.9     56.5     84.9     89.9     71.0
-bw_gain10 (MHz)             before  13.90    14.46    13.20    12.48    15.38    12.77    14.72
-\                           after   13.89    14.84    12.86    12.56    15.25    12.61    14.83
-bw_ratio                    before  1.50     1.44     1.57     1.57     1.44     1.58     1.43
-\                           after   1.49     1.44     1.56     1.56     1.43     1.57     1.43
-Cp (fF)                     before  487      486      493      516      463      503      482
-\                           after   497      485      511      522      475      516      489
-Cc share of Cp (%)          before  16.4     18.1     14.9     17.3     15.6     16.3     16.5
-\                           after   1.5      1.7      1.3      1.6      1.4      1.4      1.6
-rm_db (dBohm)               before  127.4    128.8    122.8    122.7    129.1    124.5    128.3
-\                           after   128.9    130.0    125.4    125.2    130.4    126.5    129.6
-idd (uA)                    before  296.2    289.9    301.9    298.0    294.3    293.7    294.1
-\                           after   297.5    290.2    303.1    299.3    295.6    295.1    295.5
-thd_db (dB)                 before  -48.3    -46.1    -48.4    -47.2    -48.1    -46.3    -48.2
-\                           after   -48.1    -45.8    -49.5    -48.1    -47.8    -46.5    -48.0
-thd_db, OUT centred (dB)    before  -47.4    -49.4    -42.8    -42.5    -50.0    -43.6    -49.6
-\                           after   -46.8    -48.7    -43.6    -43.2    -49.4    -43.5    -49.1
-vos, \|mean\| + 3 sigma     before  1.94     7.05     10.92    8.68     4.76     5.29     3.92
-(mV)                        after   2.46     6.22     11.14    8.96     4.01     5.69     3.23
-top-code gain error (dB)    before  -1.57    -2.43    -3.94    -2.25    -1.81    -1.78    -1.72
-\                           after   -1.34    -2.04    -5.43    -2.37    -1.54    -1.53    -1.46
-the same, OUT centred (dB)  before  -1.68    -1.46    -2.11    -2.19    -1.41    -2.15    -1.44
-\                           after   -1.49    -1.29    -1.80    -1.88    -1.24    -1.90    -1.26
-==========================  ======  =======  =======  =======  =======  =======  =======  =======
-
-The Cc share is measured as 1 - Cp(without Cc)/Cp from the dc testbench of
-the two runs of each design. The sizer predicts 1.3 to 1.7 % for the design
-after, and 15.2 to 18.5 % for the design before. After the changes every
-binding row of the limits and the own headroom row are met at every corner,
-with 50.9 mV for M2 at ss_cold_low and OUT at VREF + 0.2 V the least.
-
-8.3 Headroom at the ends of the swing
--------------------------------------
-
-With OUT at VREF - 0.2 V, M14 carries 30 uA less (20 uA of the 10 kohm load
-and 10 uA of Rf), its VSG falls and Z rises, so M26 and M13 kept only 28 mV
-at the hot corners. With OUT at VREF + 0.2 V, Z falls and M2 kept 39 mV at
-ss_cold_low. The Z window must hold both ends at once, and its two ends bind
-at opposite corners. In the op run of the sizes before, VSG14 is 0.42 V at
-ss_cold_low and 0.22 V at ff_hot_high, so a width of M14 that lifts Z for
-M2 at the cold corner takes the same VSD from M13 and M26 at the hot one,
-and the sizing could not reach 50 mV by the width of M14 alone. The
-attempts are listed below.
-
-1. feed and shift gm/ID 20, mirror 19, M14 at 0.2 um. M25 and M26, with
-   M24, go deeper into weak inversion, and M26 gains 17 mV at ff_hot_high.
-   The least margin is 43.1 mV (M13 at ff_hot_high, VREF - 0.2 V) against
-   43.9 mV for M2 at ss_cold_low, VREF + 0.2 V. Cc falls to 3.3 um, because
-   the sizer widens M14 to 100 fingers to balance the two ends.
-2. The same with IB = 50 uA, the feed at 5 units, feed and shift gm/ID 24
-   and mirror 20. The least margin is 44.3 mV (M13, ff_hot_high), at an
-   idd of 347 uA.
-3. M1 to M3 widened from 230 um to 400 um, in a hand-edited netlist with
-   the feed and mirror widened as in attempt 1. M2 gains 3 mV at
-   ss_cold_low, and M3, whose VDS is its own VGS, falls to 36 mV at
-   ff_hot_low.
-4. M14 at 0.3 um (the committed design). At 100 fingers the longer channel
-   lowers VSG14 by 6 mV at ss_cold_low and raises it by 12 mV at
-   ff_hot_high, so the spread of VSG14 over the corners shrinks and both
-   ends gain: M2 from 43.9 to 50.9 mV and M13 from 43.1 to 57.8 mV. The
-   width with the largest least margin, 110 fingers, leaves no Cc with
-   bw_gain10 at 12 MHz, and the rule of Section 3.3 takes 100 fingers.
-
-With bw_margin set to 1.0 in a trial spec, the sizer predicts 53 to 54 mV
-for M14 of 110 fingers at 0.3 um, with bw_gain10 at 10.0 MHz, so headroom
-and bandwidth margin are traded through the overlap capacitance of M14.
-
-8.4 Cc and Cp
+8.1 Cc and Cp
 -------------
 
-Cp is (Cc + Cgd14)(1 + 1/A14) + C1/A14. Cgd14 is 0.36 pF in the committed
-design, mostly overlap, and C1/A14 about 0.09 pF, so Cc would need to be
-about 0.45 pF to set half of Cp, and Cp near 0.95 pF would halve
-bw_gain10. The bandwidth rows with their margin allow Cp of about 0.52 pF at
-ff_hot_low, so Cc can set the larger share only if Cgd14 falls below about
-0.17 pF, which is less than half the width of M14. The attempts are listed
-below. Each was sized by the sizer from a trial spec with the headroom
-floor at 0, so that it writes its figures, and with cascode_headroom at
-50 mV, so that RS stays inside the characterised lengths. Each was run on
-the schematic at every corner.
+Cc is the design variable of Cp in revision B. ``make study-cc`` measured
+the share of Cp that Cc sets at 87.1 to 89.8 % over the corners, against
+87.3 to 89.9 % predicted and the cc_share_target of 80 %. Without Cc the
+stability rows fail at every corner (peaking of 18.0 to 31.4 dB at gain 1),
+and every other binding row is met. The figures are in "OTRA for a single
+1.2 V supply", Section 7.
 
-=========================================  ==========  ==========  =========  ============================
-Sizing                                     Cc (um sq)  Cc share    bw_gain10  Least headroom
-=========================================  ==========  ==========  =========  ============================
-committed (M14 100 fingers of 0.3 um)      2.1         1.3-1.7 %   12.56 MHz  50.9 mV (M2, ss_cl, +0.2 V)
-sizes of commit 8eb434f (85 of 0.2 um)     7.0         15-18 %     12.48 MHz  28.1 mV (M26, ff_hh, -0.2 V)
-attempt 1 with M14 at 40 fingers           12.3        51-57 %     12.39 MHz  14.6 mV (M2, ss_cl, +0.2 V)
-IB 60 uA, feed 6 units, M14 at 60 fingers  11.8        39-45 %     12.16 MHz  28.2 mV (M2, ss_cl, +0.2 V)
-=========================================  ==========  ==========  =========  ============================
-
-The shares of the last two lines are the sizer's prediction, and the other
-figures were measured. The last sizing draws 390 uA at ff_hot_high. Cc sets the larger share of Cp only with M14 at
-40 fingers, where M2 keeps 29 mV at ss_cold_low even with OUT at VREF. The
-best split that holds the headroom row is the committed one, at 1.7 % at
-most. No sizing of this output stage gives both, so the Miller compensation
-on cap_cmim stays nominal, and the opened-Cc fault is expected to be a
-listed miss.
-
-Cc was taken out of each design and every testbench run at all seven
-corners (``make study-cc``). No row changed its verdict at any corner in
-either design. On the committed design Cp fell by 1.3 to 1.7 %, bw_gain1
-and bw_gain10 rose by 2 % (12.56 to 12.81 MHz at ff_hot_low), rin_inn rose
-by 0.5 %, and the DC, distortion and offset figures moved by less than
-0.1 dB or 0.1 mV. On the sizes of
-commit 8eb434f Cp fell by 15 to 18 % and bw_gain10 rose from 12.48 to
-15.90 MHz at ff_hot_low, with no peaking at either gain.
-
-8.5 Top-code gain and input offset voltage
+8.2 Input offset voltage and top-code gain
 ------------------------------------------
 
-With OUT held on VREF, the top-code gain is 1.24 to 1.90 dB low, which is a
-loop gain T = Rm'/(Rf + Rin (1 + Rf/R1)) of 4.1 to 6.5 against the 17 that
-0.5 dB needs. At R1 = 1 kohm the source of M2 sees R1 || Rf instead of the
-output resistance of M11, so the cascode of M2 no longer lifts Z, and Rin
-(0.97 to 1.38 kohm into INN) times 65 is as large as Rf or larger. At
-ff_hot_low, T of 4.1 gives Rm' of about 0.62 Mohm, so even with Rin at zero
-T would be near 10. A loop gain of 17 at every corner needs about four
-times the transresistance at Z, which a cascode on M13 would give but the
-Z window of Section 8.3 has no room for. The target is out of reach in this
-topology at 1.2 V, and the best figure is -1.90 dB at sf_hot_low.
+The own stretch rows topgain and topgain_centred hold the gain error of the
+coarse VGA stage's top code (Rf = 64 kohm, R1 = 1 kohm) within 0.5 dB, at
+the amplifier's own operating point and with OUT centred on VREF. The row
+vos holds \|mean\| + 3 sigma of V(INN) - VREF within 2 mV. In revision B,
+Rz no longer falls with R1, so the loop gain at the top code is about 65
+times that of revision A, and topgain_centred reads -0.040 to -0.062 dB.
+topgain is set by V(INN) - VREF, which the top code puts on OUT 65 times.
 
-Without offset cancellation the top code is worse, -5.43 dB at ff_hot_high,
-because V(INN) - VREF times 1 + Rf/R1 = 65 moves OUT by 0.56 V. The
-systematic input offset voltage is VGS3 - VGS2. M3 has VDS equal to its
-VGS, and M2 has Z - INN, so V(INN) - VREF follows Z - G: -5.4 mV at
-ss_cold_low where Z is 0.18 V below G, and +10.1 mV at ff_hot_high where it
-is 0.20 V above. The random part is 0.31 mV (sigma, 30 samples), against
-0.39 to 0.40 mV predicted. The 2 mV target is missed at every corner of
-the committed design (2.46 mV at tt), and was met only at tt before
-(1.94 mV). M1 to M3 at 4 um (the last attempt of the vos row) leave 8.9 mV
-at ff_hot_high, so the VDS difference cannot be lengthened away. Holding
-the drain of M3 at the level of Z would remove it, but needs a gate above
-VDD at ss_cold_low ("OTRA design review", finding 1).
+The systematic part of V(INN) - VREF is VGS3 - VGS2. M3 has VDS equal to its
+own VGS, while M2 sits at F - INN, 0.1 to 0.2 V higher at the hot corners,
+and a level at M3's drain that tracked F would take the headroom of M12 and
+M13 at ss_cold_low ("Design review of the OTRA plan", finding 28). The
+attempts on revision B are given below, each at its worst corner. The first
+line is the sizes of commit 3c810c0, which differ from the committed ones
+only in M15.
 
-The VGA's offset cancellation must therefore supply the input offset
-voltage of 11.1 mV at most (\|mean\| + 3 sigma at ff_hot_high), which at the
-top code is a DC current of 11.1 mV x (1/1k + 1/64k) = 11.3 uA into INN,
-or 0.72 V at OUT. The ioffset row at its limit of 2.5 uA adds 0.16 V at OUT.
-The own rows topgain, topgain_centred and vos print these figures at every
-corner, and each carries its attempts as out of reach in the sign-off
-configuration.
+=============================================  ======================  ==================  ========================================
+Sizing                                         vos                     topgain             Other rows
+=============================================  ======================  ==================  ========================================
+M15 at four whole copies, 40 fingers           10.87 mV (ff_hot_high)  -15.80 dB (ff_hh)   every testbench, all met
+M15 trimmed to 35 fingers (committed)          5.61 mV (ss_cold_low)   -0.061 dB (ss_hl)   every testbench, all met
+M15 at 36 fingers                              6.53 mV (ff_hot_high)   -0.059 dB (ss_hl)   op and offset, met
+input gm/ID 22 (M1 to M3 140 um), M15 at 40    10.29 mV (ff_hot_high)  -1.83 dB (ff_hh)    all but thdc, met; rin 1312 ohm
+M1 to M3 at 4 um, M15 at 35                    6.58 mV (ss_cold_low)   -0.069 dB (ss_hl)   stability_gain1 3.56 dB (2 pF, ff_hh)
+M1 to M3 at 4 um, M15 at 37                    5.14 mV (ff_hot_high)   -0.062 dB (ss_hl)   stability_gain1 3.57 dB (2 pF, ff_hh)
+=============================================  ======================  ==================  ========================================
+
+The column "Other rows" names the testbenches that ran besides offset and
+topgain and what they found. The corner names are shortened as in
+Section 6, with ff_hh for ff_hot_high.
+
+The trim of M15 moves V(INN) - VREF by 0.8 to 1.1 mV a finger at every
+corner, so it centres the spread of the input offset voltage over the
+corners but cannot narrow it. That spread, about 9 mV from ss_cold_low to
+ff_hot_high, comes from the VDS difference of M3 and M2, and 3 sigma of
+mismatch (1.2 mV) adds to it. A lower input gm/ID raises VGS3 and so VDS3,
+but the sizer then widens the input less and Rin rises, and it narrowed
+the worst figure by only 0.6 mV. Longer input devices lower the drain's
+effect on VGS, but the sizer found no sizing with L = 4 um: M3 kept only
+44.8 mV at ff_hot_low, and a trial spec with peaking_budget at 2.1 dB
+stopped on that floor. With the committed widths at 4 um the gate area of
+the inputs doubles, and stability_gain1 fails with 2 pF at ff_hot_high.
+Trimmed to M15 at 37 fingers, that sizing reads 5.14 mV, the least of the
+attempts, but with an own binding row failed it is not a design.
+
+The row vos therefore stays a missed stretch row, with the three attempts
+on revision B recorded as out of reach in ``signoff/otra.toml`` and the
+committed 5.61 mV as the best figure of a sizing that meets every binding
+row. The trim of M15 meets topgain at every
+corner, so that row carries no record. The VGA must still add DC offset
+cancellation. At the top code the committed input offset voltage with 3 sigma
+of mismatch puts up to 0.37 V on OUT, and the ioffset row at its limit of 2.5 uA would add
+0.16 V.
+
+9. Revision A
+=============
+
+Revision A, whose M2 drained into Z, was sized by the rules of its own
+sizer (commits 5eff0bd and e9ff1e2). Its Z window was VREF + VDSsat2 from
+below and VDD - VSG14 from above, so M14 ran in deep weak inversion at
+1000 um by 0.3 um, and the headroom at the ends of the swing was traded
+against the bandwidth margin through the overlap capacitance of M14
+(0.36 pF). Its design study sized several variants of the output stage
+and the input group and ran each on the schematic at every corner. The best
+split that held the headroom row left Cc at 2.1 um square, 1.3 to 1.7 % of
+Cp, and the largest share, 51 to 57 % with M14 at 40 fingers, left M2 at
+14.6 mV above VDSsat. The top code read -1.24 to -1.90 dB with OUT centred,
+a loop gain of 4.1 to 6.5, because the cascode of M2 no longer lifted Z
+once R1 was small, and a loop gain of 17 needed about four times the
+transresistance at Z, for which the Z window had no room. Both were out of
+reach while Z carried M2's drain, and revision B was chosen from the probes
+of architecture Section 2.7.

@@ -165,8 +165,20 @@ input offset current against that of the 30 samples, to the measurement
 within a factor of sqrt(2) either way. It prints one table and exits with status 1 on
 a miss, a missing figure or an unparsed line.
 
-`make study-cc` runs every testbench at every corner on a copy of the
-schematic without Cc, for the Cc study of `doc/sizing.rst`.
+`make study-cc` is the Cc study of `doc/sizing.rst`. It first runs
+
+    tclsh bin/cosine-gain share otra     [--schematic FILE] [--without FILE] [--config FILE]
+                                         [--spec FILE] [--limits FILE] [--out FILE]
+
+which writes a copy of the schematic without its xcc line to
+`build/study/otra_nocc.spice`, runs the dc testbench at every corner on the
+schematic and on the copy through `signoff sim`, and prints Cp with and
+without Cc and the share 1 - Cp(without Cc)/Cp at each corner, with a table
+in `build/study/cc_share.tsv`. It exits with status 1 when the least share
+is below `cc_share_target`, on a corner without its figure and on a
+schematic without exactly one xcc line, and then leaves neither file. The
+target then runs every testbench at every corner on the copy and logs each
+exit status, since the stability rows are expected to fail without Cc.
 
 All three files are generated and committed with their generator. `make
 signoff` sizes and writes them again under `build/otra`, and the sign-off
