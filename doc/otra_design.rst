@@ -104,9 +104,10 @@ would cancel the resistance into INP (1/gm1 - 1/gm3), and a mismatch between
 M1 and M3 would make it negative. The input offset voltage V(INN) - VREF is
 VGS3 - VGS2. M3 has VDS equal to its own VGS while M2 sits at F - INN, so
 with M15 at four whole copies of M24, V(INN) rested -0.4 to +9.7 mV from
-VREF in the op testbench at commit 6724575, most at the hot fast corners. The sizer therefore trims M15 to the finger
-count with the least worst V(INN) - VREF over the corners, 35 fingers in
-place of 40, which leaves -4.4 to +4.2 mV (Section 5).
+VREF in the op testbench at commit 6724575, most at the hot fast corners.
+The sizer therefore trims M15 to the finger count with the least worst
+V(INN) - VREF over the corners, 35 fingers in place of 40, which leaves
+-4.4 to +4.2 mV (Section 5).
 
 4. Sizing calculation
 =====================
@@ -203,7 +204,7 @@ Figure      Predicted   Measured    Ratio
 Ro          32.58 Mohm  32.51 Mohm  1.002
 Cp          426 fF      500 fF      0.852
 fo          11.47 kHz   9.79 kHz    1.171
-bw_gain1    23.43 MHz   23.23 MHz   1.008
+bw_gain1    23.42 MHz   23.23 MHz   1.008
 bw_gain10   14.49 MHz   15.37 MHz   0.943
 rin_inp     865 ohm     818 ohm     1.057
 rin_inn     1036 ohm    953 ohm     1.087
@@ -245,8 +246,9 @@ M2, M3          460       0.25 mV    1/Rf     0.013 uA
 The sum in quadrature is 0.220 uA. The sizer's own estimate, which adds the
 current-factor terms and takes gm at each corner, is 0.19 to 0.26 uA, and the
 30 mismatch samples give 0.26 to 0.35 uA. The model reads the sigma about
-27 % low at tt, and the offset budget of the sizer (2.0 uA against the
-limit of 2.5 uA) covers that. The systematic ioffset of the op testbench is
+27 % low at tt. The sizer holds its own offset budget of 2.0 uA (1.52 uA
+predicted at worst), and the offset row reads 1.84 uA at worst against the
+limit of 2.5 uA. The systematic ioffset of the op testbench is
 -0.76 to +0.28 uA (Section 5). It comes from the output conductance of the
 sinks and feeds, whose VDS differ between P2, F and X, and from
 (V(INN) - VREF)/Rf. The sizer trims the finger counts of M26 and M28 to
