@@ -175,10 +175,11 @@ which writes a copy of the schematic without its xcc line to
 schematic and on the copy through `signoff sim`, and prints Cp with and
 without Cc and the share 1 - Cp(without Cc)/Cp at each corner, with a table
 in `build/study/cc_share.tsv`. It exits with status 1 when the least share
-is below `cc_share_target`, on a corner without its figure and on a
-schematic without exactly one xcc line, and then leaves neither file. The
-target then runs every testbench at every corner on the copy and logs each
-exit status, since the stability rows are expected to fail without Cc.
+is below `cc_share_target`, with the table and the copy written. A corner
+without its figure, a failed run and a schematic without exactly one xcc
+line also exit 1, and leave neither file. The target then runs every
+testbench at every corner on the copy and logs each exit status, since the
+stability rows are expected to fail without Cc.
 
 All three files are generated and committed with their generator. `make
 signoff` sizes and writes them again under `build/otra`, and the sign-off
