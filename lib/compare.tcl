@@ -315,32 +315,42 @@ proc ::cosine::compare::reason {bench output} {
     return [lindex $lines end]
 }
 
-# The nominal run of a bench, or with samples its mismatch run.
-proc ::cosine::compare::simulate {config bench {samples 0}} {
+# Exit status and output of "signoff sim ARGUMENTS" run from the project's
+# root. A missing signoff or a run that did not start fails; the caller
+# judges the exit status.
+proc ::cosine::compare::signoff_sim {label arguments} {
     variable root
-    variable corner
     variable pdk
 
     if {[auto_execok signoff] eq {}} {
-        fail "$bench: signoff is not on PATH"
+        fail "$label: signoff is not on PATH"
     }
-    set command [list env PDK=$pdk signoff sim $config $bench --schematic --corner $corner \
-                     --samples $samples]
     set origin [pwd]
     cd $root
     try {
-        set status [catch {exec {*}$command 2>@1} output options]
+        set status [catch {exec env PDK=$pdk signoff sim {*}$arguments 2>@1} output options]
     } finally {
         cd $origin
     }
+    if {!$status} {
+        return [list 0 $output]
+    }
+    set code [dict get $options -errorcode]
+    set output [string trimright [regsub {\n?child process exited abnormally$} $output {}]]
+    if {[lindex $code 0] ne "CHILDSTATUS"} {
+        fail "$label: signoff sim did not run: $output"
+    }
+    return [list [lindex $code 2] $output]
+}
 
-    if {$status} {
-        set code [dict get $options -errorcode]
-        set output [string trimright [regsub {\n?child process exited abnormally$} $output {}]]
-        if {[lindex $code 0] eq "CHILDSTATUS"} {
-            fail "$bench: signoff sim exited [lindex $code 2]: [reason $bench $output]"
-        }
-        fail "$bench: signoff sim did not run: $output"
+# The nominal run of a bench, or with samples its mismatch run.
+proc ::cosine::compare::simulate {config bench {samples 0}} {
+    variable corner
+
+    lassign [signoff_sim $bench [list $config $bench --schematic --corner $corner \
+                                     --samples $samples]] status output
+    if {$status != 0} {
+        fail "$bench: signoff sim exited $status: [reason $bench $output]"
     }
     if {$samples > 0} {
         return [parse_mismatch $bench [find_line $bench $output "$corner mismatch"]]

@@ -13,7 +13,6 @@ namespace eval ::cosine::study {
     namespace export command without_cc shares least verdict
 
     variable root [file dirname [file dirname [file normalize [info script]]]]
-    variable pdk ihp-sg13g2
 }
 
 proc ::cosine::study::fail {message} {
@@ -106,31 +105,11 @@ proc ::cosine::study::verdict {rows target} {
 # exit 1 for a missed row, which the study expects without Cc; its figures
 # are then still read. Any other failure, or a corner without its line, fails.
 proc ::cosine::study::cp_run {config schematic corners} {
-    variable root
-    variable pdk
-
-    if {[auto_execok signoff] eq {}} {
-        fail "dc: signoff is not on PATH"
-    }
-    set command [list env PDK=$pdk signoff sim $config dc --schematic \
-                     -D schematic=[::cosine::compare::shown $schematic]]
-    set origin [pwd]
-    cd $root
-    try {
-        set status [catch {exec {*}$command 2>@1} output options]
-    } finally {
-        cd $origin
-    }
-    if {$status} {
-        set code [dict get $options -errorcode]
-        set output [string trimright [regsub {\n?child process exited abnormally$} $output {}]]
-        if {[lindex $code 0] ne "CHILDSTATUS"} {
-            fail "dc: signoff sim did not run: $output"
-        }
-        if {[lindex $code 2] != 1} {
-            fail "dc: signoff sim exited [lindex $code 2] on\
-                  [::cosine::compare::shown $schematic]: [lindex [split $output \n] end]"
-        }
+    set shown [::cosine::compare::shown $schematic]
+    lassign [::cosine::compare::signoff_sim dc [list $config dc --schematic \
+                                                    -D schematic=$shown]] status output
+    if {$status ni {0 1}} {
+        fail "dc: signoff sim exited $status on $shown: [lindex [split $output \n] end]"
     }
     set result [dict create]
     foreach corner $corners {

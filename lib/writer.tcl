@@ -283,42 +283,42 @@ wrdata offset.dat vout vinn vref
 .end
 }
 
-set ::cosine::writer::bodies(inptied) {* The pin table leaves INP open or fed from a high-impedance source. This
+# A bench body made from another by exact replacements, each of which must
+# match once, so that a change to the first cannot drop one unseen.
+proc ::cosine::writer::derive {body replacements} {
+    foreach {old new} $replacements {
+        set count [llength [regexp -all -inline -- "***=$old" $body]]
+        if {$count != 1} {
+            fail "bench body: \"[lindex [split $old \n] 0]\" found $count times, expected once"
+        }
+        set body [string map [list $old $new] $body]
+    }
+    return $body
+}
+
+# the offset bench with INP tied to VREF through a 0 V source, which also
+# writes and prints the current of the tie
+set ::cosine::writer::bodies(inptied) "* The pin table leaves INP open or fed from a high-impedance source. This
 * bench ties it to VREF, as an offset connection of a current-feedback
-* amplifier would, to show the offset that the tie brings ("Design review of
-* the OTRA plan", finding 22). No row of the limits reads it. It writes the
+* amplifier would, to show the offset that the tie brings (\"Design review of
+* the OTRA plan\", finding 22). No row of the limits reads it. It writes the
 * columns of the offset bench, so the offset measurement reads it, and adds
 * the current that flows from VREF into INP through the tie.
-
-.param rf = @RF@
-
-* supplies and bias
-vdd   vdd   0     {vdd}
-vref  vref  0     {vdd/2}
-ib    0     ibias @IB@
-
-* Rf from OUT to INN, INP on VREF through a 0 V source, no R1
+[::cosine::writer::derive $::cosine::writer::bodies(offset) {
+{* Rf from OUT to INN, INP open, no R1
+xdut  inp inn out vref ibias vdd 0 otra
+} {* Rf from OUT to INN, INP on VREF through a 0 V source, no R1
 xdut  inp inn out vref ibias vdd 0 otra
 vtie  vref  inp   0
-rf    out   inn   {rf}
-rl    out   vref  @RLOAD@
-cl    out   0     @CLOAD@
-
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-op
-let vout = v(out)
-let vinn = v(inn)
-let vref = v(vref)
+}
+{let vref = v(vref)
+wrdata offset.dat vout vinn vref
+} {let vref = v(vref)
 let iinp = i(vtie)
 wrdata offset.dat vout vinn vref iinp
 echo "iinp = $&iinp"
-.endc
-
-.end
 }
+}]"
 
 set ::cosine::writer::bodies(thd) {* The source amplitude is set from the small-signal gain at 1 MHz, so the
 * output fundamental is 0.4 Vpp at every corner.

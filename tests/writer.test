@@ -657,3 +657,10 @@ case sizes.series_key {
             "m32   {model sg13_lv_nmos  w 10e-6   l 1e-6    ng 1  series 2}"]
     }
 }
+
+# A derived bench body refuses a replacement that is missing or found twice.
+case writer.derive_once {
+    expect {[::cosine::writer::derive "a\nb\n" {"b\n" "c\n"}] eq "a\nc\n"} "replacement not made"
+    writer_rejects {COSINE WRITER} {*found 0 times*} {::cosine::writer::derive "a\n" {"b\n" "c\n"}}
+    writer_rejects {COSINE WRITER} {*found 2 times*} {::cosine::writer::derive "b\nb\n" {"b\n" "c\n"}}
+}
