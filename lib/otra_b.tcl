@@ -644,10 +644,9 @@ proc ::cosine::topology::first_sizes {context spec} {
     set lf [dict get $spec length feed]
     set ng [{*}$fingers_for feed pmos $unit 0 $spec]
     dict set sizes m24 [$transistor m24 $ng $lf $finger]
-    foreach {name key} {m15 feed m31 vnc} {
-        set count [$whole "units of $key" [dict get $spec units $key]]
-        dict set sizes $name [$transistor $name [expr {$count * $ng}] $lf $finger]
-    }
+    set sizes [m3_feed_copy $sizes $spec]
+    set count [$whole "units of vnc" [dict get $spec units vnc]]
+    dict set sizes m31 [$transistor m31 [expr {$count * $ng}] $lf $finger]
 
     # cascodes at the current density of M16: M20 at the replica unit, M27
     # at the fold
@@ -907,7 +906,7 @@ proc ::cosine::topology::trim_m3_feed {data sizes spec} {
 proc ::cosine::topology::m3_feed_copy {sizes spec} {
     set count [::cosine::sizer::whole "units of feed" [dict get $spec units feed]]
     dict set sizes m15 [::cosine::sizer::transistor m15 [expr {$count * [dict get $sizes m24 ng]}] \
-                            [dict get $sizes m15 l] [dict get $spec finger]]
+                            [dict get $spec length feed] [dict get $spec finger]]
     return $sizes
 }
 
