@@ -6,6 +6,7 @@ source [file join [file dirname [file normalize [info script]]] netlist.tcl]
 source [file join [file dirname [file normalize [info script]]] sizes.tcl]
 source [file join [file dirname [file normalize [info script]]] spec.tcl]
 source [file join [file dirname [file normalize [info script]]] otra_b.tcl]
+source [file join [file dirname [file normalize [info script]]] floorplan.tcl]
 
 namespace eval ::cosine::writer {
     namespace export command netlist benches write
@@ -639,6 +640,22 @@ proc ::cosine::writer::netlist {sizes {origin otra.sizes}} {
                 }
             }
         }
+    }
+
+    # end dummies of the layout's rows, which LVS matches device for device
+    lappend lines {} $rule_light "* Dummies" $rule_light \
+        {*}[comment {
+            The end fingers of the layout's rows. Gate, source and bulk sit
+            on the rail, so each is off and only leaks into the net of its
+            drain. A dummy with its drain on the rail too is left out, as
+            LVS drops it.
+        }] {}
+    foreach {name dummy} [::cosine::floorplan::dummies $sizes] {
+        set w "[::cosine::sizes::micro [dict get $dummy w]]u"
+        set l "[::cosine::sizes::micro [dict get $dummy l]]u"
+        lappend lines [::format "%-17s%-6s%-6s%-5s%-5s%s w=%-*s l=%-*s ng=1" \
+                           $name {*}[dict get $dummy nets] [dict get $dummy model] \
+                           $width_width $w $length_width $l]
     }
     lappend lines {} ".ends otra"
     return "[join $lines \n]\n"

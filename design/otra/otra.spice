@@ -98,4 +98,19 @@ xm20  VBC   VBC   R    VDD  sg13_lv_pmos w=240u l=0.5u ng=24
 xm14  OUT   Z     VDD  VDD  sg13_lv_pmos w=40u  l=0.5u ng=4
 xcc   Z     OUT   cap_cmim  w=16u l=16u
 
+* ------------------------------------------------------------------------------
+* Dummies
+* ------------------------------------------------------------------------------
+* The end fingers of the layout's rows. Gate, source and bulk sit on the
+* rail, so each is off and only leaks into the net of its drain. A dummy
+* with its drain on the rail too is left out, as LVS drops it.
+
+xd_cascode_right VNC   VSS   VSS  VSS  sg13_lv_nmos w=10u  l=1u   ng=1
+xd_input_left    VREF  VSS   VSS  VSS  sg13_lv_nmos w=10u  l=2u   ng=1
+xd_input_right   VREF  VSS   VSS  VSS  sg13_lv_nmos w=10u  l=2u   ng=1
+xd_fold_left     D1    VDD   VDD  VDD  sg13_lv_pmos w=10u  l=0.5u ng=1
+xd_fold_right    F     VDD   VDD  VDD  sg13_lv_pmos w=10u  l=0.5u ng=1
+xd_level_left    R     VDD   VDD  VDD  sg13_lv_pmos w=10u  l=0.5u ng=1
+xd_level_right   R     VDD   VDD  VDD  sg13_lv_pmos w=10u  l=0.5u ng=1
+
 .ends otra

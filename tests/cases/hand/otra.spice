@@ -4,6 +4,8 @@
 * ==============================================================================
 * Typed by hand from the revision B schematic at a hand-chosen working
 * point, without the writer, so that the writer can be checked against it.
+* The dummies are the end fingers of the layout rows for these sizes, worked
+* out from the row order of lib/floorplan.tcl.
 * Every finger is 10 um wide or less, because the PSP model is wrong for a
 * single wide finger.
 
@@ -91,5 +93,17 @@ xm20  VBC   VBC   R    VDD  sg13_lv_pmos w=120u l=0.5u ng=12
 
 xm14  OUT   Z     VDD  VDD  sg13_lv_pmos w=20u  l=0.5u ng=2
 xcc   Z     OUT   cap_cmim  w=15u l=15u
+
+* ------------------------------------------------------------------------------
+* Dummies
+* ------------------------------------------------------------------------------
+
+xd_cascode_right XR   VSS VSS VSS sg13_lv_nmos w=10u l=1u   ng=1
+xd_input_left    VREF VSS VSS VSS sg13_lv_nmos w=10u l=2u   ng=1
+xd_input_right   VREF VSS VSS VSS sg13_lv_nmos w=10u l=2u   ng=1
+xd_fold_left     D1   VDD VDD VDD sg13_lv_pmos w=10u l=0.5u ng=1
+xd_fold_right    F    VDD VDD VDD sg13_lv_pmos w=10u l=0.5u ng=1
+xd_level_left    R    VDD VDD VDD sg13_lv_pmos w=10u l=0.5u ng=1
+xd_level_right   R    VDD VDD VDD sg13_lv_pmos w=10u l=0.5u ng=1
 
 .ends otra
