@@ -8,13 +8,17 @@ SHELL   := bash
 ROOT    := $(CURDIR)
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIG  := signoff/otra.toml
-BENCHES := op dc ac offset inptied thd rin topgain thdc
+BENCHES := op headroom dc ac offset inptied thd rin topgain thdc
 LEAVES  := unit_nmos unit_pmos
+PYTHON  := $(or $(PYTHON_EXE),python3)
+TILER   := layout/otra.tcl layout/leaf/row.tcl layout/leaf/passive.tcl layout/leaf/common.tcl \
+           lib/floorplan.tcl lib/sizes.tcl lib/otra_b.tcl lib/writer.tcl layout/extblock.py
 TABLES  := build/tables/characterise.run
 CHARLIB := $(addprefix lib/,characterise.tcl grid.tcl limits.tcl pool.tcl wrdata.tcl)
 BUILT   := build/otra
 
 .PHONY: all pdk layout tables summary otra size netlist compare rebuild signoff test sims study-cc \
+        study-cc-layout \
         $(addprefix sim-,$(BENCHES)) clean
 
 all: layout
@@ -63,12 +67,25 @@ rebuild: $(TABLES) | pdk
 # Leaf cells
 # ------------------------------------------------------------------------------
 
-layout: $(foreach leaf,$(LEAVES),build/layout/$(leaf).gds)
+layout: $(foreach leaf,$(LEAVES),build/layout/$(leaf).gds) build/layout/otra.gds
 
 build/layout/%.gds: layout/leaf/%.tcl layout/leaf/common.tcl | pdk
 	mkdir -p build/layout/$*
 	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) $(ROOT)/$< < /dev/null
 	test -s $@
+
+# ------------------------------------------------------------------------------
+# OTRA layout
+# ------------------------------------------------------------------------------
+# The tiler draws every cell from the committed sizes. Magic writes rppd
+# without the EXTBlock layer that the kit's decks read, so extblock.py adds it.
+
+build/layout/otra.gds: design/otra/otra.sizes $(TILER) | pdk
+	rm -rf build/layout/otra && mkdir -p build/layout/otra
+	cd build/layout/otra && SIZES=$(ROOT)/design/otra/otra.sizes GDS=drawn.gds \
+	    magic -dnull -noconsole -rcfile $(MAGICRC) $(ROOT)/layout/otra.tcl < /dev/null > tiler.log
+	test -s build/layout/otra/drawn.gds
+	$(PYTHON) layout/extblock.py build/layout/otra/drawn.gds $@
 
 # ------------------------------------------------------------------------------
 # Sign-off
@@ -110,6 +127,16 @@ study-cc: pdk
 	done 2>&1 | tee build/study/nocc.txt; \
 	echo "study-cc: share exited $$share"; \
 	exit $$share
+
+# The same share on the extracted layout. The extraction names Cc by its
+# nets only, so its instance is renamed xcc for share to find and leave out.
+study-cc-layout: pdk layout
+	signoff extract $(CONFIG) otra
+	mkdir -p build/study
+	sed -E 's/^X[0-9]+ z OUT cap_cmim /xcc z OUT cap_cmim /' build/extracted/otra.spice \
+	    > build/study/otra_extracted.spice
+	tclsh bin/cosine-gain share otra --schematic build/study/otra_extracted.spice \
+	    --without build/study/otra_extracted_nocc.spice --out build/study/cc_share_extracted.tsv
 
 # ------------------------------------------------------------------------------
 # Own tests

@@ -4,25 +4,26 @@
 
 namespace eval leaf {
     # --------------------------------------------------------------------------
-    # Device and rule values
+    # Rule values
     # --------------------------------------------------------------------------
-    variable W     5.00   ;# finger width (at most 10 um)
-    variable L     1.00   ;# gate length
-    variable NG    4      ;# poly fingers: 2 active, 1 dummy at each end
     variable CUT   0.16   ;# contact size
     variable ENC   0.07   ;# Activ and GatPoly enclosure of a contact
     variable GCS   0.11   ;# contact on Activ to gate
+    variable VIA   0.20   ;# Via1 to Via4 as Magic draws them: one cut and 5 nm
 
     # --------------------------------------------------------------------------
-    # Derived placement
+    # Unit cell, set by leaf::unit for each drawing
     # --------------------------------------------------------------------------
-    variable PITCH [expr {$L + 2*$GCS + $CUT}]   ;# gate to gate
-    variable DIFFX [expr {2*$ENC + ($NG + 1)*$CUT + $NG*($L + 2*$GCS)}]
-    # Tie strip below the diffusion, and the cell outline (prBoundary, and the
-    # n-well of the p device): 0.31 um around the diffusion, 0.25 um below the tie
+    variable W     5.00   ;# finger width (at most 10 um)
+    variable L     1.00   ;# gate length
+    variable NG    4      ;# poly fingers: two active, one dummy at each end
+    variable PITCH 0.0
+    variable DIFFX 0.0
+    variable OUTLINE {}
+
+    # Tie strip below the diffusion, 0.25 um above the cell's lower edge
     variable TIEY0 -1.15
     variable TIEY1 -0.75
-    variable OUTLINE {-0.31 -1.40 6.13 6.15}
 }
 
 # ------------------------------------------------------------------------------
@@ -59,16 +60,26 @@ proc leaf::cx {j} {
 }
 
 # ------------------------------------------------------------------------------
-# leaf::draw CELL KIND
+# leaf::draw CELL KIND WIDTH LENGTH
 #   KIND is n (sg13_lv_nmos, ptap tie) or p (sg13_lv_pmos in an n-well,
-#   ntap tie).  Draws into a new cell CELL and writes ../CELL.gds.
+#   ntap tie); WIDTH and LENGTH of a finger in um. Draws into a new cell
+#   CELL and writes ../CELL.gds. The rows of the OTRA, which take any
+#   finger count, are drawn by row.tcl.
 # ------------------------------------------------------------------------------
 
 # Columns from left to right read B S D S B. Each dummy runs from an outer S
 # column to B with its gate on B, so it stays off.
-proc leaf::draw {cell kind} {
-    variable W; variable L; variable NG; variable CUT; variable ENC
-    variable DIFFX; variable TIEY0; variable TIEY1; variable OUTLINE
+proc leaf::draw {cell kind width length} {
+    variable W; variable L; variable NG; variable CUT; variable ENC; variable GCS
+    variable PITCH; variable DIFFX; variable TIEY0; variable TIEY1; variable OUTLINE
+
+    # placement of this unit: the outline (prBoundary, and the n-well of the
+    # p device) lies 0.31 um round the diffusion and 0.25 um below the tie
+    set W $width
+    set L $length
+    set PITCH [expr {$L + 2*$GCS + $CUT}]
+    set DIFFX [expr {2*$ENC + ($NG + 1)*$CUT + $NG*($L + 2*$GCS)}]
+    set OUTLINE [list -0.31 -1.40 [expr {$DIFFX + 0.31}] [expr {$W + 1.15}]]
 
     if {$kind eq "n"} {
         set diff ndiff; set dcon ndc; set tie psd; set tcon psc; set well ""
