@@ -16,9 +16,8 @@ sized by `cosine-gain size otra` from `spec/otra.tcl` and the device tables.
 Its sizes are `design/otra/otra.sizes`, its schematic is
 `design/otra/otra.spice` and its testbenches are in `bench/otra/`, all three
 written by the tool. Its datasheet is `doc/otra_design.rst`, and the sizing
-is described in `doc/sizing.rst`. Its layout is to be tiled in
-Magic from leaf cells drawn in `layout/leaf/`, where the first two unit cells
-stand.
+is described in `doc/sizing.rst`. Its layout is tiled in Magic from the
+sizes by `layout/otra.tcl`, from leaf cells drawn in `layout/leaf/`.
 
 ## Set-up
 
@@ -220,3 +219,48 @@ of 2 pF (peaking_heavy_gain1, peaking_heavy_gain10), the THD of the thd
 bench (thd_db) and Rz seen from above and below Z (rz_up, rz_down), all in
 SI units. New columns are added at the end, so a reader that looks columns
 up by name keeps working.
+
+## Layout
+
+`make layout` draws the two unit cells and tiles the OTRA into
+`build/layout/otra.gds` from `design/otra/otra.sizes`, so a change of size
+re-tiles it with no hand step. Nothing built is committed. The transistors
+stand in nine rows, each a strip of diffusion inside a closed tie ring
+(ptap for NMOS, ntap in the n-well for PMOS). `lib/floorplan.tcl` gives
+each row its devices and finger order:
+
+| Row | Cell | Devices | Order |
+|---|---|---|---|
+| sinks | `quad_cc` | M8 to M11, M17, M18, M21, M22, M23, M29 | common centroid about the middle, M8 to M11 next to it |
+| cascode | `row_cascode` | M33 (series), M30, M32 | side by side |
+| input | `pair_ring_input` | M1, M2, M3 | interleaved, common centroid |
+| output | `row_output` | M14 | |
+| fold | `pair_ring_fold` | M16, M27 | side by side |
+| mirror | `pair_ring_mirror` | M12, M13 | interleaved, common centroid |
+| feed, shift, level | `row_feed`, `row_shift`, `row_level` | M24, M15, M31, M28; M25, M26; M20 | side by side |
+
+A device is cut into units of two fingers with the drain between two source
+columns, plus one single finger for an odd count, so a device of twice the
+width is drawn as twice the units. Neighbouring columns on one net share
+their diffusion, and the strip is broken elsewhere. Each row ends in a
+dummy finger at each side, with gate and outer column on the rail. A dummy
+whose inner column is a signal net is a device that LVS keeps, so
+`cosine-gain netlist` writes every such dummy into the schematic (section
+Dummies of `otra.spice`); a dummy with all four terminals on the rail is
+left out on both sides. Every finger has its own gate contact, and every
+column and gate drops onto a Metal2 track of its net that runs out of the
+ring to the right. The tiler stacks the rows, Cc, Cs, RS and RL
+(`layout/leaf/passive.tcl`, straight rppd and one cap_cmim each) in one
+column and joins the tracks in a channel of Metal3 trunks, one a net, with
+Z next to the cells and OUT farthest from it. Every port and the inner nets
+G, D1, F, Z, X, P, P2, VBC, VNC, XR, R and PB are labelled on their trunks.
+Magic writes rppd without the EXTBlock layer that the kit's decks read, so
+`layout/extblock.py` adds it over every rppd body.
+
+`layout/census.py GDS` prints the gate count of every cell of a GDS, which
+the layout tests read back after tiling a changed sizes file, and
+`layout/floorplan.py GDS PNG` draws `doc/otra_floorplan.png`.
+
+`make study-cc-layout` runs the Cc share of `make study-cc` on the extracted
+layout (`signoff extract`), with the extracted Cc renamed `xcc`.
+
