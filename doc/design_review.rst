@@ -19,7 +19,10 @@ signoff/otra.toml BENCH --schematic`` of every bench at all eight corners at
 commit 1786b03, with 30 mismatch samples for the offset bench, from ``make
 study-cc`` and ``cosine-gain compare otra`` at the same commit, and from the
 sizer's prediction in ``design/otra/prediction.tsv``. The datasheet "OTRA
-for a single 1.2 V supply" gives them in full (Sections 5 to 8). Where the
+for a single 1.2 V supply" gives them in full (Sections 5, 6, 9 and 10).
+Figures of the extracted layout are from ``make signoff`` on a clean clone
+of commit 93d1761, which signed off every row of the specification
+(datasheet, Sections 7 and 8). Where the
 covering test belongs to a part that is not built yet, that part is named,
 and its item stands in the pending list of the sign-off. Section 5 says how
 revision A met the first two parts.
@@ -127,11 +130,13 @@ The findings of the first review keep the numbers that the review gave them.
      - One of M8 to M11 at twice its width: only M10 or M11 moves the
        offset, and a quad of four equal devices cannot draw a 2:1 device.
      - serious, a required fault
-     - M8 is at 1:1 with IB = 40 uA. The fault is to be planted on M10, and
-       the quad is to be tiled from unit cells with counts from the sizes
-       file.
-     - The fault entry and LVS of the faulted copy, with cosine:faults and
-       cosine:layout.
+     - M8 is at 1:1 with IB = 40 uA. The quad (quad_cc) is drawn from
+       two-finger units whose count follows the sizes file, so M10 at twice
+       its width is drawn as twice the units. The fault is to be planted on
+       M10.
+     - layout.size_change_retiles (four more gates in quad_cc, read back
+       from the GDS) and floorplan.quad_follows_sizes; the fault entry and
+       LVS of the faulted copy with cosine:faults.
    * - 10
      - A grid that stops at VSB and VDS of 0.6 V misses the 1.26 V corners,
        where M1 to M3 sit at VSB = 0.63 V.
@@ -197,11 +202,13 @@ its testbenches. Each is given here for revision B.
        fail on the extraction, where devices are renumbered. Every row must
        hold there.
      - serious, a row cannot be judged after layout
-     - Open. The headroom testbench is to find each device of the
-       extracted netlist by its terminal nets.
-     - The layout issue (cosine:layout), with tests of a renumbered
-       netlist, a missing device and a duplicate, and the headroom row on
-       the extraction.
+     - Fixed. ``cosine-gain headroom`` runs the op testbench on the
+       extraction and probes every finger of each transistor, found by its
+       model, terminal nets (drain and source in either order) and length,
+       with the summed width held to the schematic's within 1 %.
+     - headroom.match_extracted, headroom.missing_device,
+       headroom.duplicate and the other headroom tests, and the headroom
+       row on the extraction, 51.5 mV at worst (M3, ff_hot_low).
    * - 15
      - M14 at a quarter of its width kept Rm high and raised bw_gain10, and
        only the headroom row failed.
@@ -241,17 +248,21 @@ its testbenches. Each is given here for revision B.
      - The area budget of 5,000 um2 in the first plan is below the gate
        area alone.
      - moderate, stretch row
-     - The budget is 20,000 um2, the stretch row area.
-     - The area figure of the layout, with the layout issue
-       (cosine:layout).
+     - The budget is 20,000 um2, the stretch row area. The tiled layout
+       measures 73,258 um2 and misses it: every device has its own rows of
+       tracks, and RS stands upright in a band of its own.
+     - The area figure of every sign-off run.
    * - 19
      - An end dummy whose drain shares a diffusion with a signal net is a
        device that netgen keeps, and each leaks 68 to 122 nA at ff and
        85 C.
      - serious, LVS fails
-     - Open. The netlist writer will emit the dummies that the leaf cells
-       draw.
-     - LVS of the OTRA, with the layout issue (cosine:layout).
+     - Fixed. Each layout row ends in a dummy at both sides, and the
+       netlist writer emits every dummy whose drain is not on the rail.
+       The worst leak is 159 nA (the dummy on VNC, ff_hot_high), which
+       moves the nominal ioffset by -14 nA.
+     - LVS of the OTRA (43 devices match), floorplan.dummies and
+       floorplan.netlist_has_dummies.
    * - 20
      - Bias devices 5 um long, and a characterisation grid that stopped at
        4 um.
@@ -288,9 +299,9 @@ to 28 from the probes that led to revision B.
        gates on VNC. At ss_hot_low M30 keeps 66.2 mV with OUT at
        VREF + 0.2 V and 100 mV at rest, and the least margin there is
        61.7 mV (M12). The lock holds ss_hot_low as its eighth corner.
-     - The headroom row at ss_hot_low on the schematic, met. The same row
-       on the extraction comes with the layout issue (cosine:layout), and
-       the corner study with the hand-over issue (cosine:crossings).
+     - The headroom row at ss_hot_low, met on the schematic and on the
+       extraction (61.7 mV). The corner study comes with the hand-over
+       issue (cosine:crossings).
    * - 22
      - INP tied to VREF draws an offset of several uA, because an open INP
        rests above VREF.
@@ -300,7 +311,7 @@ to 28 from the probes that led to revision B.
        (ff_hot_high) to +5.01 uA (ss_cold_low), against -11.1 to +0.02 uA
        before the feed of M3 was trimmed.
      - The inptied testbench at every corner, in the datasheet (Section
-       8). No row reads it, since the pin table does not allow the tie.
+       10). No row reads it, since the pin table does not allow the tie.
    * - 23
      - The offset budget took weak-inversion gm for the sinks and left out
        the sinks and feeds at F and X.
@@ -319,7 +330,8 @@ to 28 from the probes that led to revision B.
      - risk, a load a user would attach
      - The own rows stability_gain1 and stability_gain10 hold 3 dB at 1 pF
        and at 2 pF, and the datasheet gives 2 pF as the largest load. The
-       schematic peaks 0.86 dB at most (gain 1, 2 pF, ss_hot_low).
+       schematic peaks 0.86 dB at most and the extraction 1.05 dB (gain 1,
+       2 pF, ss_hot_low).
      - The stability rows at both loads in every sign-off run.
    * - 25
      - Revision A: Cc set 1.3 to 1.7 % of Cp and the top-code gain with OUT

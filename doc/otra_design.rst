@@ -23,15 +23,17 @@ common-source stage M14 with Miller compensation Cc. The reference design
 runs from +-1.5 V. At 1.2 V the design is revision B, in which the INN path
 is folded: M2 and M13 drain into a low-impedance node F, and a PMOS cascode
 passes the difference current into the high-impedance node Z, which an NMOS
-cascode loads from below. Section 9 describes revision A, which it replaced.
+cascode loads from below. Section 11 describes revision A, which it replaced.
 
 The block holds no ideal element. It is built from 32 sg13_lv_nmos and
 sg13_lv_pmos transistors (M33 counted as its five series devices), two rppd
-resistors and two cap_cmim capacitors. Every device is sized by
+resistors and two cap_cmim capacitors, and the schematic also carries the
+seven off dummies at the ends of the layout's rows (Section 7). Every device is sized by
 ``cosine-gain size otra`` from the design intent and the device tables, and
 the schematic ``design/otra/otra.spice`` is written from those sizes by
-``cosine-gain netlist otra`` ("Sizing of the OTRA"). No layout is drawn yet,
-so every figure here is from the schematic and none is signed off.
+``cosine-gain netlist otra`` ("Sizing of the OTRA"). The layout is tiled
+from the same sizes (Section 7), and every row of the specification is
+signed off on its extraction (Section 8).
 
 2. Pins
 =======
@@ -44,7 +46,7 @@ Pin    Direction       Function
 =====  ==============  ===================================================
 INP    current input   non-inverting input; left open or fed from a
                        high-impedance source, since INP tied to VREF draws
-                       up to 5 uA of ioffset (Section 8)
+                       up to 5 uA of ioffset (Section 10)
 INN    current input   inverting input, virtual ground at VREF
 OUT    output          V(OUT) = VREF + Rm (I+ - I-), load at most 10 kohm
                        in parallel with 2 pF
@@ -190,7 +192,7 @@ Cp is measured as 1/(2 pi fo Ro) from the DC transresistance and its -3 dB
 frequency, and is 451 to 551 fF over the corners. It is
 (Cc + Cgd14)(1 + 1/A14) + C1/A14, where Cc is 348 to 425 fF (its cap_cmim
 corner), Cgd14 about 16 fF and C1, the capacitance at Z, about 0.30 pF.
-Cc sets 87.1 to 89.8 % of the measured Cp (Section 7).
+Cc sets 87.1 to 89.8 % of the measured Cp (Section 9).
 
 The sizer predicts the bandwidths from a node model of INN, F, Z, OUT, VBC
 and IBIAS, solved over the frequency sweeps of the testbenches. Its
@@ -378,7 +380,9 @@ The figures below were measured on the schematic at commit 1786b03, with
 offset, thd, rin, topgain and thdc over the eight corners of the lock. The
 offset testbench ran with 30 mismatch samples at every corner, and the ac
 testbench at 1 pF and at 2 pF. The tables of Sections 4 and 5 come from the
-same run. The layout is not drawn yet, so no figure here is signed off.
+same run. The schematic of that commit had no dummies; they move the
+nominal ioffset by 14 nA (Section 7). The signed-off figures are those of
+the extraction in Section 8.
 
 ==================  ======  ======  ======  ======  ======  ======  ======  ======  ===========  ======
 Parameter           tt      ss_cl   ff_hh   ff_hl   ss_ch   sf_hl   fs_cl   ss_hl   Limit        Unit
@@ -421,8 +425,8 @@ corner. The stretch row vos is met at tt, sf_hot_low and ss_hot_low and
 missed at the other five, 5.61 mV at ss_cold_low at worst ("Sizing of the
 OTRA", Section 8.2). The stretch row rin_1mhz is missed by a factor of 4.0
 to 5.8, because 200 ohm needs about 5 mS at the inputs, which this current
-conveyor cannot reach inside the current budget, and the stretch row area
-has no figure until the layout is drawn.
+conveyor cannot reach inside the current budget. The stretch row area is
+missed on the layout (Section 8).
 
 The worst figure of each row is given below beside the revision B probe of
 the architecture (Section 2.7, hand-chosen sizes, worst of seven corners)
@@ -449,7 +453,162 @@ headroom            51.5 mV          56.4 mV          50.9 mV
 Cc share of Cp      87.1 %           87 %             1.3 %
 ==================  ===============  ===============  ===============
 
-7. Cc study
+7. Layout
+=========
+
+The layout is tiled by ``make layout`` (``layout/otra.tcl`` in Magic) from
+``design/otra/otra.sizes`` and is rebuilt from source by every sign-off run.
+It measures 214 um by 342 um (73,258 um2) and is drawn in the floorplan
+below (``doc/otra_floorplan.png``, drawn from the GDS by
+``layout/floorplan.py``).
+
+.. image:: otra_floorplan.png
+   :width: 50 %
+
+The transistors stand in nine rows, each a strip of 10 um fingers inside a
+closed tie ring, ptap round the NMOS rows and ntap in the n-well round the
+PMOS rows. From the bottom the column holds the sinks (quad_cc), the cascode
+row, the input group, Cc, M14, the fold, the mirror, Cs, RS, the shift and
+feed rows, M20 and RL. The order of the fingers in each row is given in the
+following table.
+
+==================  ==================================  ===========================================
+Cell                Devices                             Finger order
+==================  ==================================  ===========================================
+quad_cc             M8 to M11, M17, M18, M21 to M23,    two-finger units split evenly about the
+                    M29                                 centre, M8 to M11 next to it, M22 outside,
+                                                        single units in the centre
+pair_ring_input     M1, M2, M3                          interleaved units, common centroid
+pair_ring_mirror    M12, M13                            interleaved units, common centroid
+pair_ring_fold      M16, M27                            side by side
+row_cascode         M33 (five in series), M30, M32      side by side
+row_output          M14
+row_feed            M24, M15, M31, M28                  side by side
+row_shift           M25, M26                            side by side
+row_level           M20
+==================  ==================================  ===========================================
+
+Every finger has its own gate contact below the diffusion and every
+contact column its own Metal1 rise, each to a Metal2 track of its net that
+leaves the ring on the right. A channel of Metal3 trunks, one a net, joins
+the rows, with Z nearest to the cells and OUT farthest from them, so that
+only Cc joins Z to OUT. RS and RL are straight rppd of 1 um by 97 um and
+1 um by 42 um, each with a ptap that ties its body to VSS, and Cc and Cs
+are one cap_cmim each, with Z on the top plate of Cc.
+
+Each row ends in a dummy finger at both sides, with gate, outer column and
+bulk on the rail. Where the inner column of a dummy is a signal net, the
+dummy is a device that LVS keeps, so the schematic carries it. The drain
+current of each such dummy, at the operating point of the offset testbench
+on the schematic with the dummies, is given below. The NMOS dummies draw
+their current from the net and the PMOS dummies feed it.
+
+=================  ======  ===========  ===========
+Dummy              Net     ff_hot_high  ff_hot_low
+=================  ======  ===========  ===========
+xd_cascode_right   VNC     159.1 nA     158.6 nA
+xd_input_left      VREF    121.8 nA     118.0 nA
+xd_input_right     VREF    121.8 nA     118.0 nA
+xd_fold_left       D1      2.24 nA      2.25 nA
+xd_fold_right      F       2.24 nA      2.25 nA
+xd_level_left      R       2.24 nA      2.25 nA
+xd_level_right     R       2.24 nA      2.25 nA
+=================  ======  ===========  ===========
+
+The leaks into D1 and F cancel, and those from VREF add 0.24 uA to the
+current drawn from VREF. The dummy on VNC moves the nominal ioffset by
+-14.0 nA at ff_hot_high (from -79.6 to -93.5 nA) and -14.1 nA at
+ff_hot_low (from +45.0 to +30.9 nA), against the offset row's 2.5 uA. These
+figures are from ``signoff sim signoff/otra.toml offset --schematic
+--samples 0`` at both corners on the schematic with and without the dummy
+lines, and from an operating-point deck of the same circuit that prints
+each dummy's ids.
+
+The extracted wiring capacitance of the nets that set the bandwidth and the
+offset is given in the following table, summed over every coupling capacitor
+of the net in the extraction of ``signoff run`` (parasitics "c").
+
+=======  =========  ==================================================
+Net      Wiring     Note
+=======  =========  ==================================================
+Z        51.7 fF    of which 2.6 fF to OUT, in parallel with Cc
+F        232.7 fF   tracks of the input, mirror, fold, feed and shift rows
+D1       189.6 fF   tracks of the input, mirror and fold rows
+G        377.3 fF   gate tracks of the 69 input fingers, and M15
+OUT      64.0 fF
+=======  =========  ==================================================
+
+8. Electrical characteristics after extraction
+==============================================
+
+The figures below are the sign-off of the extracted layout, from ``make
+signoff`` (``.ci/run``) on a clean clone of commit 93d1761 on two cores,
+which ended in SIGNOFF PASS for otra. Every testbench ran on the netlist
+that Magic extracted with its wiring capacitance, over the eight corners,
+with 30 mismatch samples of the offset testbench at every corner and the ac
+testbench at 1 pF and 2 pF. The headroom row ran as the headroom command,
+which finds every transistor's fingers in the extraction by their terminal
+nets. The last column gives the worst schematic figure of Section 6.
+
+==================  ======  ======  ======  ======  ======  ======  ======  ======  ===========  =========  ======
+Parameter           tt      ss_cl   ff_hh   ff_hl   ss_ch   sf_hl   fs_cl   ss_hl   Limit        Schematic  Unit
+==================  ======  ======  ======  ======  ======  ======  ======  ======  ===========  =========  ======
+rm_db               150.2   149.4   150.8   149.8   150.5   149.4   149.7   148.6   >= 100       148.6      dBohm
+bw_gain1            22.1    20.5    24.0    19.8    24.9    21.6    22.5    23.7                 20.7       MHz
+bw_gain10           15.2    14.4    15.8    12.8    18.0    13.9    16.2    15.3    >= 10        12.8       MHz
+bw_ratio            1.46    1.42    1.52    1.55    1.38    1.55    1.39    1.55    0.5 to 2     1.61
+peaking_gain1       0       0       0.29    0       0       0.08    0       0.32    <= 3         0.16       dB
+peaking_gain10      0       0       0       0       0       0       0       0       <= 3         0          dB
+peaking, 2 pF, g1   0.43    0       1.00    0.35    0.56    0.66    0.22    1.05    <= 3         0.86       dB
+peaking, 2 pF, g10  0       0       0       0       0       0       0       0       <= 3         0          dB
+ioffset, - 3 sigma  -1.16   -1.37   -0.79   -0.66   -1.66   -0.63   -1.34   -0.38   >= -2.5      -1.84      uA
+ioffset, + 3 sigma  0.48    0.47    0.64    0.76    0.20    0.74    0.56    0.98    <= 2.5       1.03       uA
+ioffset sigma       0.273   0.307   0.238   0.236   0.310   0.229   0.317   0.226                0.350      uA
+vos                 1.59    5.35    5.31    2.03    2.66    1.42    2.88    1.62    -2 to 2      5.61       mV
+idd                 368.2   362.2   373.2   368.9   367.7   364.4   367.7   362.2   <= 400       372.9      uA
+thd_db              -56.5   -55.1   -58.4   -56.2   -57.2   -55.7   -57.0   -56.2   <= -40       -55.4      dB
+thd_centred         -57.1   -57.6   -56.4   -55.6   -58.5   -55.9   -58.4   -56.3   <= -40       -56.0      dB
+topgain             -0.05   -0.06   -0.05   -0.06   -0.04   -0.06   -0.05   -0.06   -0.5 to 0.5  -0.06      dB
+topgain_centred     -0.05   -0.05   -0.05   -0.06   -0.04   -0.06   -0.04   -0.06   -0.5 to 0.5  -0.06      dB
+rin_1mhz            920     800     1076    1095    779     1117    781     1126    <= 200       1168       ohm
+headroom            76.3    51.9    57.9    51.5    59.6    88.0    60.5    61.7    >= 50        51.5       mV
+Cp                  526     566     486     576     476     533     522     492                             fF
+==================  ======  ======  ======  ======  ======  ======  ======  ======  ===========  =========  ======
+
+Every binding row, the own row headroom and the own stability rows are met
+at every corner on the extraction. The wiring adds 25 to 27 fF to Cp, and
+bw_gain10 stays at 12.75 MHz at worst (ff_hot_low), against 12.81 MHz on the
+schematic. The least headroom is 51.5 mV (M3 at ff_hot_low) on both, and
+M30 at ss_hot_low, the crossing of finding 21 of "Design review of the OTRA
+plan", keeps the corner's least margin of 61.7 mV. The input resistance
+falls by 3 to 4 %, and the offset sigma is 9 to 14 % lower than on the
+schematic, for reasons that were not studied. The stretch rows vos (5.35 mV at ss_cold_low), rin_1mhz (1126
+ohm at ss_hot_low) and area (73,258 um2 against 20,000 um2) are missed; the
+rest are met.
+
+The share of Cp that Cc sets on the extraction was measured by ``make
+study-cc-layout``, which runs ``cosine-gain share`` on the netlist of
+``signoff extract`` and on a copy without its Cc, at commit c083143 (the
+same layout). It is given below beside the schematic figure of Section 9.
+
+=============  ==============  ==============  ==========  ==========
+Corner         Cp with Cc      Cp without Cc   Share       Schematic
+=============  ==============  ==============  ==========  ==========
+tt             526.3 fF        83.0 fF         84.2 %      88.6 %
+ss_cold_low    566.4 fF        81.2 fF         85.7 %      89.8 %
+ff_hot_high    486.7 fF        84.9 fF         82.6 %      87.2 %
+ff_hot_low     575.9 fF        86.3 fF         85.0 %      89.0 %
+ss_cold_high   476.5 fF        80.2 fF         83.2 %      88.0 %
+sf_hot_low     533.5 fF        86.3 fF         83.8 %      88.1 %
+fs_cold_low    522.0 fF        81.3 fF         84.4 %      88.8 %
+ss_hot_low     492.3 fF        86.4 fF         82.5 %      87.1 %
+=============  ==============  ==============  ==========  ==========
+
+The wiring on Z (51.7 fF, Section 7) raises Cp without Cc from 54 to 61 fF
+to 80 to 86 fF, so the least share falls from 87.1 % to 82.5 %, still above
+the cc_share_target of 80 %.
+
+9. Cc study
 ===========
 
 Cc is meant to set Cp, so that Cp is a linear MIM capacitance that moves
@@ -498,8 +657,8 @@ distortion without Cc, because the loop gain at 1 to 3 MHz is higher, and
 shows no oscillation at its 0.4 Vpp. The opened-Cc fault is therefore to
 name spec:stability_gain1, with the faults issue.
 
-8. INP tied to VREF
-===================
+10. INP tied to VREF
+====================
 
 The pin table leaves INP open or fed from a high-impedance source. The
 testbench inptied ties INP to VREF through a 0 V source, in the offset
@@ -529,8 +688,8 @@ corners (the same testbench at commit 6724575), which matches the review's probe
 ff_hot_high). A tied INP therefore costs up to 5 uA, twice the limit of the
 offset row, and is not allowed.
 
-9. Revision A
-=============
+11. Revision A
+==============
 
 Revision A, the first design that landed (commit 0fbdc09, re-sized at
 commit e9ff1e2), had M2's drain on Z, with a replica M19 of the output stage

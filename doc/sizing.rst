@@ -432,7 +432,7 @@ the share of Cp that Cc sets at 87.1 to 89.8 % over the corners, against
 87.3 to 89.9 % predicted and the cc_share_target of 80 %. Without Cc the
 stability rows fail at every corner (peaking of 18.0 to 31.4 dB at gain 1),
 and every other binding row is met. The figures are in "OTRA for a single
-1.2 V supply", Section 7.
+1.2 V supply", Section 9.
 
 8.2 Input offset voltage and top-code gain
 ------------------------------------------

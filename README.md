@@ -6,8 +6,8 @@ transresistance amplifier (OTRA) after "A Modified CMOS Realization of the
 Operational Transresistance Amplifier (OTRA)", Section 3, moved from +-1.5 V in
 0.5 um to one 1.2 V supply with both inputs at mid-rail. In an inverting
 amplifier built from it, Rf/R1 sets the gain, and the bandwidth falls only by
-a factor of 1.4 to 1.6 from gain 1 to gain 10 on the schematic (datasheet,
-Section 6), where a voltage amplifier of fixed gain-bandwidth product would
+a factor of 1.4 to 1.6 from gain 1 to gain 10 on the extracted layout (datasheet,
+Section 8), where a voltage amplifier of fixed gain-bandwidth product would
 lose a factor of 5.5. A two-stage digitally controlled VGA built from two
 OTRAs follows.
 
