@@ -211,3 +211,15 @@ case floorplan.netlist_has_dummies {
             "netlist has no line for $name"
     }
 }
+
+# A one-finger unit is turned only where that shares a column, whichever
+# end matches.
+case floorplan.turn_both_ends {
+    set unit {{column VDD} {finger xm14 Z 5e-7 1e-5} {column OUT}}
+    expect {[plan_text [::cosine::floorplan::turn $unit VDD]] eq "VDD <xm14> OUT"} \
+        "turned though the first column matches"
+    expect {[plan_text [::cosine::floorplan::turn $unit OUT]] eq "OUT <xm14> VDD"} \
+        "not turned though the last column matches"
+    expect {[plan_text [::cosine::floorplan::turn $unit F]] eq "VDD <xm14> OUT"} \
+        "turned though no column matches"
+}

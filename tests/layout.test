@@ -113,3 +113,46 @@ case layout.census_garbled_file {
     set status [catch {exec $layout_python $layout_census $path} message]
     expect {$status != 0} "census read a garbled file"
 }
+
+case layout.missing_sizes_refused {
+    set path [layout_tile [file join [folder] none.sizes]]
+    expect {![file exists [file join $path otra.gds]]} "a GDS was written without sizes"
+    expect {[string match *otra.tcl:* [slurp [file join $path tiler.log]]]} \
+        "the tiler gave no message"
+}
+
+# ------------------------------------------------------------------------------
+# EXTBlock and the floorplan view
+# ------------------------------------------------------------------------------
+
+# RS and RL are the two rppd bodies of the block.
+case layout.extblock_resistors {
+    variable layout_sizes
+    variable layout_python
+    set path [layout_tile $layout_sizes]
+    set out [file join $path blocked.gds]
+    set said [exec $layout_python [file join $::cosine::test::root layout extblock.py] \
+                  [file join $path otra.gds] $out]
+    expect {[string match "*2 rppd bodies*" $said]} "extblock said: $said"
+    expect {[file size $out] > 0} "no blocked GDS"
+}
+
+case layout.extblock_garbled_file {
+    variable layout_python
+    set path [file join [folder] garbled.gds]
+    write $path "not a stream\n"
+    set out [file join [folder] out.gds]
+    set status [catch {exec $layout_python [file join $::cosine::test::root layout extblock.py] \
+                           $path $out} message]
+    expect {$status != 0} "extblock read a garbled file"
+    expect {![file exists $out]} "extblock left an output"
+}
+
+case layout.floorplan_missing_file {
+    variable layout_python
+    set out [file join [folder] view.png]
+    set status [catch {exec $layout_python [file join $::cosine::test::root layout floorplan.py] \
+                           [file join [folder] none.gds] $out} message]
+    expect {$status != 0} "floorplan read a missing file"
+    expect {![file exists $out]} "floorplan left a PNG"
+}

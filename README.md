@@ -264,3 +264,21 @@ the layout tests read back after tiling a changed sizes file, and
 `make study-cc-layout` runs the Cc share of `make study-cc` on the extracted
 layout (`signoff extract`), with the extracted Cc renamed `xcc`.
 
+The headroom row is judged on the extraction by a bench command,
+
+    tclsh bin/cosine-gain headroom [--schematic FILE] [--bench FILE]
+
+which the sign-off runs at every corner with its `SIGNOFF_*` variables. It
+reads the transistors of the schematic (leaving out the dummies and M33,
+which runs below saturation by design), finds each one's fingers in the
+extracted netlist by model, gate, bulk, length and the drain and source
+nets in either order, and refuses a device that it cannot find or whose
+fingers sum to another width than the schematic's (within 1 %). Devices on
+the same nets and of the same length, M18 and M29, are one group. It then
+runs the op testbench with each margin probe replaced by the least margin
+of the device's fingers, and prints the figures of `measure op`. A failed
+match or simulation exits 1 and prints no figure.
+`sh tests/cases/headroom_full.sh` compares it, on a netlist of every device
+in fingers, with the schematic run (about half a minute, outside the test
+suite).
+
