@@ -25,24 +25,22 @@ namespace eval leaf {
 # Small parts
 # ------------------------------------------------------------------------------
 
-# Via1 with its Metal1 and Metal2 pads, centred on a point.
-proc leaf::via1 {x y} {
+# A via with its pads on both metals, centred on a point.
+proc leaf::via {below above cut x y} {
     variable VIA; variable PAD
     set h [expr {$PAD / 2.0}]
     set v [expr {$VIA / 2.0}]
-    rect metal1 [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-    rect metal2 [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-    rect m2c [expr {$x - $v}] [expr {$y - $v}] [expr {$x + $v}] [expr {$y + $v}]
+    rect $below [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+    rect $above [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+    rect $cut [expr {$x - $v}] [expr {$y - $v}] [expr {$x + $v}] [expr {$y + $v}]
 }
 
-# Via2 with its Metal2 and Metal3 pads, centred on a point.
+proc leaf::via1 {x y} {
+    via metal1 metal2 m2c $x $y
+}
+
 proc leaf::via2 {x y} {
-    variable VIA; variable PAD
-    set h [expr {$PAD / 2.0}]
-    set v [expr {$VIA / 2.0}]
-    rect metal2 [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-    rect metal3 [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-    rect m3c [expr {$x - $v}] [expr {$y - $v}] [expr {$x + $v}] [expr {$y + $v}]
+    via metal2 metal3 m3c $x $y
 }
 
 # ------------------------------------------------------------------------------
