@@ -103,11 +103,7 @@ proc tiler::leaves {sizes} {
             set pins [dict get $nets $name]
             set tracks {}
             foreach {side y} [dict get $drawn bars] {
-                set net [lindex $pins [expr {$side eq "plus" ? 0 : 1}]]
-                if {$side eq "bulk"} {
-                    set net [lindex $pins 2]
-                }
-                lappend tracks $net $y
+                lappend tracks [lindex $pins [dict get {plus 0 minus 1 bulk 2} $side]] $y
             }
             set geometry [dict create \
                 outline [list 0 0 [dict get $drawn width] [dict get $drawn height]] \

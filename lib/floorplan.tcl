@@ -16,31 +16,31 @@ package require Tcl 8.6
 namespace eval ::cosine::floorplan {
     namespace export rows columns dummies nets
 
-    # Rows from the bottom of the layout up. order is centroid (units of
-    # each device split evenly about the centre, the devices listed first
-    # nearest to it, odd units in the centre), interleave (the same, for a
-    # matched group) or side (each device's units together, in list order,
-    # a single finger in the middle of its device so that the row ends on
-    # the sources).
-    # ring is the closed tie ring round the row.
+    # Rows of the layout, each drawn inside a closed tie ring; the tiler
+    # stacks them in its own order. order is centroid (units of each device
+    # split evenly about the centre, the devices listed first nearest to
+    # it, odd units in the centre), interleave (the same, for a matched
+    # group) or side (each device's units together, in list order, a single
+    # finger in the middle of its device so that the row ends on the
+    # sources). leaf names the cell that the tiler draws.
     variable rows {
-        sinks    {kind nmos order centroid   ring 1 leaf quad_cc
+        sinks    {kind nmos order centroid   leaf quad_cc
                   devices {m8 m9 m10 m11 m22 m21 m17 m18 m29 m23}}
-        cascode  {kind nmos order side       ring 1 leaf row
+        cascode  {kind nmos order side       leaf row
                   devices {m33 m30 m32}}
-        input    {kind nmos order interleave ring 1 leaf pair_ring
+        input    {kind nmos order interleave leaf pair_ring
                   devices {m1 m2 m3}}
-        output   {kind pmos order side       ring 1 leaf row
+        output   {kind pmos order side       leaf row
                   devices {m14}}
-        fold     {kind pmos order side       ring 1 leaf pair_ring
+        fold     {kind pmos order side       leaf pair_ring
                   devices {m16 m27}}
-        level    {kind pmos order side       ring 1 leaf row
+        level    {kind pmos order side       leaf row
                   devices {m20}}
-        mirror   {kind pmos order interleave ring 1 leaf pair_ring
+        mirror   {kind pmos order interleave leaf pair_ring
                   devices {m12 m13}}
-        feed     {kind pmos order side       ring 1 leaf row
+        feed     {kind pmos order side       leaf row
                   devices {m24 m15 m31 m28}}
-        shift    {kind pmos order side       ring 1 leaf row
+        shift    {kind pmos order side       leaf row
                   devices {m25 m26}}
     }
 

@@ -5,6 +5,7 @@
 source [file join [file dirname [file normalize [info script]]] netlist.tcl]
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
 source [file join [file dirname [file normalize [info script]]] otra_b.tcl]
+source [file join [file dirname [file normalize [info script]]] pool.tcl]
 
 namespace eval ::cosine::headroom {
     namespace export command run transistors schematic groups match deck least simulate
@@ -24,10 +25,8 @@ namespace eval ::cosine::headroom {
 
     variable mos {^sg13_(lv|hv)_[np]mos$}
 
-    # ngspice goes on, and ends with status 0, after these
+    # ngspice goes on, and ends with status 0, after these too
     variable errors {
-        {^\s*(error|fatal)\y}
-        {\yerror:}
         {simulation\(s\) aborted}
         {Timestep too small}
         {no such (command|vector|device)}
@@ -431,17 +430,7 @@ proc ::cosine::headroom::trouble {path} {
     if {![file isfile $path]} {
         return {}
     }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    foreach line [split $text \n] {
-        foreach pattern $errors {
-            if {[regexp -nocase $pattern $line]} {
-                return [string trim $line]
-            }
-        }
-    }
-    return {}
+    return [::cosine::pool::problem $path $errors]
 }
 
 proc ::cosine::headroom::simulate {folder} {

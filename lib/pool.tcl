@@ -132,7 +132,8 @@ proc ::cosine::pool::drain {channel} {
 
 # The first error line of an ngspice log, or nothing. ngspice can end with
 # status 0 after an error inside a control block, so the log is read too.
-proc ::cosine::pool::problem {path} {
+# A caller may add patterns (case-insensitive) that void its runs as well.
+proc ::cosine::pool::problem {path {more {}}} {
     set channel [open $path r]
     set text [read $channel]
     close $channel
@@ -140,6 +141,11 @@ proc ::cosine::pool::problem {path} {
         if {[regexp -nocase {^\s*(error|fatal)\y} $line]
             || [regexp {^\s*\S.*\yerror:} $line]} {
             return [string trim $line]
+        }
+        foreach pattern $more {
+            if {[regexp -nocase $pattern $line]} {
+                return [string trim $line]
+            }
         }
     }
     return {}
