@@ -48,11 +48,14 @@ INP    current input   non-inverting input; left open or fed from a
                        high-impedance source, since INP tied to VREF draws
                        up to 5 uA of ioffset (Section 10)
 INN    current input   inverting input, virtual ground at VREF
-OUT    output          V(OUT) = VREF + Rm (I+ - I-), load at most 10 kohm
-                       in parallel with 2 pF
+OUT    output          V(OUT) = VREF + Rm (I+ - I-), load of at least
+                       10 kohm in parallel with at most 2 pF
 VREF   reference       VDD/2; the block draws 3.2 to 5.2 uA from it
                        (M9 sinks more than M3 feeds)
-IBIAS  bias            IB = 40 uA sourced into the pin
+IBIAS  bias            IB = 40 uA sourced into the pin, at which every
+                       row is signed off; idd grows in proportion to IB,
+                       so the bias source's tolerance adds to the idd
+                       figures of Section 8
 VDD    supply          1.14 V to 1.26 V
 VSS    supply          ground and substrate
 =====  ==============  ===================================================
